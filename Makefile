@@ -1,0 +1,51 @@
+# Pacmix: one target an activity. Everything built lands in build/.
+SHELL := bash
+PY    ?= python3
+XSCHEM_RC := xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: all netlists stimuli sim tt test clean decoder-sim
+all: netlists stimuli
+
+# xschem writes its top cell as a commented **.subckt, which signoff reads. It writes no parameters
+# there, so a leaf that takes one (pacmix_cell: k, the LSB weight) states its default in a line
+# '* default: k=16' of the schematic's text, and the rule appends it to the **.subckt line.
+netlists: $(NETLISTS)
+build/netlists/%.spice: xschem/%.sch $(XSCHEM_RC)
+	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/netlists $< > build/netlists/$*.log 2>&1
+	@test -s $@ || { cat build/netlists/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@defaults=$$(sed -n 's/.*\* default: \([^}"]*\).*/\1/p' $< | head -1); \
+	  if [ -n "$$defaults" ]; then sed -i "s/^\*\*\.subckt $* .*/& $$defaults/" $@; fi
+
+clean:
+	rm -rf build/netlists build/stimuli build/signoff
+
+# Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
+STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
+stimuli: build/stimuli/.done
+build/stimuli/.done: $(STIM_SRC)
+	$(PY) -m pacmix.stimulus build/stimuli
+	@touch $@
+
+# The decoder's own bench (Icarus): prints 'failures = N'; signoff's decoder_sim bench runs it.
+decoder-sim:
+	@mkdir -p build/decoder
+	@iverilog -g2012 -o build/decoder/tb.vvp rtl/pacmix_decoder.sv tb/pacmix_decoder_tb.sv
+	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
+
+# The main job: every channel bench at the typical corner (mismatch rows with 2 samples), one after another.
+TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise decoder_sim
+tt: netlists stimuli
+	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 2 || exit 1; done
+
+# One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
+BENCH ?= sideband
+CORNER ?= tt
+sim: netlists stimuli
+	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER)
+
+# The unit tests of the measurement code (the README's test command is `make test`).
+test:
+	$(PY) -m pytest -q tests

@@ -1,0 +1,67 @@
+"""Post scripts: each reads its deck's raw file in $SIGNOFF_DIR and prints its figures as 'name = value'.
+
+A script that cannot decide its figure exits non-zero with the reason, so the row fails rather than
+passes on a missing or short run (design review R7)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import raw, record, spectrum, stimulus
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        fail("SIGNOFF_DIR is not set: a post script runs after its deck under signoff")
+    return Path(where)
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is not set")
+
+
+def figure(name, value, unit=""):
+    if not np.isfinite(value):
+        fail(f"{name} is not a number")
+    print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""))
+
+
+def fail(why):
+    print(f"error: {why}", file=sys.stderr)
+    print(f"error: {why}")
+    sys.exit(1)
+
+
+def transient(name, bench):
+    """The deck's transient plot, run to its stop time, with its data edges inside CK high (R6)."""
+    plot = raw.plot(folder() / f"{name}.raw", "transient")
+    raw.require_stop(plot, stimulus.stop_time(bench), f"the {bench} run")
+    return plot
+
+
+def retimed(plot):
+    data = [plot[f"v(d{bit})"] for bit in range(stimulus.BITS)]
+    stimulus.require_retiming(plot.scale, plot["v(ck)"], data, vdd())
+
+
+def record_spectrum(plot, vector, start, stop, samples):
+    wave = spectrum.uniform(plot.scale, plot[vector], start, stop, samples * record.POINTS_PER_SAMPLE)
+    return spectrum.bins(wave)
+
+
+def mean_over(plot, vector, start, stop):
+    points = max(1000, int((stop - start) / 1e-12))
+    return float(np.mean(spectrum.uniform(plot.scale, plot[vector], start, stop, points)))
+
+
+def run(main):
+    try:
+        main()
+    except (raw.RawError, spectrum.SpectrumError, stimulus.StimulusError) as error:
+        fail(str(error))

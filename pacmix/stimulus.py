@@ -1,0 +1,181 @@
+"""Data stimuli for the channel's decks, made from the decoder RTL's simulation (`make stimuli`).
+
+For each bench the code sequence of the record header is run through rtl/pacmix_decoder.sv under
+Icarus (tb/pacmix_decoder_stim.sv); the decoder's T and B after each CLK rise become PWL sources
+D0..D18 (D0..D14 = T0..T14, D15..D18 = B0..B3) whose edges sit at the deck's CK rise + t_cq:
+tclk0 + n Ts + tgate + tcq, all deck parameters (design review R6). Each output file says that it
+is generated; nothing here is committed.
+"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import record as rec
+
+BITS = 19
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class StimulusError(Exception):
+    """A stimulus that would put a data edge where the latches are transparent, or a failed RTL run."""
+
+
+def benches():
+    """{bench: (pd per period, code per period)} for every deck that takes decoder data."""
+    feed = rec.FEEDTHROUGH
+    feed_periods = feed["settle"] + feed["record"] + rec.PIPELINE
+    edge = rec.CELLEDGE
+    wake_periods = int(np.ceil((rec.WAKEUP["stop"] - rec.T_CLK0) / rec.TS)) + 1
+    pd_wake = [1 if rec.T_CLK0 + n * rec.TS < rec.WAKEUP["pd_fall"] else 0 for n in range(wake_periods)]
+    down_periods = int(np.ceil((rec.POWERDOWN["stop"] - rec.T_CLK0) / rec.TS)) + 1
+    return {
+        "sideband": ([0] * len(rec.sideband_codes()), list(rec.sideband_codes())),
+        "twotone": ([0] * len(rec.twotone_codes()), list(rec.twotone_codes())),
+        "feedthrough": ([0] * 2 * feed_periods, [feed["codes"][0]] * feed_periods + [feed["codes"][1]] * feed_periods),
+        "celledge": ([0] * (edge["settle"] + edge["record"] + rec.PIPELINE),
+                     [edge["codes"][n % 2] for n in range(edge["settle"] + edge["record"] + rec.PIPELINE)]),
+        "wakeup": (pd_wake, [rec.WAKEUP["code"]] * wake_periods),
+        "powerdown": ([1] * down_periods, list(np.random.default_rng(rec.POWERDOWN["seed"]).integers(0, 256, down_periods))),
+    }
+
+
+def decode_rtl(pd, codes, folder):
+    """Run the decoder RTL over the sequence; return an array [period, bit] of D0..D18."""
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "codes.hex"
+    source.write_text("".join(f"{p:x} {c:02x}\n" for p, c in zip(pd, codes)))
+    binary, out = folder / "decoder_stim.vvp", folder / "decoder_out.txt"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/pacmix_decoder.sv"),
+                    str(ROOT / "tb/pacmix_decoder_stim.sv")], check=True)
+    subprocess.run(["vvp", "-n", str(binary), f"+codes={source}", f"+out={out}"], check=True, stdout=subprocess.DEVNULL)
+    rows = [line.split() for line in out.read_text().split("\n") if line.strip()]
+    if len(rows) != len(codes) or any(int(row[0]) != n for n, row in enumerate(rows)):
+        raise StimulusError(f"the decoder run gave {len(rows)} periods for {len(codes)} codes")
+    words = np.zeros((len(rows), BITS), dtype=int)
+    for n, (_, t, b) in enumerate(rows):
+        if "x" in (t + b).lower() or "z" in (t + b).lower():
+            raise StimulusError(f"the decoder output is unknown in period {n}: T={t} B={b}")
+        words[n, :15] = [int(bit) for bit in reversed(t)]
+        words[n, 15:] = [int(bit) for bit in reversed(b)]
+    return words
+
+
+def code_of(word):
+    """The code that a D word carries: thermometer count times 16 plus the binary part."""
+    return int(sum(word[:15])) * 16 + int(sum(bit << j for j, bit in enumerate(word[15:])))
+
+
+def check_edges(offset, ts=rec.TS, gate=rec.T_GATE, edge=rec.D_EDGE):
+    """R6 at generation: every D edge (offset after its CLK rise, ramp `edge`) lies inside CK high.
+
+    CK is high from CLK rise + tgate for half a period at the nominal gate delay.
+    """
+    start, stop = offset - edge / 2, offset + edge / 2
+    if start < gate or stop > gate + ts / 2:
+        raise StimulusError(f"D edges from {start * 1e9:.3f} to {stop * 1e9:.3f} ns after CLK rise leave CK high "
+                            f"({gate * 1e9:.3f} to {(gate + ts / 2) * 1e9:.3f} ns): the latches would pass them")
+
+
+def edges_while_ck_low(t, ck, data, vdd):
+    """R6 on a simulated record: the times at which any D crosses mid-supply while CK is low."""
+    t, ck = np.asarray(t, float), np.asarray(ck, float)
+    bad = []
+    for wave in data:
+        wave = np.asarray(wave, float) - vdd / 2
+        cross = np.nonzero(np.signbit(wave[:-1]) != np.signbit(wave[1:]))[0]
+        for i in cross:
+            when = t[i] - wave[i] * (t[i + 1] - t[i]) / (wave[i + 1] - wave[i])
+            if np.interp(when, t, ck) < vdd / 2:
+                bad.append(when)
+    return sorted(bad)
+
+
+def require_retiming(t, ck, data, vdd):
+    bad = edges_while_ck_low(t, ck, data, vdd)
+    if bad:
+        raise StimulusError(f"{len(bad)} D edges fall while CK is low (the latches are transparent), "
+                            f"the first at {bad[0] * 1e9:.3f} ns (design review R6)")
+
+
+def pwl_lines(words):
+    """One source a bit: constant where it never changes, else a PWL in time after the CLK-rise grid."""
+    lines = []
+    for bit in range(BITS):
+        column = words[:, bit]
+        name = f"VD{bit} d{bit} 0"
+        if np.all(column == column[0]):
+            lines.append(f"{name} {'{vdd}' if column[0] else '0'}")
+            continue
+        points = [f"0 {'{vdd}' if column[0] else '0'}"]
+        for n in range(1, len(column)):
+            if column[n] != column[n - 1]:
+                begin = n * rec.TS - rec.D_EDGE / 2
+                before, after = ("{vdd}", "0") if column[n - 1] else ("0", "{vdd}")
+                points.append(f"{begin:.6e} {before} {begin + rec.D_EDGE:.6e} {after}")
+        body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+        lines.append(f"{name} pwl(\n+ {body})\n+ td={{tclk0+tgate+tcq}}")
+    return lines
+
+
+def write(bench, out_dir):
+    pd, codes = benches()[bench]
+    words = decode_rtl(pd, codes, out_dir / f"{bench}.rtl")
+    check_edges(rec.T_GATE + rec.T_CQ)
+    header = [f"* {bench}: decoder outputs D0..D18 from the RTL's run, and the bench timing.",
+              "* Generated by `make stimuli` (pacmix/stimulus.py, timing from pacmix/record.py); do not edit.",
+              f".param tclk0={rec.T_CLK0:.6e} tgate={rec.T_GATE:.6e} tcq={rec.T_CQ:.6e}",
+              f".param ts={rec.TS:.9e} tlo={rec.T_LO:.9e} tedge_lo={rec.LO_EDGE:.3e} tedge_clk={rec.CLK_EDGE:.3e}",
+              f".param tstop={stop_time(bench):.6e}"]
+    (out_dir / f"{bench}.sp").write_text("\n".join(header + pwl_lines(words)) + "\n")
+    applied = [code_of(word) for word in words]
+    (out_dir / f"{bench}.json").write_text(json.dumps({"bench": bench, "pd": pd, "codes_in": [int(c) for c in codes],
+                                                       "codes_out": applied}, indent=0) + "\n")
+
+
+def record_window(bench):
+    """(start, stop) of the coherent record: whole periods after the settling ones, starting mid-period
+    (a CK fall, once the latches have released the period's data)."""
+    table = {"sideband": rec.SIDEBAND, "twotone": rec.TWOTONE, "celledge": rec.CELLEDGE}[bench]
+    start = rec.T_CLK0 + (table["settle"] + 1.5) * rec.TS
+    return start, start + table["record"] * rec.TS
+
+
+def feedthrough_windows():
+    feed = rec.FEEDTHROUGH
+    periods = feed["settle"] + feed["record"] + rec.PIPELINE
+    first = rec.T_CLK0 + (feed["settle"] + 1.5) * rec.TS
+    return [(first + k * periods * rec.TS, first + k * periods * rec.TS + feed["record"] * rec.TS) for k in (0, 1)]
+
+
+def stop_time(bench):
+    if bench in ("sideband", "twotone", "celledge"):
+        return record_window(bench)[1] + 0.1e-9
+    if bench == "feedthrough":
+        return feedthrough_windows()[1][1] + 0.1e-9
+    # 0.1 ns past the window: a stop time on an LO edge (300 ns and 400 ns both are) stalls ngspice.
+    return {"wakeup": rec.WAKEUP["stop"], "powerdown": rec.POWERDOWN["stop"]}[bench] + 0.1e-9
+
+
+def applied_codes(bench, folder=None):
+    folder = Path(folder or os.environ.get("PACMIX_STIMULI", ROOT / "build/stimuli"))
+    path = folder / f"{bench}.json"
+    if not path.exists():
+        raise StimulusError(f"{path} is missing: run `make stimuli`")
+    return json.loads(path.read_text())
+
+
+def main(argv):
+    out_dir = Path(argv[1]) if len(argv) > 1 else ROOT / "build/stimuli"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for bench in (argv[2:] or benches()):
+        write(bench, out_dir)
+        print(f"stimuli: {out_dir / bench}.sp")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,45 @@
+* pacmix_core: the Pacmix I channel below the decoder: clock gate, 19 retiming latches, LO driver,
+* bias, the 15-cell unary array, 4 binary cells and the output loads (hand-written level above the leaves).
+* D0..D14 = T0..T14 (unary, thermometer), D15..D18 = B0..B3 (binary, k = 1, 2, 4, 8), from the decoder's
+* output register; each latch passes its bit to its cell at CK fall (design review R6).
+.include pacmix_unary_array.sp
+.subckt pacmix_core VDD VSS IREF PD CLK LO_P LO_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 CK OUTP OUTN
+* CK = CLK or PD: parked high in power-down, latches opaque (R2). CK also clocks the decoder.
+xclk CLK PD CK CKB VDD VSS pacmix_clkgate
+xlo LO_P LO_N PD LOP LON VDD VSS pacmix_lodrv
+xbias IREF PD VBN VBC VDD VSS pacmix_bias
+xload VDD OUTP OUTN pacmix_load
+xl0 D0 CK CKB Q0 QB0 VDD VSS pacmix_latch
+xl1 D1 CK CKB Q1 QB1 VDD VSS pacmix_latch
+xl2 D2 CK CKB Q2 QB2 VDD VSS pacmix_latch
+xl3 D3 CK CKB Q3 QB3 VDD VSS pacmix_latch
+xl4 D4 CK CKB Q4 QB4 VDD VSS pacmix_latch
+xl5 D5 CK CKB Q5 QB5 VDD VSS pacmix_latch
+xl6 D6 CK CKB Q6 QB6 VDD VSS pacmix_latch
+xl7 D7 CK CKB Q7 QB7 VDD VSS pacmix_latch
+xl8 D8 CK CKB Q8 QB8 VDD VSS pacmix_latch
+xl9 D9 CK CKB Q9 QB9 VDD VSS pacmix_latch
+xl10 D10 CK CKB Q10 QB10 VDD VSS pacmix_latch
+xl11 D11 CK CKB Q11 QB11 VDD VSS pacmix_latch
+xl12 D12 CK CKB Q12 QB12 VDD VSS pacmix_latch
+xl13 D13 CK CKB Q13 QB13 VDD VSS pacmix_latch
+xl14 D14 CK CKB Q14 QB14 VDD VSS pacmix_latch
+xl15 D15 CK CKB Q15 QB15 VDD VSS pacmix_latch
+xl16 D16 CK CKB Q16 QB16 VDD VSS pacmix_latch
+xl17 D17 CK CKB Q17 QB17 VDD VSS pacmix_latch
+xl18 D18 CK CKB Q18 QB18 VDD VSS pacmix_latch
+xarr OUTP OUTN LOP LON Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 VBN VBC VSS pacmix_unary_array
+xb0 OUTP OUTN LOP LON Q15 QB15 VBN VBC VSS pacmix_cell k=1
+xb1 OUTP OUTN LOP LON Q16 QB16 VBN VBC VSS pacmix_cell k=2
+xb2 OUTP OUTN LOP LON Q17 QB17 VBN VBC VSS pacmix_cell k=4
+xb3 OUTP OUTN LOP LON Q18 QB18 VBN VBC VSS pacmix_cell k=8
+* Wire estimates until the core is drawn: the binary cells sit at one end of the unary array, about
+* 60 um of LO, output and bias wiring beyond it (0.2 fF/um on metal 2 to 4).
+cwlop LOP VSS 12f
+cwlon LON VSS 12f
+cwop OUTP VSS 12f
+cwon OUTN VSS 12f
+* Clock and data from the latches to the cells: 19 runs of about 40 um, and the CK/CKB spine of 300 um.
+cwck CK VSS 60f
+cwckb CKB VSS 60f
+.ends pacmix_core
