@@ -10,7 +10,7 @@ VCLK clk 0 pulse(0 {vdd} {tclk0-tedge_clk/2} {tedge_clk} {tedge_clk} {ts/2-tedge
 VPD pd 0 0
 .tran 2p {tstop} 0 10p
 .control
-save v(load) v(outp) v(outn) i(vdd) v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(xdut.xarr.xu7.a) v(xdut.xarr.xu7.b) v(xdut.xarr.xu7.c) @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(xdut.xarr.xu7.a) v(xdut.xarr.xu7.b) v(xdut.xarr.xu7.c) @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id]
 run
 write celledge.raw
 .endc

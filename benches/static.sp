@@ -29,7 +29,8 @@ BD17 d17 0 V={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
 BD18 d18 0 V={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
 .dc VCODE 0 255 1
 .control
+save v(outp) v(outn)
 run
-write static.raw v(outp) v(outn)
+write static.raw
 .endc
 .end
