@@ -6,7 +6,8 @@ on a 900 MHz carrier into 100 ohm differential. Each of its 19 unit cells (15 un
 bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8 current source, a
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
-bursts, so it wakes in well under 300 ns and draws leakage alone in power-down. All figures are untrimmed.
+bursts, so it wakes within 300 ns (161 ns at worst in the run below) and draws under 5 uA in
+power-down (0.49 uA at ff_hot). All figures are untrimmed.
 
 This is the first cut of the whole channel (issue 2): every block in transistors at first-cut sizes,
 every bench in place, measured at every corner and over mismatch. Corners, mismatch and the drawn
@@ -36,7 +37,32 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 ## Results
 
-RESULTS_TABLE
+From `.ci/run` on a clean clone of commit 43643d6 (2026-12-19; sources as in this commit but this README
+and the review table): signoff's `spec/table.md`, verdict **SIGNOFF OPEN** (all that failed is on
+`signoff/pending`). Every row is on the schematics; no layout is drawn yet. Corners: tt, ss_cold, ss_hot,
+ff_hot, fs_cold (the locked limits); mismatch rows: 30 fixed seeds at tt. The last three rows are the
+project's own (design review R1).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.6253 | dBm | fs_cold | -8.6253 | -6.8255 | met on the schematic |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -66.814 | dBc | ss_hot | -69.772 | -66.814 | met on the schematic |
+| INL with the LO static, worst over the mismatch run | at most 1 | 0.2927 | LSB | tt sample 18 | 0.1163 | 0.2927 | met on the schematic |
+| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.22087 | LSB | tt sample 18 | 0.048648 | 0.22087 | met on the schematic |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -39.196 | dBc | tt sample 26 | -46.247 | -39.196 | met on the schematic |
+| Power-down release to within 1% of full-scale current | at most 300 | 161.11 | ns | ss_hot | 73.333 | 161.11 | met on the schematic |
+| Power-down supply current, reference excluded | at most 5 | 0.49072 | uA | ff_hot | 0.49072 | 0.49072 | met on the schematic |
+| Active power, full-scale sine | at most 68 | 34.13 | mW | tt | 34.13 | 34.13 | met on the schematic |
+| The model's sideband power against the transistors', at each corner | at most 0.5 |  | dB |  |  |  | not measured |
+| Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Decoder hold slack, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Decoder layout DRC violations | at most 0 |  |  |  |  |  | not measured |
+| IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not measured (stretch) |
+| Output noise density near the carrier, an estimate from .noise | at most -160 | -166.28 | dBm/Hz | tt | -166.28 | -166.28 | met on the schematic (stretch) |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.64619 | V | fs_cold | 0.64619 | 0.86489 | met on the schematic |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.57887 | V | ss_cold | 0.57887 | 0.76507 | met on the schematic |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 1.9951 | % | ss_hot | 0.89448 | 1.9951 | met on the schematic |
 
 ## Set-up and use
 
@@ -71,7 +97,22 @@ Run the tests (the measurement code: FFT, IMD3, raw reader, stimuli):
 
 ## CI core time
 
-CORE_TIME_TABLE
+Each ngspice run takes one core. Measured in the same CI run (`python3 -m pacmix.coretime build/signoff/pacmix`,
+from each run's log times); the whole signoff run took 28 minutes on 8 cores, within the plan's 200
+core-minutes; on a 2-core machine that would be about 95 minutes (estimated, not run).
+
+| Bench | ngspice runs | core-minutes |
+|---|---|---|
+| celledge | 5 | 4.6 |
+| feedthrough | 30 | 38.4 |
+| noise | 1 | 0.0 |
+| powerdown | 1 | 2.0 |
+| powerdown (fault ck_parked_low) | 1 | 2.2 |
+| sideband | 5 | 18.4 |
+| static | 30 | 43.7 |
+| twotone | 5 | 37.0 |
+| wakeup | 5 | 39.1 |
+| all | 83 | 185.4 |
 
 ## Documents
 
