@@ -59,7 +59,7 @@ stimuli held exactly settle + record codes, but a code reaches the cells three h
 CK rises, so the last periods of the record held the last word instead of the periodic sequence.
 Fix: every stimulus runs `PIPELINE` = 3 periods past its record (pacmix/record.py); -68 dBc at tt.
 
-**Nearly equal start phases that sat on rounding ties (record header).** The first phase search, on a
+**Start phases on rounding ties (record header).** The first phase search, on a
 grid of pi/16, found -75.7 dBc by the code DFT, but the same bins gave -56 dBc through the ideal
 hold: the chosen phases put codes exactly on .5 ties, and the stored (rounded) phases rounded the
 other way. Fix: phases off the grid and rounded as stored before scoring: bins 11 and 12, -70.5 dBc.
