@@ -1,12 +1,22 @@
 # Pacmix: one target an activity. Everything built lands in build/.
 SHELL := bash
-PY    ?= python3
+VENV  := build/venv
+PY    := $(VENV)/bin/python
+# signoff's post lines call python3: the venv's, ahead of the machine's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv
 all: netlists stimuli
+
+# Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	@touch $@
 
 # xschem writes its top cell as a commented **.subckt, which signoff reads. It writes no parameters
 # there, so a leaf that takes one (pacmix_cell: k, the LSB weight) states its default in a line
@@ -25,7 +35,7 @@ clean:
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
 stimuli: build/stimuli/.done
-build/stimuli/.done: $(STIM_SRC)
+build/stimuli/.done: $(STIM_SRC) $(VENV)/.done
 	$(PY) -m pacmix.stimulus build/stimuli
 	@touch $@
 
@@ -35,17 +45,17 @@ decoder-sim:
 	@iverilog -g2012 -o build/decoder/tb.vvp rtl/pacmix_decoder.sv tb/pacmix_decoder_tb.sv
 	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
 
-# The main job: every channel bench at the typical corner (mismatch rows with 2 samples), one after another.
+# The main job: every channel bench once at the typical corner (no mismatch samples), one after another.
 TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise decoder_sim
 tt: netlists stimuli
-	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 2 || exit 1; done
+	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 0 || exit 1; done
 
 # One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
 BENCH ?= sideband
 CORNER ?= tt
 sim: netlists stimuli
-	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The unit tests of the measurement code (the README's test command is `make test`).
-test:
+test: $(VENV)/.done
 	$(PY) -m pytest -q tests

@@ -2,7 +2,7 @@
 
 Each failure met while designing Pacmix: what failed, why, and what fixed it. Newest last.
 
-## Issue 2: the first cut of the channel
+## The first cut of the channel
 
 **Unit current 5.9% high (pacmix_cell).** A k=16 cell ran 794 uA at tt instead of 750 uA. Cause: M1
 used 8 um fingers while the bias replica is one 4.27 um finger, and narrow-width threshold and
