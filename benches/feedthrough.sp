@@ -1,17 +1,19 @@
-* feedthrough: LO running, code 128 then code 255, each 13.3 ns of settling and 16 LO periods; post prints the
-* LO bin at mid-scale against the full-scale sideband inferred from code 255 (lo_ft_dbc). Mismatch: the row's samples.
+* feedthrough: LO running, code 128 then code 255, each 13.3 ns of settling and 16 LO periods, then the network's slope by .ac;
+* post prints the LO bin at mid-scale against the weaker full-scale sideband inferred from code 255 (lo_ft_dbc). D12.
 .include $ROOT/benches/channel.sp
 .include $ROOT/build/stimuli/feedthrough.sp
-* LO from the bench: 900 MHz, complementary, 50 ps ramps, LO_P rising at t = 0.
-VLOP lo_p 0 pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
-VLON lo_n 0 pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
-* CLK from the bench: 225 MHz, 60 ps ramps, first rise (mid-ramp) at tclk0.
-VCLK clk 0 pulse(0 {vdd} {tclk0-tedge_clk/2} {tedge_clk} {tedge_clk} {ts/2-tedge_clk} {ts})
-VPD pd 0 0
+.include $ROOT/benches/drivers.sp
+VPD pd_in 0 0
+* Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
+IOUTAC outp outn dc 0 ac 1
+.csparam slope_start={f_lo-f_tone} slope_stop={f_lo+f_tone}
 .tran 2p {tstop} 0 10p
 .control
 save v(load) v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run
 write feedthrough.raw
+ac lin 3 $&slope_start $&slope_stop
+set appendwrite
+write feedthrough.raw v(load)
 .endc
 .end

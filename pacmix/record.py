@@ -18,17 +18,88 @@ FULL_SCALE = 255
 POINTS_PER_SAMPLE = 256          # uniform resampling: 57.6 GS/s, far above 2 x (F_LO + Fs)
 LOAD_OHMS = 100.0                # the balun's load
 
-# Bench sources: edges and phases.
-LO_EDGE = 50e-12                 # LO_P / LO_N ramp (0 to 100%) from the bench
-CLK_EDGE = 60e-12                # CLK ramp (0 to 100%)
-D_EDGE = 60e-12                  # ramp of each decoder output D[18:0]
-T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise, tt (a deck parameter)
-T_GATE = 0.13e-9                 # CLK rise to CK rise through pacmix_clkgate at tt (129 ps measured)
-# CLK phase: the first CLK rise (mid-ramp). Measured in the first-cut channel at tt (a celledge run
-# with LOP, LON, CK, Q7 and QB7 saved): LO_P edge to the LOP/LON crossing 252 ps, CLK fall to CK fall
-# 117 ps, CK fall to the Q/QB crossing 133 ps. With T_CLK0 = 0.861 ns the cells' data edges fall
-# 278 ps (a quarter LO period) from the nearest LO edge at tt (design review R6).
-T_CLK0 = 0.861e-9
+# Bench sources: edges and phases. The ideal sources drive kit cells (benches/drivers.sp), and the
+# cells drive the pins, so the ramps below are those at the cells' inputs.
+LO_EDGE = 50e-12                 # LO source ramp (0 to 100%) into each clkinv_4
+CLK_EDGE = 60e-12                # CLK source ramp into the two clkinv_16
+D_EDGE = 60e-12                  # D source ramp into each inv_1
+PD_EDGE = 100e-12                # PD source ramp into the buf_8
+# Driver delays at tt, source mid-ramp to pin mid-rail, measured in the channel (sideband at tt):
+CLK_DRIVER = 0.060e-9            # two clkinv_16 into CLK; the CLK source leads by it, so tclk0 is at the pin
+D_DRIVER = 0.070e-9              # inv_1 into a latch's D; the D sources lead by it
+T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise at the D pin, tt (a deck parameter)
+T_GATE = 0.159e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
+
+# CLK PHASE
+# The cells' data edges (Q/QB crossings) must fall a quarter LO period from the nearest LOP/LON
+# crossing at tt (design review R6). They follow CLK fall by the clock gate (CLK fall to CK fall) and
+# a latch (CK fall to the Q/QB crossing); the LO crossings follow the LO source by its driver cell
+# and pacmix_lodrv. The three delays are measured at tt in the channel (a sideband run with LOP,
+# LON, CK, Q7 and QB7 saved); after any change to the clock gate, latch, LO driver or drivers,
+# measure them again and set them here: T_CLK0 follows.
+LO_TO_CELLS = 0.297e-9           # LO source mid-ramp to the cells' LOP/LON crossing
+CLK_FALL_TO_CK_FALL = 0.134e-9   # CLK pin fall to CK fall
+CK_FALL_TO_DATA = 0.076e-9       # CK fall to the cells' Q/QB crossing
+EARLIEST_CLK0 = 0.8e-9           # room for the drivers' leads before the first CLK rise
+
+
+def clk_phase(lo_to_cells=None, clk_fall_to_ck_fall=None, ck_fall_to_data=None, earliest=EARLIEST_CLK0):
+    """First CLK rise at the pin (mid-rail) that puts the cells' data edges T_LO/4 from the LO edges.
+
+    LO edges reach the cells at LO_EDGE/2 + lo_to_cells + k T_LO/2; period n's data edge at
+    tclk0 + (n + 1/2) TS + clk_fall_to_ck_fall + ck_fall_to_data. Any whole number of half LO
+    periods keeps the distance, so the earliest time at or after `earliest` is taken.
+    """
+    lo = LO_TO_CELLS if lo_to_cells is None else lo_to_cells
+    gate = CLK_FALL_TO_CK_FALL if clk_fall_to_ck_fall is None else clk_fall_to_ck_fall
+    latch = CK_FALL_TO_DATA if ck_fall_to_data is None else ck_fall_to_data
+    half = T_LO / 2
+    base = np.mod(LO_EDGE / 2 + lo + T_LO / 4 - TS / 2 - gate - latch, half)
+    return float(base + half * np.ceil((earliest - base) / half - 1e-9))
+
+
+def lo_edge_distance(tclk0, lo_to_cells=None, clk_fall_to_ck_fall=None, ck_fall_to_data=None):
+    """Distance from the cells' data edge to the nearest LO edge, for a CLK phase (T_LO/4 at best)."""
+    lo = LO_TO_CELLS if lo_to_cells is None else lo_to_cells
+    gate = CLK_FALL_TO_CK_FALL if clk_fall_to_ck_fall is None else clk_fall_to_ck_fall
+    latch = CK_FALL_TO_DATA if ck_fall_to_data is None else ck_fall_to_data
+    data = tclk0 + TS / 2 + gate + latch
+    offset = np.mod(data - LO_EDGE / 2 - lo, T_LO / 2)
+    return float(min(offset, T_LO / 2 - offset))
+
+
+T_CLK0 = clk_phase()
+
+
+def crossings(t, wave, level=0.0, rising=None):
+    """Times at which `wave` crosses `level` (rising, falling or either), by linear interpolation."""
+    t, wave = np.asarray(t, float), np.asarray(wave, float) - level
+    up = (wave[:-1] < 0) & (wave[1:] >= 0)
+    down = (wave[:-1] >= 0) & (wave[1:] < 0)
+    index = np.nonzero(up if rising else down if rising is False else up | down)[0]
+    return t[index] - wave[index] * (t[index + 1] - t[index]) / (wave[index + 1] - wave[index])
+
+
+def placement_delays(t, lop, lon, clk, ck, q, qb, vdd, after=20e-9):
+    """The three delays of the CLK placement from a channel run (LOP, LON, Q, QB of one cell), each
+    the median after `after`: (lo_to_cells, clk_fall_to_ck_fall, ck_fall_to_data)."""
+    lo = crossings(t, np.asarray(lop) - np.asarray(lon))
+    lo = lo[lo > after]
+    lo_to_cells = float(np.median(np.mod(lo - LO_EDGE / 2, T_LO / 2)))
+    clk_falls = crossings(t, clk, vdd / 2, rising=False)
+    ck_falls = crossings(t, ck, vdd / 2, rising=False)
+    data = crossings(t, np.asarray(q) - np.asarray(qb))
+    gate, latch = [], []
+    for fall in clk_falls[clk_falls > after]:
+        following = ck_falls[ck_falls > fall]
+        if following.size:
+            gate.append(following[0] - fall)
+            edges = data[(data > following[0]) & (data < following[0] + TS / 2)]
+            if edges.size:
+                latch.append(edges[0] - following[0])
+    if not gate or not latch:
+        raise ValueError("the run holds no CLK fall followed by a CK fall and a data edge")
+    return lo_to_cells, float(np.median(gate)), float(np.median(latch))
 
 # Benches (samples are CLK periods).
 SIDEBAND = {"settle": 8, "record": 32, "bin": 3}
@@ -36,9 +107,20 @@ SIDEBAND = {"settle": 8, "record": 32, "bin": 3}
 TWOTONE = {"settle": 16, "record": 64, "dbfs": -6.0, "bins": (11, 12), "phases": (3.1916, 2.0135)}
 FEEDTHROUGH = {"settle": 3, "record": 4, "codes": (128, 255)}   # 13.3 ns settling + 16 LO periods per code
 CELLEDGE = {"settle": 4, "record": 8, "codes": (112, 143)}      # unary cell 7 toggles every sample
-WAKEUP = {"pd_fall": 20e-9, "stop": 400e-9, "code": 255, "tolerance": 0.01}
+# The reference (PD low throughout) is periodic at code 255 once its network has settled, so a short
+# run gives it: its level is its mean envelope from settle to reference_stop.
+WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,
+          "reference_stop": 40e-9, "reference_settle": 10e-9, "off_fraction": 0.1}
 # CODE keeps changing in power-down (fixed-seed random codes at 225 MS/s), as the baseband goes on sending.
-POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219}
+# PD rises in the middle of CLK low after a short active lead-in ("lead" CLK periods).
+POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2}
+
+
+def powerdown_pd_rise():
+    """PD rises (at its source) in the middle of CLK low, after the lead-in periods."""
+    return T_CLK0 + (POWERDOWN["lead"] + 0.75) * TS
+
+
 # A code reaches the cells three half-periods after two CK rises: each stimulus runs this many
 # periods past its record, so the record holds only the periodic sequence (no held last word).
 PIPELINE = 3
@@ -94,8 +176,27 @@ def search_twotone(record=64, step=np.pi / 16):
     return best
 
 
-if __name__ == "__main__":
+def main(argv):
+    """`python3 -m pacmix.record`: the two-tone search; `python3 -m pacmix.record placement RAW VDD`:
+    the CLK placement's delays from a channel run that saved lo_p, lop, lon, clk, ck, q7 and qb7."""
+    if len(argv) > 1 and argv[1] == "placement":
+        from . import raw
+        plot = raw.plot(argv[2], "transient")
+        delays = placement_delays(plot.scale, plot["v(xdut.lop)"], plot["v(xdut.lon)"], plot["v(clk)"], plot["v(ck)"],
+                                  plot["v(xdut.q7)"], plot["v(xdut.qb7)"], float(argv[3]))
+        names = ("LO_TO_CELLS", "CLK_FALL_TO_CK_FALL", "CK_FALL_TO_DATA")
+        for name, value in zip(names, delays):
+            print(f"{name} = {value * 1e9:.4f} ns")
+        tclk0 = clk_phase(*delays)
+        print(f"T_CLK0 = {tclk0 * 1e9:.4f} ns (now {T_CLK0 * 1e9:.4f} ns); data edges "
+              f"{lo_edge_distance(T_CLK0, *delays) * 1e12:.0f} ps from the LO edges with the present T_CLK0")
+        return
     worst, (f1, f2, p1, p2) = search_twotone()
     print(f"bins ({f1}, {f2}), phases ({p1}, {p2}): code-DFT IMD3 {worst:.1f} dBc")
     codes = twotone_codes((f1, f2), (p1, p2))
     print(f"ideal hold and LO: {ideal_imd3(codes, TWOTONE['record'], (f1, f2), TWOTONE['settle'])[0]:.1f} dBc")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv)

@@ -63,5 +63,5 @@ def mean_over(plot, vector, start, stop):
 def run(main):
     try:
         main()
-    except (raw.RawError, spectrum.SpectrumError, stimulus.StimulusError) as error:
+    except (raw.RawError, spectrum.SpectrumError, stimulus.StimulusError, ValueError) as error:
         fail(str(error))

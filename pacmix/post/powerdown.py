@@ -1,16 +1,60 @@
-"""powerdown: mean current that the IP draws in power-down over the last 20 CLK periods, with PD high
-from t = 0, LO and CLK running and CODE changing at 225 MS/s (the decoder's outputs come from its RTL,
-clocked by the parked CK). The reference has its own supply and is not counted.
+"""powerdown: mean current that the IP draws in power-down over the last 20 CLK periods, with LO and
+CLK running and CODE changing at 225 MS/s (the decoder's outputs come from its RTL, clocked by the
+parked CK). PD rises in the middle of CLK low after a short active lead-in, and ck_park_ns is the
+time from PD to CK crossing mid-rail (the clock gate's PD pull-down parks CK high). The reference
+has its own supply and is not counted.
 
-ipd_ua is the VDD current plus the mean currents drawn from the bench's drivers of LO_P, LO_N, CLK, PD
-and D0..D18. The input pins count because the running LO and CLK push charge through the input
-stages' junctions into VDD: VDD alone can read below zero while the drivers supply that charge, and
-the IP still costs it. ivdd_ua and iin_ua print the two parts."""
+ipd_ua is the VDD current plus the mean currents into the input pins LO_P, LO_N, CLK, PD and
+D0..D18, each through a zero-volt ammeter on the bench side of the pin. The input pins count
+because the running LO and CLK push charge through the input stages' junctions into VDD: VDD alone
+can read below zero while the drivers supply that charge, and the IP still costs it. ivdd_ua and
+iin_ua print the two parts."""
 
-from .. import record, stimulus
-from . import figure, mean_over, retimed, run, transient
+import numpy as np
 
-INPUTS = ["vlop", "vlon", "vclk", "vpd"] + [f"vd{bit}" for bit in range(stimulus.BITS)]
+from .. import record, spectrum, stimulus
+from . import figure, retimed, run, transient, vdd
+
+PINS = ["valop", "valon", "vaclk", "vapd"] + [f"vad{bit}" for bit in range(stimulus.BITS)]
+
+
+class PowerdownError(ValueError):
+    """The record cannot show the power-down figures."""
+
+
+def mean_current(t, current, start, stop):
+    """Mean of a current over [start, stop) on a 1 ps grid: ngspice's steps crowd at the edges."""
+    points = max(1000, int(round((stop - start) / 1e-12)))
+    return float(np.mean(spectrum.uniform(t, current, start, stop, points)))
+
+
+def powerdown_current(supply_mean, pin_means):
+    """(supply, inputs, total) in A drawn by the IP. ngspice's i(vdd) is negative while VDD supplies
+    current; each pin's ammeter reads positive for current into the pin."""
+    supply = -float(supply_mean)
+    inputs = float(np.sum(pin_means))
+    values = (supply, inputs, supply + inputs)
+    if not all(np.isfinite(values)):
+        raise PowerdownError("a power-down current is not a number")
+    return values
+
+
+def rising_edge(t, wave, level, after=0.0):
+    """First time after `after` that `wave` rises through `level`."""
+    t, wave = np.asarray(t, float), np.asarray(wave, float) - level
+    found = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0) & (t[1:] > after))[0]
+    if found.size == 0:
+        raise PowerdownError("no rising edge through mid-rail")
+    i = found[0]
+    return float(t[i] - wave[i] * (t[i + 1] - t[i]) / (wave[i + 1] - wave[i]))
+
+
+def park_time(t, pd, ck, supply):
+    """Time from PD rising through mid-rail to CK rising through mid-rail; CK must be low at PD's edge."""
+    since = rising_edge(t, pd, supply / 2)
+    if np.interp(since, t, ck) >= supply / 2:
+        raise PowerdownError("CK was already high when PD rose, so the record cannot show its parking")
+    return rising_edge(t, ck, supply / 2, since) - since
 
 
 def main():
@@ -18,11 +62,14 @@ def main():
     retimed(plot)
     stop = record.POWERDOWN["stop"]
     start = stop - record.POWERDOWN["periods"] * record.TS
-    supply = -mean_over(plot, "i(vdd)", start, stop)
-    inputs = -sum(mean_over(plot, f"i({name})", start, stop) for name in INPUTS)
+    supply_mean = mean_current(plot.scale, plot["i(vdd)"], start, stop)
+    pin_means = [mean_current(plot.scale, plot[f"i({name})"], start, stop) for name in PINS]
+    supply, inputs, total = powerdown_current(supply_mean, pin_means)
     figure("ivdd_ua", supply * 1e6)
     figure("iin_ua", inputs * 1e6)
-    figure("ipd_ua", (supply + inputs) * 1e6)
+    figure("ipd_ua", total * 1e6)
+    figure("iref_ua", mean_current(plot.scale, plot["i(vairef)"], start, stop) * 1e6)
+    figure("ck_park_ns", park_time(plot.scale, plot["v(pd)"], plot["v(ck)"], vdd()) * 1e9)
 
 
 if __name__ == "__main__":
