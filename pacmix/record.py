@@ -23,23 +23,24 @@ LOAD_OHMS = 100.0                # the balun's load
 LO_EDGE = 50e-12                 # LO source ramp (0 to 100%) into each clkinv_4
 CLK_EDGE = 60e-12                # CLK source ramp into the two clkinv_16
 D_EDGE = 60e-12                  # D source ramp into each inv_1
-PD_EDGE = 100e-12                # PD source ramp into the buf_8
+PD_EDGE = 60e-12                 # PD source ramp into the buf_8: at 100 ps its corners met the LO's and stalled ngspice
 # Driver delays at tt, source mid-ramp to pin mid-rail, measured in the channel (sideband at tt):
-CLK_DRIVER = 0.060e-9            # two clkinv_16 into CLK; the CLK source leads by it, so tclk0 is at the pin
+CLK_DRIVER = 0.053e-9            # two clkinv_16 into CLK; the CLK source leads by it, so tclk0 is at the pin
 D_DRIVER = 0.070e-9              # inv_1 into a latch's D; the D sources lead by it
 T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise at the D pin, tt (a deck parameter)
-T_GATE = 0.159e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
+T_GATE = 0.144e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
 
 # CLK PHASE
 # The cells' data edges (Q/QB crossings) must fall a quarter LO period from the nearest LOP/LON
 # crossing at tt (design review R6). They follow CLK fall by the clock gate (CLK fall to CK fall) and
 # a latch (CK fall to the Q/QB crossing); the LO crossings follow the LO source by its driver cell
-# and pacmix_lodrv. The three delays are measured at tt in the channel (a sideband run with LOP,
-# LON, CK, Q7 and QB7 saved); after any change to the clock gate, latch, LO driver or drivers,
-# measure them again and set them here: T_CLK0 follows.
-LO_TO_CELLS = 0.297e-9           # LO source mid-ramp to the cells' LOP/LON crossing
-CLK_FALL_TO_CK_FALL = 0.134e-9   # CLK pin fall to CK fall
-CK_FALL_TO_DATA = 0.076e-9       # CK fall to the cells' Q/QB crossing
+# and pacmix_lodrv. The three delays below are measured at tt in the channel: after any change to
+# the clock gate, latch, LO driver or bench drivers, run sideband at tt (it saves LOP, LON, CLK,
+# CK, Q7 and QB7), then `python3 -m pacmix.record placement RAW 1.8` on its raw file prints them
+# and the T_CLK0 they give; set them here and remake the stimuli.
+LO_TO_CELLS = 0.2975e-9          # LO source mid-ramp to the cells' LOP/LON crossing
+CLK_FALL_TO_CK_FALL = 0.1206e-9  # CLK pin fall to CK fall
+CK_FALL_TO_DATA = 0.0760e-9      # CK fall to the cells' Q/QB crossing
 EARLIEST_CLK0 = 0.8e-9           # room for the drivers' leads before the first CLK rise
 
 
@@ -112,8 +113,10 @@ CELLEDGE = {"settle": 4, "record": 8, "codes": (112, 143)}      # unary cell 7 t
 WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,
           "reference_stop": 40e-9, "reference_settle": 10e-9, "off_fraction": 0.1}
 # CODE keeps changing in power-down (fixed-seed random codes at 225 MS/s), as the baseband goes on sending.
-# PD rises in the middle of CLK low after a short active lead-in ("lead" CLK periods).
-POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2}
+# PD is high from t = 0, since the nodes that power-down leaves floating take microseconds to settle
+# after PD rises. A short second analysis parks CK: PD rises in the middle of CLK low after "lead"
+# active CLK periods, and the run stops "park_stop" later.
+POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2, "park_stop": 3e-9}
 
 
 def powerdown_pd_rise():

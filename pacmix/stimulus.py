@@ -34,7 +34,6 @@ def benches():
     wake_periods = int(np.ceil((rec.WAKEUP["stop"] - rec.T_CLK0) / rec.TS)) + 1
     pd_wake = [1 if rec.T_CLK0 + n * rec.TS < rec.WAKEUP["pd_fall"] else 0 for n in range(wake_periods)]
     down_periods = int(np.ceil((rec.POWERDOWN["stop"] - rec.T_CLK0) / rec.TS)) + 1
-    pd_down = [1 if rec.T_CLK0 + n * rec.TS > rec.powerdown_pd_rise() else 0 for n in range(down_periods)]
     return {
         "sideband": ([0] * len(rec.sideband_codes()), list(rec.sideband_codes())),
         "twotone": ([0] * len(rec.twotone_codes()), list(rec.twotone_codes())),
@@ -42,7 +41,7 @@ def benches():
         "celledge": ([0] * (edge["settle"] + edge["record"] + rec.PIPELINE),
                      [edge["codes"][n % 2] for n in range(edge["settle"] + edge["record"] + rec.PIPELINE)]),
         "wakeup": (pd_wake, [rec.WAKEUP["code"]] * wake_periods),
-        "powerdown": (pd_down, list(np.random.default_rng(rec.POWERDOWN["seed"]).integers(0, 256, down_periods))),
+        "powerdown": ([1] * down_periods, list(np.random.default_rng(rec.POWERDOWN["seed"]).integers(0, 256, down_periods))),
     }
 
 
@@ -146,7 +145,8 @@ def extra_params(bench):
     if bench == "wakeup":
         return [f".param tpd_fall={rec.WAKEUP['pd_fall']:.6e} tstop_ref={rec.WAKEUP['reference_stop'] + 0.1e-9:.6e}"]
     if bench == "powerdown":
-        return [f".param tpd_rise={rec.powerdown_pd_rise():.6e}"]
+        rise = rec.powerdown_pd_rise()
+        return [f".param tpd_rise={rise:.6e} tstop_park={rise + rec.POWERDOWN['park_stop']:.6e}"]
     if bench == "feedthrough":
         tone = rec.SIDEBAND["bin"] / rec.SIDEBAND["record"] * rec.FS
         return [f".param f_lo={rec.F_LO:.9e} f_tone={tone:.9e}"]

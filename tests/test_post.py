@@ -329,3 +329,11 @@ def test_clk_phase_puts_data_a_quarter_lo_period_from_the_lo():
         assert tclk0 >= record.EARLIEST_CLK0
         assert record.lo_edge_distance(tclk0, lo, gate, latch) == pytest.approx(record.T_LO / 4, abs=1e-15)
         assert record.lo_edge_distance(tclk0 + 0.1e-9, lo, gate, latch) == pytest.approx(record.T_LO / 4 - 0.1e-9, abs=1e-15)
+
+
+def test_mean_from_an_integrated_charge():
+    # 0.4 uA into 1 pF for 88.9 ns: 35.6 mV; a ripple that ends where it starts adds nothing.
+    t = np.linspace(0, 300e-9, 30001)
+    charge_v = 0.4e-6 * t / 1e-12 + 0.05 * np.sin(2 * np.pi * t / record.TS)
+    start, stop = 300e-9 - 20 * record.TS, 300e-9
+    assert powerdown.mean_from_charge(t, charge_v, start, stop) == pytest.approx(0.4e-6, rel=1e-4)

@@ -1,19 +1,21 @@
-"""powerdown: mean current that the IP draws in power-down over the last 20 CLK periods, with LO and
-CLK running and CODE changing at 225 MS/s (the decoder's outputs come from its RTL, clocked by the
-parked CK). PD rises in the middle of CLK low after a short active lead-in, and ck_park_ns is the
-time from PD to CK crossing mid-rail (the clock gate's PD pull-down parks CK high). The reference
-has its own supply and is not counted.
+"""powerdown: mean current that the IP draws in power-down over the last 20 CLK periods, with PD
+high from t = 0, LO and CLK running and CODE changing at 225 MS/s (the decoder's outputs come from
+its RTL, clocked by the parked CK). In a short second run PD rises in the middle of CLK low after an
+active lead-in, and ck_park_ns is the time from PD to CK crossing mid-rail (the clock gate's PD
+pull-down parks CK high). The reference has its own supply and is not counted.
 
 ipd_ua is the VDD current plus the mean currents into the input pins LO_P, LO_N, CLK, PD and
-D0..D18, each through a zero-volt ammeter on the bench side of the pin. The input pins count
+D0..D18, each through a zero-volt ammeter on the bench side of the pin. The means are charges over
+the window, from the deck's integrators (a trapezoid of the saved currents is off by about 0.3 uA,
+since ngspice restarts its integration at every source corner). The input pins count
 because the running LO and CLK push charge through the input stages' junctions into VDD: VDD alone
 can read below zero while the drivers supply that charge, and the IP still costs it. ivdd_ua and
 iin_ua print the two parts."""
 
 import numpy as np
 
-from .. import record, spectrum, stimulus
-from . import figure, retimed, run, transient, vdd
+from .. import raw, record, spectrum, stimulus
+from . import fail, figure, folder, retimed, run, vdd
 
 PINS = ["valop", "valon", "vaclk", "vapd"] + [f"vad{bit}" for bit in range(stimulus.BITS)]
 
@@ -26,6 +28,11 @@ def mean_current(t, current, start, stop):
     """Mean of a current over [start, stop) on a 1 ps grid: ngspice's steps crowd at the edges."""
     points = max(1000, int(round((stop - start) / 1e-12)))
     return float(np.mean(spectrum.uniform(t, current, start, stop, points)))
+
+
+def mean_from_charge(t, charge, start, stop):
+    """Mean current over [start, stop) from an integrated charge (the deck's 1 pF integrators)."""
+    return float((np.interp(stop, t, charge) - np.interp(start, t, charge)) * 1e-12 / (stop - start))
 
 
 def powerdown_current(supply_mean, pin_means):
@@ -58,18 +65,23 @@ def park_time(t, pd, ck, supply):
 
 
 def main():
-    plot = transient("powerdown", "powerdown")
+    plots = [one for one in raw.read(folder() / "powerdown.raw") if one.name.lower().startswith("transient")]
+    if len(plots) != 2:
+        fail(f"powerdown.raw holds {len(plots)} transient plots, not the power-down run and the parking run")
+    plot, parking = plots
+    raw.require_stop(plot, stimulus.stop_time("powerdown"), "the powerdown run")
+    raw.require_stop(parking, record.powerdown_pd_rise() + record.POWERDOWN["park_stop"], "the parking run")
     retimed(plot)
     stop = record.POWERDOWN["stop"]
     start = stop - record.POWERDOWN["periods"] * record.TS
-    supply_mean = mean_current(plot.scale, plot["i(vdd)"], start, stop)
-    pin_means = [mean_current(plot.scale, plot[f"i({name})"], start, stop) for name in PINS]
+    supply_mean = mean_from_charge(plot.scale, plot["v(qvdd)"], start, stop)
+    pin_means = [mean_from_charge(plot.scale, plot["v(qpins)"], start, stop)]
     supply, inputs, total = powerdown_current(supply_mean, pin_means)
     figure("ivdd_ua", supply * 1e6)
     figure("iin_ua", inputs * 1e6)
     figure("ipd_ua", total * 1e6)
     figure("iref_ua", mean_current(plot.scale, plot["i(vairef)"], start, stop) * 1e6)
-    figure("ck_park_ns", park_time(plot.scale, plot["v(pd)"], plot["v(ck)"], vdd()) * 1e9)
+    figure("ck_park_ns", park_time(parking.scale, parking["v(pd)"], parking["v(ck)"], vdd()) * 1e9)
 
 
 if __name__ == "__main__":
