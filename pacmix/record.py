@@ -111,7 +111,7 @@ CELLEDGE = {"settle": 4, "record": 8, "codes": (112, 143)}      # unary cell 7 t
 # The reference (PD low throughout) is periodic at code 255 once its network has settled, so a short
 # run gives it: its level is its mean envelope from settle to reference_stop.
 WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,
-          "reference_stop": 40e-9, "reference_settle": 10e-9, "off_fraction": 0.1}
+          "reference_stop": 40e-9, "reference_settle": 15e-9, "off_fraction": 0.1}
 # CODE keeps changing in power-down (fixed-seed random codes at 225 MS/s), as the baseband goes on sending.
 # PD is high from t = 0, since the nodes that power-down leaves floating take microseconds to settle
 # after PD rises. A short second analysis parks CK: PD rises in the middle of CLK low after "lead"

@@ -28,11 +28,24 @@ def test_hold_loss_of_the_sideband_tone():
 
 def test_feedthrough_against_the_weaker_sideband():
     hold = feedthrough.hold_loss_db(3, 32)
-    # Full-scale carrier -5 dBm: sidebands -11.0206 dBm less the hold, and the network's slope.
-    got = feedthrough.feedthrough_dbc(-50.0, -5.0, hold, (-0.30, 0.10))
-    assert got == pytest.approx(-50.0 - (-5.0 - 6.0206 - 0.1258 - 0.30), abs=0.002)
-    # either order of the slope's sides
-    assert feedthrough.feedthrough_dbc(-50.0, -5.0, hold, (0.10, -0.30)) == pytest.approx(got, abs=1e-9)
+    # Full-scale carrier -5 dBm: sidebands -11.0206 dBm less the hold; the lower one 0.11 dB further
+    # down by the folded images and 0.30 dB by the network, the upper one up by 0.12 and 0.10 dB.
+    got = feedthrough.feedthrough_dbc(-50.0, -5.0, hold, (-0.11, 0.12), (-0.30, 0.10))
+    assert got == pytest.approx(-50.0 - (-5.0 - 6.0206 - 0.1258 - 0.41), abs=0.002)
+    # the weaker side wherever it is
+    assert feedthrough.feedthrough_dbc(-50.0, -5.0, hold, (0.12, -0.11), (0.10, -0.30)) == pytest.approx(got, abs=1e-9)
+    upper_weaker = feedthrough.feedthrough_dbc(-50.0, -5.0, hold, (0.12, -0.11), (0.0, 0.0))
+    assert upper_weaker == pytest.approx(-50.0 - (-5.0 - 6.0206 - 0.1258 - 0.11), abs=0.002)
+
+
+def test_ideal_sidebands_part_as_the_channel_measured():
+    # The sideband bench at tt (kit drivers, this placement) read USB -7.799 and LSB -8.032 dBm: the
+    # lower 0.233 dB weaker. The ideal model's departures give 0.233 dB, and their powers average
+    # to the plain hold within 0.05 dB.
+    lower, upper = feedthrough.ideal_departure_db()
+    assert upper - lower == pytest.approx(0.233, abs=0.02)
+    mean_power = (10 ** (lower / 10) + 10 ** (upper / 10)) / 2
+    assert 10 * np.log10(mean_power) == pytest.approx(0.0, abs=0.05)
 
 
 def test_network_slope_from_the_ac_points():

@@ -1,8 +1,10 @@
 """feedthrough: LO feedthrough at mid-scale against the weaker full-scale sideband, with the LO
 running (design review D12). Each code holds 16 LO periods after 13.3 ns of settling at the balun
 load; the full-scale sideband is inferred from the code-255 carrier: a full-scale sine puts half
-its amplitude in each sideband (6.02 dB), less the hold's sinc at the sideband bench's tone, and
-the network passes LO - f and LO + f with the slope that the deck's .ac measures."""
+its amplitude in each sideband (6.02 dB), less the hold's sinc at the sideband bench's tone. Two
+things part the sidebands: the hold's images at 2 LO -+ f, which the LO folds onto LO -+ f with
+a phase set by where the data edges fall in the LO period (the ideal mixing-DAC model gives each
+sideband's departure), and the network's slope, which the deck's .ac measures."""
 
 import numpy as np
 
@@ -26,9 +28,32 @@ def network_slope_db(response):
     return float(spectrum.db(response[0] / response[1])), float(spectrum.db(response[2] / response[1]))
 
 
-def feedthrough_dbc(lo_mid_dbm, lo_full_dbm, hold_db, slope_db):
-    """LO bin at mid-scale against the weaker full-scale sideband, in dBc."""
-    weaker = lo_full_dbm - HALF_DB + hold_db + min(slope_db)
+def ideal_departure_db(tone_bin=None, samples=None):
+    """(lower, upper): each sideband of the ideal mixing-DAC's full-scale sine against the ideal
+    code-255 carrier, less -6.02 dB and the hold's loss, with the data and LO edges where the CLK
+    placement puts them at the cells."""
+    tone_bin = tone_bin or record.SIDEBAND["bin"]
+    samples = samples or record.SIDEBAND["record"]
+    points = samples * record.POINTS_PER_SAMPLE
+    t = np.arange(points) * record.TS / record.POINTS_PER_SAMPLE
+    data_edge = np.mod(record.T_CLK0 + record.TS / 2 + record.CLK_FALL_TO_CK_FALL + record.CK_FALL_TO_DATA, record.TS)
+    n = np.arange(-1, samples + 1)
+    codes = np.round(record.FULL_SCALE / 2 * (1 + np.sin(2 * np.pi * tone_bin * n / samples)))
+    edges = n * record.TS + data_edge
+    lo_rise = record.LO_EDGE / 2 + record.LO_TO_CELLS
+    sine = spectrum.bins(spectrum.ideal_output(t, codes, edges, record.T_LO, lo_rise))
+    carrier = spectrum.bins(spectrum.ideal_output(t, np.full(codes.shape, record.FULL_SCALE), edges, record.T_LO, lo_rise))
+    upper, lower = spectrum.sidebands(sine, 4 * samples, tone_bin)
+    plain = -HALF_DB + hold_loss_db(tone_bin, samples)
+    reference = carrier[4 * samples]
+    return float(spectrum.db(lower / reference) - plain), float(spectrum.db(upper / reference) - plain)
+
+
+def feedthrough_dbc(lo_mid_dbm, lo_full_dbm, hold_db, departure_db, slope_db):
+    """LO bin at mid-scale against the weaker full-scale sideband, in dBc; departure_db and slope_db
+    are (lower, upper) pairs."""
+    sides = [departure + slope for departure, slope in zip(departure_db, slope_db)]
+    weaker = lo_full_dbm - HALF_DB + hold_db + min(sides)
     return float(lo_mid_dbm - weaker)
 
 
@@ -46,11 +71,12 @@ def main():
         fail(f"feedthrough.raw holds {len(plots)} AC plots, not the network's slope")
     slope = network_slope_db(plots[0]["v(load)"])
     hold_db = hold_loss_db(record.SIDEBAND["bin"], record.SIDEBAND["record"])
+    departure = ideal_departure_db()
     figure("lo_mid_dbm", mid)
     figure("lo_full_dbm", full)
-    figure("slope_lsb_db", slope[0])
-    figure("slope_usb_db", slope[1])
-    figure("lo_ft_dbc", feedthrough_dbc(mid, full, hold_db, slope))
+    figure("lsb_full_dbm", full - HALF_DB + hold_db + departure[0] + slope[0])
+    figure("usb_full_dbm", full - HALF_DB + hold_db + departure[1] + slope[1])
+    figure("lo_ft_dbc", feedthrough_dbc(mid, full, hold_db, departure, slope))
 
 
 if __name__ == "__main__":

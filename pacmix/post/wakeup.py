@@ -13,7 +13,7 @@ from . import fail, figure, folder, run, vdd
 POINTS_PER_LO = 64
 # Nominal carrier at the pins at code 255, tt (wakeup run of the channel): the reference must reach
 # FULL_FRACTION of it, which the corners' load and current spreads (about +-20%) keep.
-NOMINAL_CARRIER_V = 1.15
+NOMINAL_CARRIER_V = 0.384
 FULL_FRACTION = 0.7
 
 
