@@ -10,8 +10,9 @@
 VPD pd_in 0 pwl(0 {vdd*(1-park)} {tpd_rise-tedge_pd/2} {vdd*(1-park)} {tpd_rise+tedge_pd/2} {vdd})
 * CHARGE INTEGRATORS
 * ngspice restarts its integration with backward Euler after every source corner, so a trapezoid of
-* the saved currents misreads each edge's charge, by some 0.3 uA in a power-down mean. These 1 pF
-* capacitors integrate VDD's current and the pins' (ngspice's signs) by the devices' own method.
+* the saved currents misreads each edge's charge: at ff_hot it gave VDD 0.35 uA and the pins -0.40 uA
+* for 0.13 and 0.00 uA. These 1 pF capacitors integrate VDD's current and the pins' (ngspice's
+* signs) by the devices' own method.
 BQVDD 0 qvdd I=i(vdd)
 CQVDD qvdd 0 1p
 RQVDD qvdd 0 1e12
