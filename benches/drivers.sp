@@ -9,8 +9,8 @@ VBENCH vbench 0 {vdd}
 
 * LO_P, LO_N
 * clkinv_4 (balanced pull-up and pull-down) into the LO driver's first stage (pfet 10/0.18, nfet
-* 3/0.15 and wire): about 50 ps edges (10-90%), where clkinv_8 gave 32/25 ps. Inputs complementary,
-* so LO_P rises first.
+* 3/0.15 and wire): 49/39 ps edges (10-90%, tt), where clkinv_8 gave 32/25 ps. Inputs
+* complementary, so LO_P rises first.
 VLOPIN lo_p_in 0 pulse({vdd} {vdd*clocks_stopped} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
 VLONIN lo_n_in 0 pulse(0 {vdd*(1-clocks_stopped)} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
 XDRVLOP lo_p_in 0 0 vbench vbench lo_p_out sky130_fd_sc_hd__clkinv_4
@@ -20,20 +20,22 @@ VALON lo_n_out lo_n 0
 
 * CLK
 * Two clkinv_16 in parallel: the clock gate's CLK input (pfet 140/0.15 into a series node, nfet
-* 24/0.15) takes about 0.3 pF with Miller, on which one clkinv_16 gave 127/100 ps edges (10-90%);
-* two give about 60 ps. Input inverted, first CLK rise at the pin (mid-rail) at tclk0.
+* 24/0.15) takes about 0.3 pF with Miller, on which one clkinv_16 gave 127/100 ps edges (10-90%,
+* tt); two give 67/54 ps. Input inverted, first CLK rise at the pin (mid-rail) at tclk0.
 VCLKIN clk_in 0 pulse({vdd} {vdd*clocks_stopped} {tclk0-tedge_clk/2-tclk_drv} {tedge_clk} {tedge_clk} {ts/2-tedge_clk} {ts})
 XDRVCLKA clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_16
 XDRVCLKB clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_16
 VACLK clk_out clk 0
 
 * PD
-* buf_8: PD gates the clock gate's 140/0.18 pull-up pfet, the LO driver and the bias, about 270 fF.
+* buf_8: PD gates the clock gate's 140/0.18 pull-up pfet, the LO driver and the bias: 0.4 ns edges
+* (10-90%, tt), which ck_park_ns counts from mid-rail.
 XDRVPD pd_in 0 0 vbench vbench pd_out sky130_fd_sc_hd__buf_8
 VAPD pd_out pd 0
 
 * D0..D18
-* inv_1, as the decoder's output flops would drive them: each latch input is about 25 fF.
+* inv_1, as the decoder's output flops would drive them, into a latch input of about 25 fF:
+* 330/120 ps edges (10-90%, tt).
 XDRVD0 din0 0 0 vbench vbench dout0 sky130_fd_sc_hd__inv_1
 XDRVD1 din1 0 0 vbench vbench dout1 sky130_fd_sc_hd__inv_1
 XDRVD2 din2 0 0 vbench vbench dout2 sky130_fd_sc_hd__inv_1
