@@ -1,5 +1,5 @@
-* celledge: unary cell 7 toggled every sample (codes 112/143) with the LO running; post prints the lowest quad
-* source node (va_min_v), the lowest data-pair source node (vc_min_v) and the tail current's dip (tail_dip_pct). R1.
+* celledge: unary cell 7 toggled every sample (codes 112/143) with the LO running: its source nodes, M1 and M2 margins,
+* VBC ripple at the array and the data edges' distance to the LO crossings (R1, D1, D2, D5).
 .include $ROOT/benches/channel.sp
 .include $ROOT/build/stimuli/celledge.sp
 * LO from the bench: 900 MHz, complementary, 50 ps ramps, LO_P rising at t = 0.
@@ -10,7 +10,10 @@ VCLK clk 0 pulse(0 {vdd} {tclk0-tedge_clk/2} {tedge_clk} {tedge_clk} {ts/2-tedge
 VPD pd 0 0
 .tran 2p {tstop} 0 10p
 .control
-save v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(xdut.xarr.xu7.a) v(xdut.xarr.xu7.b) v(xdut.xarr.xu7.c) @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
+save v(xdut.xarr.xu7.a) v(xdut.xarr.xu7.b) v(xdut.xarr.xu7.c) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(xdut.vbc)
+save @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarr.xu7.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarr.xu7.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 run
 write celledge.raw
 .endc

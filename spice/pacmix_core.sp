@@ -39,7 +39,52 @@ cwlop LOP VSS 12f
 cwlon LON VSS 12f
 cwop OUTP VSS 12f
 cwon OUTN VSS 12f
-* Clock and data from the latches to the cells: 19 runs of about 40 um, and the CK/CKB spine of 300 um.
-cwck CK VSS 60f
-cwckb CKB VSS 60f
+* Wire estimates on metal 2 at 0.2 fF/um until the core is drawn (design review D5).
+* CK, CKB: a 300 um spine plus 19 drops of 10 um to the latches, 490 um: 100 fF each.
+cwck CK VSS 100f
+cwckb CKB VSS 100f
+* Q, QB: 19 runs of about 40 um from each latch to its cell's data pair: 8 fF each.
+cwq0 Q0 VSS 8f
+cwq1 Q1 VSS 8f
+cwq2 Q2 VSS 8f
+cwq3 Q3 VSS 8f
+cwq4 Q4 VSS 8f
+cwq5 Q5 VSS 8f
+cwq6 Q6 VSS 8f
+cwq7 Q7 VSS 8f
+cwq8 Q8 VSS 8f
+cwq9 Q9 VSS 8f
+cwq10 Q10 VSS 8f
+cwq11 Q11 VSS 8f
+cwq12 Q12 VSS 8f
+cwq13 Q13 VSS 8f
+cwq14 Q14 VSS 8f
+cwq15 Q15 VSS 8f
+cwq16 Q16 VSS 8f
+cwq17 Q17 VSS 8f
+cwq18 Q18 VSS 8f
+cwqb0 QB0 VSS 8f
+cwqb1 QB1 VSS 8f
+cwqb2 QB2 VSS 8f
+cwqb3 QB3 VSS 8f
+cwqb4 QB4 VSS 8f
+cwqb5 QB5 VSS 8f
+cwqb6 QB6 VSS 8f
+cwqb7 QB7 VSS 8f
+cwqb8 QB8 VSS 8f
+cwqb9 QB9 VSS 8f
+cwqb10 QB10 VSS 8f
+cwqb11 QB11 VSS 8f
+cwqb12 QB12 VSS 8f
+cwqb13 QB13 VSS 8f
+cwqb14 QB14 VSS 8f
+cwqb15 QB15 VSS 8f
+cwqb16 QB16 VSS 8f
+cwqb17 QB17 VSS 8f
+cwqb18 QB18 VSS 8f
+* VBN, VBC: about 100 um from the bias to the array's end: 20 fF each.
+cwvbn VBN VSS 20f
+cwvbc VBC VSS 20f
+* PD: about 300 um across the core to the clock gate, LO driver and bias: 60 fF.
+cwpd PD VSS 60f
 .ends pacmix_core

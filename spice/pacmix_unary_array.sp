@@ -37,4 +37,10 @@ cwoutn OUTN VSS 60f
 * edge, about 40 fF each (small beside the 15 current-source gates, about 6 pF on VBN).
 cwvbn VBN VSS 40f
 cwvbc VBC VSS 40f
+* VBC decoupling above the source row (D2): 4 MIM units of 20 x 20 um, 0.81 pF each (2 fF/um2 less
+* the edge trim), 3.2 pF beside the cascodes' 4 pF of gate; VBN takes none (P2).
+xcvbc0 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
+xcvbc1 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
+xcvbc2 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
+xcvbc3 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1
 .ends pacmix_unary_array

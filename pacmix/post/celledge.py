@@ -1,12 +1,51 @@
-"""celledge: unary cell 7 of the channel, toggled every sample (codes 112 and 143) with the LO
-running: the lowest voltage of its quad source nodes A and B (va_min_v) and of the data pair's
-source node C (vc_min_v) through every LO and data edge of the record, and the deepest dip of its
-current source's drain current below its record mean (tail_dip_pct). Design review R1."""
-
 import numpy as np
 
 from .. import spectrum, stimulus
-from . import figure, retimed, run, transient
+from . import fail, figure, retimed, run, transient
+
+CELL = "xdut.xarr.xu7"
+SOURCE = f"@m.{CELL}.xm1.msky130_fd_pr__nfet_01v8"
+CASCODE = f"@m.{CELL}.xm2.msky130_fd_pr__nfet_01v8"
+
+
+def lowest(*nodes):
+    return float(np.min(np.minimum.reduce([np.asarray(node, float) for node in nodes])))
+
+
+def dip_pct(current):
+    current = np.asarray(current, float)
+    mean = current.mean()
+    if not mean > 0:
+        raise ValueError("the source current is not positive")
+    return float((1 - current.min() / mean) * 100)
+
+
+def margin(vds, vdsat):
+    return float(np.min(np.asarray(vds, float) - np.asarray(vdsat, float)))
+
+
+def ripple_mv(voltage):
+    voltage = np.asarray(voltage, float)
+    return float((voltage.max() - voltage.min()) * 1e3)
+
+
+def crossings(t, difference):
+    """Times where a differential signal changes sign, linearly interpolated."""
+    t, difference = np.asarray(t, float), np.asarray(difference, float)
+    index = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
+    index = index[difference[index] != difference[index + 1]]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def edge_gap_ps(t, data, lo, start, stop):
+    """Least time from a data crossing inside [start, stop) to the nearest LO crossing, in ps."""
+    edges = crossings(t, data)
+    edges = edges[(edges >= start) & (edges < stop)]
+    lo_edges = crossings(t, lo)
+    if len(edges) == 0 or len(lo_edges) < 2:
+        raise ValueError("the record holds no data edge or too few LO edges")
+    return float(np.min(np.abs(edges[:, None] - lo_edges[None, :])) * 1e12)
 
 
 def main():
@@ -18,12 +57,17 @@ def main():
     def window(vector):
         return spectrum.uniform(plot.scale, plot[vector], start, stop, points)
 
-    node_a = np.minimum(window("v(xdut.xarr.xu7.a)"), window("v(xdut.xarr.xu7.b)"))
-    node_c = window("v(xdut.xarr.xu7.c)")
-    tail = window("i(@m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id])")
-    figure("va_min_v", float(node_a.min()))
-    figure("vc_min_v", float(node_c.min()))
-    figure("tail_dip_pct", float((1 - tail.min() / tail.mean()) * 100) if tail.mean() > 0 else float("nan"))
+    try:
+        figure("va_min_v", lowest(window(f"v({CELL}.a)"), window(f"v({CELL}.b)")))
+        figure("vc_min_v", lowest(window(f"v({CELL}.c)")))
+        figure("tail_dip_pct", dip_pct(window(f"i({SOURCE}[id])")))
+        figure("m1_margin_v", margin(window(f"v({SOURCE}[vds])"), window(f"v({SOURCE}[vdsat])")))
+        figure("m2_margin_v", margin(window(f"v({CASCODE}[vds])"), window(f"v({CASCODE}[vdsat])")))
+        figure("vbc_ripple_mv", ripple_mv(window("v(xdut.vbc)")))
+        figure("edge_gap_ps", edge_gap_ps(plot.scale, plot["v(xdut.q7)"] - plot["v(xdut.qb7)"],
+                                          plot["v(xdut.lop)"] - plot["v(xdut.lon)"], start, stop))
+    except ValueError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":
