@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VSS}
 T {MN1 W=24 L=0.15 nf=5: NOR pull-down from CLK, 24 um: CKB fall as fast as its rise} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN2 L=0.15 W=48 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN2 L=0.15 W=96 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l13 lab=CKB}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 lab=VSS}
-T {MN2 W=24 L=0.15 nf=5: NOR pull-down from PD, as strong as MN1: CK parks high within 0.3 ns of PD rise (D6; 2 um took 1.7 ns at ss_hot)} 60 540 0 0 0.2 0.2 {}
+T {MN2 W=96 L=0.15 nf=20: NOR pull-down from PD, 4 x MN1 to beat the PD pfet still on as PD rises: CK parks high 0.21 to 0.26 ns after PD at the slow corners (D6; 2 um took 1.7 ns); PD takes 0.45 pF in all, a buf_8 (0.33 ns at ss_cold through a buf_4)} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 lab=CK}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=CKB}
