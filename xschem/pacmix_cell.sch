@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l14 lab=VSS}
 T {M5-M8 quad W=2k L=0.15 nf=k/4 (32/0.15 at k=16, 8 um fingers): LO load 54 fF a phase a k=16 cell (0.87 pF for 255 LSB);
 Vgs 0.93 V at 750 uA (Vth 0.84 V with body at A), so A = 0.87 V with LOP high, >= 0.78 V at a 0.8 VDD crossing (tt);
-Vds 0.32 V > vdsat 0.15 V at OUT = 1.07 V (ss_hot): stays saturated} -700 160 0 0 0.2 0.2 {}
+Vds 0.30 V > vdsat 0.15 V at OUT = 1.0 V (ss_hot, loads with their heads): stays saturated} -700 160 0 0 0.2 0.2 {}
 T {M3/M4 data pair W=2.5k L=0.15 nf=k/4 (40/0.15 at k=16, 10 um fingers): 65 fF on DP/DN a full swing;
 triode when on, 0.05 V drop A to C (1.5k: 0.08 V): with CC, the 45 mV that lets M1 and M2 both keep 50 mV at ss_hot and ff_hot} -700 360 0 0 0.2 0.2 {}
 T {M2 cascode W=4k L=0.5 nf=k (64/0.5 at k=16, 4 um fingers): vdsat 0.2 V at 750 uA, ss_hot (0.34 V at 2k);
