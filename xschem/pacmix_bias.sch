@@ -11,8 +11,8 @@ C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VBC}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 T {pacmix_bias: cascode bias of the 19 cells from IREF = 50 uA (sunk), turned round in MR, a diode of its own that PD never grounds.} -400 -500 0 0 0.2 0.2 {}
-T {PD = 1: MS0 cuts every pfet copy from VDD, VBN and VBC grounded; IREF keeps flowing in MR, so the copies conduct within a nanosecond of release.} -400 -480 0 0 0.2 0.2 {}
-T {Four replicas of one k=16 cell /15 at 200 uA: 750 uA per unary cell. Self-timed 4x boost copy, fed from the pfet mirror, for ~40 ns after PD falls.} -400 -460 0 0 0.2 0.2 {}
+T {PD = 1: MS0 and MS0B cut every pfet copy from VDD, VBN and VBC grounded; IREF keeps flowing in MR, so the copies conduct within a nanosecond of release.} -400 -480 0 0 0.2 0.2 {}
+T {Four replicas of one k=16 cell /15 at 200 uA: 750 uA per unary cell. Self-timed 4x boost copy, fed from a pfet mirror of its own, for ~45 ns after PD falls.} -400 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 820 -780 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 820 -720 0 0 {name=l41 lab=VDDB}
 C {devices/lab_pin.sym} 780 -750 0 0 {name=l42 lab=PD}
 C {devices/lab_pin.sym} 820 -750 0 0 {name=l43 lab=VDD}
-T {MS0B 400/0.5: the boost's own PD switch, so its 1 mA sag (30 mV) stays off the main mirror (it dipped the current 5% at hand-over)} 850 -760 0 0 0.2 0.2 {}
+T {MS0B 400/0.5: the boost's own PD switch, so its 1 mA sag (30 mV) stays off the main mirror} 850 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPDB L=1 W=133.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l44 lab=VDDB}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l45 lab=PGB}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 820 120 0 0 {name=l52 lab=VDDB}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l53 lab=PGB}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l54 lab=BOOST}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l55 lab=VDD}
-T {MPU 0.42/2: weak pull-up that turns MPB off over ~10 ns after BOOST, once the TGs are open (a drain switch cut the copy first and dragged VBC 36 mV down)} 850 140 0 0 0.2 0.2 {}
+T {MPU 0.42/2: weak pull-up that turns MPB off over ~10 ns after BOOST, once the TGs are open (a drain switch cut the copy before the TGs opened and pulled VBC down)} 850 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 800 300 0 0 {name=RB2 W=16 L=57.4 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l56 lab=PB}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l57 lab=QB}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 2420 1530 0 0 {name=l114 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l116 lab=BR}
 C {devices/lab_pin.sym} 2420 1500 0 0 {name=l117 lab=VDD}
-T {MI2 8/0.5, 4/0.15 and MI3 16, 8: square up BOOST, BOOSTB and switch the 120 um TGs within 0.3 ns (1 um left them half on for 10 ns)} 2450 1490 0 0 0.2 0.2 {}
+T {MI2 8/0.5, 4/0.15 and MI3 16, 8: square up BOOST, BOOSTB and switch the 120 um TGs within 0.3 ns (1 um took 4 ns)} 2450 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1650 0 0 {name=MI2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1620 0 0 {name=l118 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1680 0 0 {name=l119 lab=VSS}
