@@ -1,9 +1,3 @@
-"""Core time of each bench in a signoff run: each ngspice or post run takes one core, from the
-writing of its command line (run.log.cmd) to the last write of its log. Prints a Markdown table.
-
-    python3 -m pacmix.coretime build/signoff/pacmix
-"""
-
 import sys
 from collections import defaultdict
 from pathlib import Path

@@ -1,10 +1,3 @@
-"""A strict reader of ngspice raw files (binary or ascii, one or more plots).
-
-Anything that is not a whole, well-formed plot is an error: a truncated data block, a header
-line that does not parse, a count that disagrees with the variable list. A run that stopped early
-writes a well-formed but short file, so benches call `require_stop` on the time axis (R7).
-"""
-
 import numpy as np
 
 

@@ -1,11 +1,4 @@
-"""The one header of record lengths, tone bins, phases and bench timing. Decks get these numbers
-through `make stimuli`, which writes them as .param lines beside each bench's data sources; post
-scripts and tests import them from here.
-
-Times in seconds. Fs = 225 MS/s, LO = 4 Fs = 900 MHz, so every record of N samples holds 4 N LO
-periods and the LO sits exactly on bin 4 N.
-"""
-
+# Times in seconds. LO = 4 Fs, so a record of N samples holds 4 N LO periods and the LO sits on bin 4 N.
 import itertools
 
 import numpy as np

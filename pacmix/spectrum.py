@@ -1,10 +1,3 @@
-"""Spectra of coherent records: uniform resampling, complex bin amplitudes, sidebands and IMD3.
-
-A record holds N data samples at Fs with the LO at 4 Fs, so the LO sits on bin 4 N and a baseband
-tone at bin f lands on bins 4 N - f (lower sideband) and 4 N + f (upper). Amplitudes are peak
-values, so a sine of amplitude A reads A in its bin; power into R is A^2 / (2 R).
-"""
-
 import numpy as np
 
 

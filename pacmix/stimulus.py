@@ -1,13 +1,3 @@
-"""Data stimuli for the channel's decks, made from the decoder RTL's simulation (`make stimuli`).
-
-For each bench the code sequence of the record header is run through rtl/pacmix_decoder.sv under
-Icarus (tb/pacmix_decoder_stim.sv); the decoder's T and B after each CLK rise become PWL sources
-at the inputs of the inv_1 drivers of D0..D18 (D0..D14 = T0..T14, D15..D18 = B0..B3), inverted and
-leading by the driver's delay, so that the pins' edges sit at the deck's CK rise + t_cq:
-tclk0 + n Ts + tgate + tcq, all deck parameters (design review R6). Each output file says that it
-is generated; nothing here is committed.
-"""
-
 import json
 import os
 import subprocess

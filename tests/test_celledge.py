@@ -1,5 +1,3 @@
-"""The celledge figures against waveforms whose answers are known."""
-
 import numpy as np
 import pytest
 

@@ -1,5 +1,3 @@
-"""The post scripts' arithmetic against signals with known answers (design review D9, D10, D11)."""
-
 import json
 import os
 from pathlib import Path

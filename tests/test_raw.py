@@ -1,5 +1,3 @@
-"""The raw reader refuses a truncated, a garbled and a valid-but-short file (design review R7)."""
-
 import numpy as np
 import pytest
 

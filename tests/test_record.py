@@ -1,5 +1,3 @@
-"""The record header: its two-tone bins and phases keep the ideal codes' own IMD3 low (design review R5)."""
-
 from pacmix import record
 
 

@@ -1,5 +1,3 @@
-"""The FFT and IMD3 code against synthetic records whose tones and spurs are known."""
-
 import numpy as np
 import pytest
 

@@ -1,5 +1,3 @@
-"""Retiming (design review R6): data edges that fall while CK is low are refused."""
-
 import numpy as np
 import pytest
 

@@ -1,8 +1,3 @@
-"""Post scripts: each reads its deck's raw file in $SIGNOFF_DIR and prints its figures as 'name = value'.
-
-A script that cannot decide its figure exits non-zero with the reason, so the row fails rather than
-passes on a missing or short run (design review R7)."""
-
 import os
 import sys
 from pathlib import Path

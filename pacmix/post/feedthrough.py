@@ -1,11 +1,3 @@
-"""feedthrough: LO feedthrough at mid-scale against the weaker full-scale sideband, with the LO
-running (design review D12). Each code holds 16 LO periods after 13.3 ns of settling at the balun
-load; the full-scale sideband is inferred from the code-255 carrier: a full-scale sine puts half
-its amplitude in each sideband (6.02 dB), less the hold's sinc at the sideband bench's tone. Two
-things part the sidebands: the hold's images at 2 LO -+ f, which the LO folds onto LO -+ f with
-a phase set by where the data edges fall in the LO period (the ideal mixing-DAC model gives each
-sideband's departure), and the network's slope, which the deck's .ac measures."""
-
 import numpy as np
 
 from .. import raw, record, spectrum, stimulus

@@ -1,14 +1,6 @@
-"""noise: output noise density at the balun load near the carrier (880 to 920 MHz) as power into the
-100 ohm load per hertz (noise_dbm_hz), an estimate from .noise, since ngspice has no periodic noise
-analysis. With the LO static, .noise gives what reaches the load straight at the carrier (loads,
-network, the on switches and the cells' white noise). To it we add the cells' and bias's baseband
-noise current at the same offset from the carrier, translated by the square LO's conversion gain
-(2/pi into each sideband) and taken through the network's transimpedance at the carrier. The
-baseband current is the differential output noise at the offset over the outputs' transimpedance
-there, so it also carries the loads' own baseband noise (which the LO does not translate): an
-overestimate. Left out: the quad's noise while it crosses, the LO and CLK drivers' jitter, and
-the cells' noise folded from the LO's harmonics beyond the static path's share."""
-
+# An estimate, since ngspice has no periodic noise analysis. The baseband current is the
+# differential output noise at the offset over the outputs' transimpedance there, so it also
+# carries the loads' own baseband noise, which the LO does not translate: an overestimate.
 import numpy as np
 
 from .. import raw, record

@@ -1,17 +1,3 @@
-"""powerdown: mean current that the IP draws in power-down over the last 20 CLK periods, with PD
-high from t = 0, LO and CLK running and CODE changing at 225 MS/s (the decoder's outputs come from
-its RTL, clocked by the parked CK). In a short second run PD rises in the middle of CLK low after an
-active lead-in, and ck_park_ns is the time from PD to CK crossing mid-rail (the clock gate's PD
-pull-down parks CK high). The reference has its own supply and is not counted.
-
-ipd_ua is the VDD current plus the mean currents into the input pins LO_P, LO_N, CLK, PD and
-D0..D18, each through a zero-volt ammeter on the bench side of the pin. The means are charges over
-the window, from the deck's integrators (a trapezoid of the saved currents is off by about 0.3 uA,
-since ngspice restarts its integration at every source corner). The input pins count
-because the running LO and CLK push charge through the input stages' junctions into VDD: VDD alone
-can read below zero while the drivers supply that charge, and the IP still costs it. ivdd_ua and
-iin_ua print the two parts."""
-
 import numpy as np
 
 from .. import raw, record, spectrum, stimulus

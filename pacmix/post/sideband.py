@@ -1,6 +1,3 @@
-"""sideband: each sideband's power at the balun load for a full-scale sine (sideband_dbm, printed for
-the upper and the lower one), and the mean VDD power over the record (active_mw)."""
-
 from .. import record, spectrum, stimulus
 from . import figure, mean_over, record_spectrum, retimed, run, transient, vdd
 

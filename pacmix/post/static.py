@@ -1,7 +1,3 @@
-"""static: INL and DNL with the LO static, from V(OUTP) - V(OUTN) over the 256 codes of a .dc sweep,
-against the endpoint line (inl_lsb, dnl_lsb: the largest magnitudes), and the spread of the 15
-unary steps of this sample (sigma_unit_pct, design review R8)."""
-
 import numpy as np
 
 from .. import raw

@@ -1,7 +1,3 @@
-"""twotone: IMD3 of two tones at -6 dBFS each over a coherent 64-sample record after 16 settling
-samples: the worst of LO +- (2 f1 - f2) and LO +- (2 f2 - f1) against the mean wanted tone of that
-side (imd3_dbc), and the same after taking out the ideal codes' own products (imd3_circuit_dbc)."""
-
 import numpy as np
 
 from .. import record, spectrum, stimulus

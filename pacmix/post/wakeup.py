@@ -1,10 +1,3 @@
-"""wakeup: time from PD fall to the LO-demodulated differential output at code 255 staying within 1%
-of its level with PD low throughout (design review R7). The woken run and a short reference run
-(PD low throughout, periodic once its network has settled) are plots of one raw file; each LO
-period's output is demodulated at the LO (amplitude of the 900 MHz component). The record is
-refused unless the output was off before release and the reference is steady at full amplitude
-(design review D9)."""
-
 import numpy as np
 
 from .. import raw, record, spectrum
