@@ -77,3 +77,78 @@ the mean currents drawn from every input pin's driver (0.49 uA), printed with bo
 **res_xhigh_po in the bias's boost timer.** The timer's 150 kohm was res_xhigh_po, which the kit's
 ngspice model runs without its temperature coefficient and which can give a false operating point.
 Fix: res_high_po_0p35, 165 um (910 ohm/um measured at tt).
+
+## Real margins at every corner
+
+**Replica-set VBC did not fit (pacmix_bias).** A replica of the top of the stack (quad gate high, drain
+at a copy of the lowest output, VBC level-shifted from its node C) moved VBC one for one with node C,
+about 0.25 V across the corners, where the two margins need S to track only half of that, and it
+landed 0.1 to 0.3 V high (1.35 to 1.72 V where ss_hot needs 1.21 to 1.25 V). Fix: VBC = VBN + 200 uA
+x RC, with RC an n+ diffusion resistor, whose value falls 14% from ss_hot to ff_hot against 24% for
+high_po poly.
+
+**M1 margin 0.044 V at ff_hot with a poly RC (pacmix_bias).** Cause: high_po falls 24% from ss_hot to
+ff_hot, so one offset could not serve both corners. Fix: the n+ diffusion RC, a 300 fF MIM on each
+cell's node C and the data pair at 2.5k; the least M1 margin is now at ff_hot (celledge).
+
+**Node C had no room for both margins at ss_hot (pacmix_cell).** With the right cell current, the
+wider M2 (4k) alone left M1 and M2 about 0.107 V between them. Fix: the node-C capacitor, which holds
+C through the 50 ps of each LO crossing, and the wider data pair (smaller drop from A to C).
+
+**The first bias copies ran 6 to 14% short (pacmix_bias).** An 8 um pfet mirror with its gates at
+0.32 V left the copy pfet in triode at ss_hot: 644 uA a cell, node C 20 mV high. Fix: 32 um pfets at
+4 um fingers, the reference diode and mirror at 16/2.
+
+**Wake-up took 310 ns with the first pfet-fed boost (pacmix_bias).** The 4/2 transmission gates
+dropped 0.3 V, the 40 um PD switch sagged 0.2 V and the boost copy fell into triode. Fix: larger gates
+and drivers, a 400 um switch and a mirror of its own for the boost.
+
+**VBC dipped 36 mV at hand-over (pacmix_bias).** The boost current was cut as the gates opened. Fix:
+the boost switch runs on BOOST delayed by about 6 ns, with a weak pull-up. A 5% dip of the cell
+current about 15 ns after hand-over remains, unexplained; wake-up stays at 70 to 94 ns (wakeup bench,
+schematic, the cell branch's runs).
+
+**CK parked 1.7 ns after PD rose at ss_hot (pacmix_clkgate).** The 2 um PD pull-down fought the gate's
+PD pfet, still on while PD rises. Fix: 96 um; PD then loads its pin with about 0.45 pF, so the bench
+drives it with a buf_8 (a buf_4 gave 0.33 ns at ss_cold).
+
+**Shortening the loads for their contact heads cost 0.45 dB at fs_cold (pacmix_load).** Fix: the
+body keeps its length and the heads (the kit's licon and mcon models) add 0.8 to 3.5 ohm a side.
+
+**LO edges too sharp, CLK edges too slow (bench drivers).** clkinv_8 gave 32/25 ps on LO_P/LO_N into
+about 30 fF; one clkinv_16 gave 127/100 ps on CLK, whose clock-gate input is about 0.3 pF, not 110 fF.
+Fix: clkinv_4 on the LO (49/39 ps), two clkinv_16 on CLK (67/54 ps).
+
+**Data edges 264 ps from the LO edges with the old CLK phase (bench drivers).** The drivers' delays
+and the loaded CK moved them. Fix: the phase is computed from three delays measured in the sideband
+run (`python3 -m pacmix.record placement RAW VDD`).
+
+**Wake-up aborted with a time step too small at 20.05 ns.** The 100 ps PD ramp's corner fell on an LO
+source corner. Fix: a 60 ps ramp, with corners at 19.97 and 20.03 ns.
+
+**Power-down means wrong by up to 0.4 uA, and the negative VDD current (powerdown).** ngspice restarts
+its integration with backward Euler at every source corner, so a trapezoid of the saved currents
+misreads each edge's charge: at ff_hot VDD 0.35 uA and the pins -0.40 uA where charge integrators
+inside ngspice give 0.13 and 0.00 uA, and a run with LO and CLK stopped gives 0.131 uA. The first
+cut's -0.345 uA on VDD was the same error. Fix: 1 pF integrators in the deck; whole CLK periods only
+(other windows swung the mean by 10 uA).
+
+**Power-down current still settling after an active lead-in (powerdown).** VDD fell from 0.95 to
+0.59 uA over the last 180 ns at ff_hot as floating nodes settled. Fix: PD high from t = 0 for
+ipd_ua; CK's parking is measured in a short second run.
+
+**Metal1 spacing errors in the short-gate devices (array layout).** The script assumed a finger pitch
+of L + 0.29 um, but the kit's generator draws 0.15 um fingers at 0.48 um. Fix: pitch max(L + 0.29, 0.48).
+
+**Latch-up rule LU.2 (array layout).** n-diffusion more than 15 um from a p-tap, with the only tap
+at the bottom of the VSS return. Fix: tap strips under the source row, under the cascodes and over
+the quads, tied to VSS at both ends.
+
+**Wrong-signed INL (array measurement code).** The LSB came from a signed span, so falling levels
+gave a negative INL. The known-answer test caught it. Fix: the span's magnitude.
+
+**The LO driver's skew is not where the plan put it (planted fault lodrv_unskewed).** An output stage
+at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 V at tt, and the cells
+did not notice. The crossing is set by the first stage (a NOR whose two series pfets rise slowly):
+sizing that stage as a balanced gate brings it to 0.83 V in a block deck into 1 pF. The fault was
+written that way.
