@@ -31,9 +31,9 @@ T_GATE = 0.144e-9                # CLK pin rise to CK rise through pacmix_clkgat
 # the clock gate, latch, LO driver or bench drivers, run sideband at tt (it saves LOP, LON, CLK,
 # CK, Q7 and QB7), then `python3 -m pacmix.record placement RAW 1.8` on its raw file prints them
 # and the T_CLK0 they give; set them here and remake the stimuli.
-LO_TO_CELLS = 0.2975e-9          # LO source mid-ramp to the cells' LOP/LON crossing
-CLK_FALL_TO_CK_FALL = 0.1206e-9  # CLK pin fall to CK fall
-CK_FALL_TO_DATA = 0.0760e-9      # CK fall to the cells' Q/QB crossing
+LO_TO_CELLS = 0.2977e-9          # LO source mid-ramp to the cells' LOP/LON crossing
+CLK_FALL_TO_CK_FALL = 0.1360e-9  # CLK pin fall to CK fall
+CK_FALL_TO_DATA = 0.0872e-9      # CK fall to the cells' Q/QB crossing
 EARLIEST_CLK0 = 0.8e-9           # room for the drivers' leads before the first CLK rise
 
 

@@ -28,7 +28,7 @@ T {MM 16/2 = MR: copies IREF into the pfet diode} 50 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MS0 L=0.5 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=VDDS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=PD}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=PDS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VDD}
 T {MS0 100/0.5: PD cuts the reference mirror from VDD; L=0.5 for PD leakage; 5 mV at its 250 uA} 50 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +75,7 @@ T {MSB 10/0.15: the boost mirror's switch, at the drain so MMB keeps its gate dr
 C {sky130_fd_pr/pfet_01v8.sym} 800 -750 0 0 {name=MS0B L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -780 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 820 -720 0 0 {name=l41 lab=VDDB}
-C {devices/lab_pin.sym} 780 -750 0 0 {name=l42 lab=PD}
+C {devices/lab_pin.sym} 780 -750 0 0 {name=l42 lab=PDS}
 C {devices/lab_pin.sym} 820 -750 0 0 {name=l43 lab=VDD}
 T {MS0B 400/0.5: the boost's own PD switch, so its 1 mA sag (30 mV) stays off the main mirror} 850 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPDB L=1 W=133.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -252,3 +252,25 @@ C {devices/lab_pin.sym} 2420 1920 0 0 {name=l126 lab=BOOSTB}
 C {devices/lab_pin.sym} 2420 1980 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2380 1950 0 0 {name=l128 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1950 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1500 0 0 {name=MQ1P L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 1470 0 0 {name=lq1a lab=VDD}
+C {devices/lab_pin.sym} 4420 1530 0 0 {name=lq1b lab=PDN}
+C {devices/lab_pin.sym} 4380 1500 0 0 {name=lq1c lab=PD}
+C {devices/lab_pin.sym} 4420 1500 0 0 {name=lq1d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1650 0 0 {name=MQ1N L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 1620 0 0 {name=lq2a lab=PDN}
+C {devices/lab_pin.sym} 4420 1680 0 0 {name=lq2b lab=VSS}
+C {devices/lab_pin.sym} 4380 1650 0 0 {name=lq2c lab=PD}
+C {devices/lab_pin.sym} 4420 1650 0 0 {name=lq2d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1500 0 0 {name=MQ2P L=0.18 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 1470 0 0 {name=lq3a lab=VDD}
+C {devices/lab_pin.sym} 4820 1530 0 0 {name=lq3b lab=PDS}
+C {devices/lab_pin.sym} 4780 1500 0 0 {name=lq3c lab=PDN}
+C {devices/lab_pin.sym} 4820 1500 0 0 {name=lq3d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1650 0 0 {name=MQ2N L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 1620 0 0 {name=lq4a lab=PDS}
+C {devices/lab_pin.sym} 4820 1680 0 0 {name=lq4b lab=VSS}
+C {devices/lab_pin.sym} 4780 1650 0 0 {name=lq4c lab=PDN}
+C {devices/lab_pin.sym} 4820 1650 0 0 {name=lq4d lab=VSS}
+T {PD buffer for MS0 and MS0B (about 2.2 pF of gate): the pin then loads a kit buffer with about 20 fF, not 2.5 pF} 4400 1380 0 0 0.2 0.2 {}
+T {MQ1 8/0.5, 3/0.15 and MQ2 40/0.18, 16/0.5: L 0.5 on the devices that are off with VDD across them in power-down} 4400 1400 0 0 0.2 0.2 {}
