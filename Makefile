@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv
-all: netlists stimuli
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures
+all: netlists stimuli fixtures layout
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -29,8 +29,24 @@ build/netlists/%.spice: xschem/%.sch $(XSCHEM_RC)
 	@defaults=$$(sed -n 's/.*\* default: \([^}"]*\).*/\1/p' $< | head -1); \
 	  if [ -n "$$defaults" ]; then sed -i "s/^\*\*\.subckt $* .*/& $$defaults/" $@; fi
 
+# The array's bench takes the LO driver, bias and loads as fixtures: their netlists with the top
+# subcircuit uncommented, so that the array's configuration lists the array alone.
+FIXTURES := $(addprefix build/fixtures/,pacmix_lodrv.spice pacmix_bias.spice pacmix_load.spice)
+fixtures: $(FIXTURES)
+build/fixtures/%.spice: build/netlists/%.spice
+	@mkdir -p build/fixtures
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# The drawn unary array: GDS and .mag under build/layout/.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pacmix_unary_array.gds
+build/layout/pacmix_unary_array.gds: layout/pacmix_unary_array.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/pacmix_unary_array.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
 clean:
-	rm -rf build/netlists build/stimuli build/signoff
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)

@@ -7,7 +7,9 @@ VPD pd_in 0 0
 * Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
 IOUTAC outp outn dc 0 ac 1
 .csparam slope_start={f_lo-f_tone} slope_stop={f_lo+f_tone}
-.tran 2p {tstop} 0 10p
+* 20 ps largest step: against 10 ps, sideband at tt moved 0.01 dB and IMD3 0.8 dB (-68.2 to
+* -67.4 dBc), at 0.55 of the time
+.tran 2p {tstop} 0 20p
 .control
 save v(load) v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run

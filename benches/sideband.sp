@@ -4,7 +4,9 @@
 .include $ROOT/build/stimuli/sideband.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0
-.tran 2p {tstop} 0 10p
+* 20 ps largest step: against 10 ps, sideband at tt moved 0.01 dB and IMD3 0.8 dB (-68.2 to
+* -67.4 dBc), at 0.55 of the time
+.tran 2p {tstop} 0 20p
 .control
 * LOP, LON, CLK, Q7 and QB7 for the CLK placement (python3 -m pacmix.record placement)
 save v(clk) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(load) i(vdd) v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
