@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 220 270 0 0 {name=l41 lab=B}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l42 lab=DN}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l43 lab=C}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M2 L=0.5 W="'2*k'" nf="'max(1,int(k/2))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M2 L=0.5 W="'4*k'" nf="'k'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l21 lab=C}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l22 lab=VBC}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l23 lab=S}
@@ -61,8 +61,8 @@ Vgs 0.93 V at 750 uA (Vth 0.84 V with body at A), so A = 0.87 V with LOP high, >
 Vds 0.32 V > vdsat 0.15 V at OUT = 1.07 V (ss_hot): stays saturated} -700 160 0 0 0.2 0.2 {}
 T {M3/M4 data pair W=1.5k L=0.15 nf=k/4 (24/0.15 at k=16, 6 um fingers): 39 fF on DP/DN a full swing (limit 50);
 triode when on, 0.10 V drop A to C; at a 0.8 VDD Q/QB crossing C >= 0.65 V (tt), 0.52 V (ss_cold)} -700 360 0 0 0.2 0.2 {}
-T {M2 cascode W=2k L=0.5 nf=k/2 (32/0.5, 4 um fingers): vdsat 0.25 V at 750 uA; fixed (bias replica copies it);
-cell rout 3.4 MOhm single-ended at OUT 1.5 V, tt; at ss_hot vdsat 0.34 V puts it in triode (rout 0.54 MOhm)} 60 460 0 0 0.2 0.2 {}
+T {M2 cascode W=4k L=0.5 nf=k (64/0.5, 4 um fingers): twice the first cut's width, vdsat near 0.2 V at ss_hot,
+so node C holds vdsat1 + vdsat2 + 0.1 V at the LO crossings (D1)} 60 460 0 0 0.2 0.2 {}
 T {M1 source W=4k L=0.75 nf=k (64/0.75 at k=16): 4 um unit fingers, one an LSB, the bias replica's finger,
 so every k is an exact multiple (8 um fingers ran 6% high against the 4.27 um replica);
 750 uA at Vov 0.26 V, vdsat 0.22 V; 48 um2, sigma(I)/I ~0.4% from A_VT 3.36 mV um} 60 610 0 0 0.2 0.2 {}
