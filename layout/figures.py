@@ -1,7 +1,3 @@
-"""The two figures of the drawn array that a capacitance-only extraction cannot show, from the
-segments that layout/pacmix_unary_array.tcl draws (build/layout/segments.txt): the VSS return's
-drop along the source row, and the LO trees' branch lengths from each root to each quad tap."""
-
 import heapq
 import sys
 from collections import defaultdict
@@ -10,23 +6,24 @@ import numpy as np
 
 # Kit sheet resistances, typical (ohm/sq)
 SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047, "metal5": 0.0285}
-SLOT = 9.0
-HALF_CURRENT = 750e-6 / 2
+HALF_CURRENT = 750e-6 / 2      # half a k = 16 source
 DROP_LIMIT = 0.3e-3
 LENGTH_LIMIT = 0.01
 
 
 def read(path):
-    wires, roots, leaves = defaultdict(list), {}, defaultdict(list)
+    wires, roots, leaves, sources = defaultdict(list), {}, defaultdict(list), []
     for line in open(path):
         word = line.split()
-        if word[0] == "root":
+        if word[0] == "source":
+            sources.append(float(word[1]))
+        elif word[0] == "root":
             roots[word[1]] = (float(word[2]), float(word[3]))
         elif word[0] == "leaf":
             leaves[word[1]].append((float(word[2]), float(word[3])))
         else:
             wires[word[0]].append((word[1], *map(float, word[2:])))
-    return wires, roots, leaves
+    return wires, roots, leaves, sources
 
 
 def bus_drop(rects, sources, fed, pieces=2000):
@@ -103,9 +100,8 @@ def path_lengths(rects, root, leaves):
 
 
 def main(path="build/layout/segments.txt"):
-    wires, roots, leaves = read(path)
+    wires, roots, leaves, slots = read(path)
     bus = [r for r in wires["VSS"] if r[2] == 0.0 and r[4] == 20.0]
-    slots = [(j - 15.5) * SLOT for j in range(1, 31)]
     width = bus[0][4] - bus[0][2]
     x0 = min(r[1] for r in bus)
     x1 = max(r[3] for r in bus)

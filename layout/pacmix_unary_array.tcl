@@ -1,31 +1,27 @@
-# pacmix_unary_array: 15 unary cells (k = 16) of the Pacmix I channel, drawn with the kit's generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pacmix_unary_array.tcl
-# Writes build/layout/pacmix_unary_array.gds and .mag, and the drawn segments (build/layout/segments.txt)
-
-# VBC capacitor
+# VBC CAPACITOR
 set mim_count 4
 set mim_w 20
 set mim_l 20
 
-# Pitches (um)
+# PITCHES (um)
 set slot 9.0       ;# one source half, 8 fingers of 1.04 um
 set column 18.0    ;# one cell's cascode, data pair and quad
 set track 1.6      ;# cascode-source tracks, 1 um met3 at 0.6 um space
 
-# Rows (device centres, um)
+# ROWS (um)
 set y_bus 0.0      ;# VSS return, 20 um of met1 to met5
 set bus_height 20.0
 set y_source 23.5
 set y_vbn 27.5
 set y_mim [expr {31.3 + $mim_l / 2.0}]
-set y_tracks 54.0
-set y_cascode 80.0
-set y_vbc 82.48
-set y_data 87.0
-set y_quad 96.5
-set y_outp 107.0
-set y_outn 112.0
-set y_tree 116.0
+set y_tracks [expr {$y_mim + $mim_l / 2.0 + 2.7}]
+set y_cascode [expr {$y_tracks + 26.0}]
+set y_vbc [expr {$y_cascode + 2.48}]
+set y_data [expr {$y_cascode + 7.0}]
+set y_quad [expr {$y_cascode + 16.5}]
+set y_outp [expr {$y_quad + 10.5}]
+set y_outn [expr {$y_quad + 15.5}]
+set y_tree [expr {$y_quad + 19.5}]
 
 file mkdir build/layout
 set segments [open build/layout/segments.txt w]
@@ -120,7 +116,8 @@ for {set i 0} {$i < 15} {incr i} {
 proc column_x {c} { global column; return [expr {($c - 7.5) * $column}] }
 proc slot_x {j} { global slot; return [expr {($j - 15.5) * $slot}] }
 
-# VSS return under the source row: met1 to met5 in parallel, with the substrate tap
+# VSS RETURN
+# under the source row: met1 to met5 in parallel, with the substrate tap
 set x_end 146.0
 foreach layer {metal1 metal2 metal3 metal4 metal5} {
     wire VSS $layer -$x_end $y_bus $x_end [expr {$y_bus + $bus_height}]
@@ -138,13 +135,14 @@ proc tap {x0 x1 y} {
 }
 # substrate taps: under the source row, under the cascodes, over the quads; met1 rails at the ends
 tap -$x_end $x_end [expr {$y_bus + $bus_height - 1.2}]
-tap -$x_end $x_end 76.5
-tap -$x_end $x_end 104.5
-rect metal1 -$x_end $y_bus [expr {-$x_end + 1.0}] 105.0
-rect metal1 [expr {$x_end - 1.0}] $y_bus $x_end 105.0
+tap -$x_end $x_end [expr {$y_cascode - 3.5}]
+tap -$x_end $x_end [expr {$y_quad + 8.0}]
+rect metal1 -$x_end $y_bus [expr {-$x_end + 1.0}] [expr {$y_quad + 8.5}]
+rect metal1 [expr {$x_end - 1.0}] $y_bus $x_end [expr {$y_quad + 8.5}]
 pin VSS metal5 0 [expr {$y_bus + $bus_height / 2.0}]
 
-# Source row: each source in two halves (32/0.75, 8 fingers) at slots j and 31 - j, so every
+# SOURCE ROW
+# each source in two halves (32/0.75, 8 fingers) at slots j and 31 - j, so every
 # source's centroid is the array's centre; dummies (all terminals VSS) at slots 0 and 31
 set bus_top [expr {$y_bus + $bus_height}]
 for {set j 0} {$j < 32} {incr j} {
@@ -160,6 +158,7 @@ for {set j 0} {$j < 32} {incr j} {
         continue
     }
     set cell [expr {$j < 16 ? 15 - $j : $j - 16}]
+    puts $segments "source [q $x]"
     rect metal2 [expr {$x - $half - 0.2}] $bus_top [expr {$x + $half + 0.2}] [expr {$y_source - 0.2}]
     # drain to its cascode-source track
     set yt [expr {$y_tracks + $cell * $track + 0.5}]
@@ -173,7 +172,8 @@ for {set j 0} {$j < 32} {incr j} {
 wire VBN metal3 [expr {[slot_x 1] - 4}] [expr {$y_vbn - 0.5}] [expr {[slot_x 30] + 4}] [expr {$y_vbn + 0.5}]
 pin VBN metal3 [expr {[slot_x 1] - 3.5}] $y_vbn
 
-# VBC capacitor above the source row: top plates to VSS, bottom plates to VBC
+# VBC CAPACITOR
+# above the source row: top plates to VSS, bottom plates to VBC
 set mim_pitch [expr {$mim_w + 3.0}]
 set mim_x0 [expr {-($mim_count - 1) * $mim_pitch / 2.0}]
 set mim_cell ""
@@ -210,7 +210,8 @@ foreach xv [list [expr {$mim_left + 1.0}] [expr {$mim_right - 1.0}]] {
     wire VBC metal4 [expr {$xv - 0.5}] [expr {$y_mim + $mim_l / 2.0 + 0.6}] [expr {$xv + 0.5}] [expr {$y_vbc + 0.5}]
 }
 
-# Cascode-source tracks, one a cell, each spanning its two source halves and its column
+# CASCODE-SOURCE TRACKS
+# one a cell, each spanning its two source halves and its column
 for {set i 0} {$i < 15} {incr i} {
     set c [lindex $columns $i]
     set xa [expr {min([slot_x [expr {15 - $i}]], [column_x $c]) - 1.0}]
@@ -219,7 +220,8 @@ for {set i 0} {$i < 15} {incr i} {
     wire S$i metal3 $xa $yt $xb [expr {$yt + 1.0}]
 }
 
-# Cell columns: cascode (64/0.5, 16 fingers), data pair (24/0.15, 4), quad (32/0.15, 4)
+# CELL COLUMNS
+# cascode (64/0.5, 16 fingers), data pair (24/0.15, 4), quad (32/0.15, 4)
 set tree_taps {}
 for {set i 0} {$i < 15} {incr i} {
     set c [lindex $columns $i]
@@ -272,13 +274,15 @@ for {set i 0} {$i < 15} {incr i} {
     lappend tree_taps $c
 }
 
-# Output buses, 4 um met4, over the whole row
+# OUTPUT BUSES
+# 4 um met4, over the whole row
 wire OUTP metal4 -$x_end [expr {$y_outp - 2.0}] $x_end [expr {$y_outp + 2.0}]
 wire OUTN metal4 -$x_end [expr {$y_outn - 2.0}] $x_end [expr {$y_outn + 2.0}]
 pin OUTP metal4 [expr {-$x_end + 1.0}] $y_outp
 pin OUTN metal4 [expr {-$x_end + 1.0}] $y_outn
 
-# LO trees: binary, 16 leaves at the column pitch (position 15 unused), met4 levels 4 um apart,
+# LO TREES
+# binary, 16 leaves at the column pitch (position 15 unused), met4 levels 4 um apart,
 # met3 risers; LON is LOP's copy 2 um higher and 1.4 um to the left
 foreach {net dx y_tap y0} [list LOP 0.9 [expr {$y_quad + 4.48}] $y_tree LON -0.5 [expr {$y_quad + 6.48}] [expr {$y_tree + 2.0}]] {
     foreach c $tree_taps {
@@ -311,7 +315,8 @@ foreach {net dx y_tap y0} [list LOP 0.9 [expr {$y_quad + 4.48}] $y_tree LON -0.5
 }
 close $segments
 
-# Ports in the schematic's order
+# PORTS
+# in the schematic's order
 set order {OUTP OUTN LOP LON}
 for {set i 0} {$i < 15} {incr i} { lappend order DP$i }
 for {set i 0} {$i < 15} {incr i} { lappend order DN$i }

@@ -1,6 +1,3 @@
-"""The drawn array as a PNG for doc/layout.md, from the GDS that layout/pacmix_unary_array.tcl writes.
-Run with the klayout module's Python: $PYTHON_EXE layout/plot.py [GDS] [PNG]"""
-
 import os
 import sys
 

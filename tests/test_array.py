@@ -1,5 +1,3 @@
-"""The array bench's arithmetic: the endpoint-fit INL of thermometer levels and the LO demodulation."""
-
 import numpy as np
 import pytest
 

@@ -1,13 +1,10 @@
-"""array: the extracted unary array alone with the LO running, thermometer levels 0 to 15. Each level
-is demodulated by the LO's sign at the array's pins over its last three whole LO periods, and the 16
-levels' INL is printed in LSB of the full scale (endpoint fit; a unary step is 16 LSB). Design review P3."""
-
 import numpy as np
 
-from .. import raw, spectrum
+from .. import raw, record, spectrum
 from . import fail, figure, folder, run
 
-T_LO = 1 / 900e6
+# levels held 4 LO periods, the first from the operating point; as in benches/array.sp
+T_LO = record.T_LO
 SETTLE = 4 * T_LO
 LEVEL = 4 * T_LO
 LEVELS = 16
@@ -16,7 +13,7 @@ WEIGHT = 16
 
 
 def windows():
-    """Each level's demodulation window: three whole LO periods, from 3/4 period after its data edge."""
+    # three whole LO periods, from 3/4 period after the data edge
     return [(SETTLE + (n - 1) * LEVEL + T_LO, SETTLE + n * LEVEL) for n in range(LEVELS)]
 
 
