@@ -1,23 +1,32 @@
-* array: the extracted unary array alone, LO through the LO driver, bias and loads from their schematics;
-* thermometer 0 to 15, each level held 4 LO periods (level 0 from the operating point); post prints inl_lsb
+* array: INL of the unary array's 16 thermometer levels with the LO running
 .param tlo={1/900e6} tedge=50p tset={4*tlo} tlevel={4*tlo} tstop={tset+15*tlevel}
+
+* SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
-* 50 uA reference from a pfet mirror on the bench supply
+
+* REFERENCE
+* 50 uA from a pfet mirror on the bench supply
 IREFSRC iref_d 0 50u
 XMRD iref_d iref_d vbench vbench sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMRO iref iref_d vbench vbench sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* LO_P, LO_N: 900 MHz through clkinv_8, LO_P rising at t = 0; PD low through buf_8
+
+* DRIVERS
+* LO_P rising at t = 0
 VLOPIN lo_p_in 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 VLONIN lo_n_in 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 XDRVLOP lo_p_in 0 0 vbench vbench lo_p sky130_fd_sc_hd__clkinv_8
 XDRVLON lo_n_in 0 0 vbench vbench lo_n sky130_fd_sc_hd__clkinv_8
 VPDIN pd_in 0 0
 XDRVPD pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_8
+
+* LO DRIVER, BIAS, LOADS
 XLO lo_p lo_n pd lop lon vdd 0 pacmix_lodrv
 XBIAS iref pd vbn vbc vdd 0 pacmix_bias
 XLOAD vdd outp outn pacmix_load
-* T[i] rises at level i+1, a quarter LO period after an LO rise; inv_1 drivers, inputs inverted
+
+* THERMOMETER
+* T[i] rises at level i+1, a quarter LO period after an LO rise; each level 4 LO periods
 VDPIN0 dpin0 0 pwl(0 {vdd} {tset+0*tlevel+tlo/4-tedge/2} {vdd} {tset+0*tlevel+tlo/4+tedge/2} 0)
 VDNIN0 dnin0 0 pwl(0 0 {tset+0*tlevel+tlo/4-tedge/2} 0 {tset+0*tlevel+tlo/4+tedge/2} {vdd})
 XDRVP0 dpin0 0 0 vbench vbench dp0 sky130_fd_sc_hd__inv_1
@@ -78,8 +87,11 @@ VDPIN14 dpin14 0 pwl(0 {vdd} {tset+14*tlevel+tlo/4-tedge/2} {vdd} {tset+14*tleve
 VDNIN14 dnin14 0 pwl(0 0 {tset+14*tlevel+tlo/4-tedge/2} 0 {tset+14*tlevel+tlo/4+tedge/2} {vdd})
 XDRVP14 dpin14 0 0 vbench vbench dp14 sky130_fd_sc_hd__inv_1
 XDRVN14 dnin14 0 0 vbench vbench dn14 sky130_fd_sc_hd__inv_1
+
+* ARRAY
 XDUT outp outn lop lon dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 vbn vbc 0 pacmix_unary_array
+
 .tran 2p {tstop} 0 5p
 .control
 save v(outp) v(outn) v(lop) v(lon)

@@ -93,3 +93,30 @@ Both from the array's signoff configuration, on the GDS above:
 | DRC, KLayout (the kit's deck) and Magic (full rules) | no violation |
 | LVS (Magic extraction, netgen) | 124 devices and 37 ports match |
 | Planted fault lo_crossed_cell (one cell's quad drawn in the wrong order) | LVS fails: nets xu7/a and xu7/b wired differently |
+
+## The array on its extraction
+
+The array bench runs the extracted array alone: the LO through the LO driver (schematic) from two
+clkinv_8 cells, the bias (schematic) from a 50 uA pfet mirror, the two 50 ohm loads (schematic),
+and each of the 30 data pins from an inv_1 cell on a bench supply of its own. The thermometer steps
+from 0 to 15, each level held 4 LO periods, with the data edges a quarter LO period after an LO
+rise. We demodulate each level by the LO's sign at the array's pins over its last three LO periods
+and take the INL of the 16 levels against their endpoints, in LSB of the full scale (a unary step
+is 16 LSB).
+
+| Corner | array.inl_lsb (extracted array) | Demodulated span |
+|---|---|---|
+| tt | 0.067 LSB | 945 mV |
+| ss_cold | 0.141 LSB | 919 mV |
+| ss_hot | 0.118 LSB | 953 mV |
+| ff_hot | 0.066 LSB | 933 mV |
+| fs_cold | 0.084 LSB | 790 mV |
+
+*Table: the array signoff configuration's full run, extracted array (capacitance only), LO driver,
+bias and loads from their schematics, no mismatch; the row's limit is 1 LSB.*
+
+The levels bow in an S of under 0.07 LSB at tt, from the cells' output conductance against the
+loads; at ss_cold the first step is 0.14 LSB long, where level 0 still holds some of the LO
+driver's start from the operating point. signoff counts the row as met on the schematic until the
+LO driver, bias and loads are drawn as well, so the row is on the pending list with this run
+standing in.
