@@ -115,8 +115,9 @@ is 16 LSB).
 *Table: the array signoff configuration's full run, extracted array (capacitance only), LO driver,
 bias and loads from their schematics, no mismatch; the row's limit is 1 LSB.*
 
-The levels bow in an S of under 0.07 LSB at tt, from the cells' output conductance against the
-loads; at ss_cold the first step is 0.14 LSB long, where level 0 still holds some of the LO
-driver's start from the operating point. signoff counts the row as met on the schematic until the
+The levels bow in an S of under 0.07 LSB at tt. At ss_cold the first step (T0) is 0.14 LSB long
+while the other steps lie within 0.05 LSB of 16; both level 0 and level 1 have settled within their
+windows (their last three periods agree within 0.003 LSB), so the error is static, and we have not
+yet found its cause. signoff counts the row as met on the schematic until the
 LO driver, bias and loads are drawn as well, so the row is on the pending list with this run
 standing in.
