@@ -117,7 +117,10 @@ bias and loads from their schematics, no mismatch; the row's limit is 1 LSB.*
 
 The levels bow in an S of under 0.07 LSB at tt. At ss_cold the first step (T0) is 0.14 LSB long
 while the other steps lie within 0.05 LSB of 16; both level 0 and level 1 have settled within their
-windows (their last three periods agree within 0.003 LSB), so the error is static, and we have not
-yet found its cause. signoff counts the row as met on the schematic until the
+windows (their last three periods agree within 0.003 LSB). A run at ss_cold with the thermometer
+order reversed (T14 first) gives a long first step again (0.19 LSB) and a normal step for T0, so the
+error belongs to the record's start, not to a cell. A slow settling of the bias lines once the LO
+starts from the DC operating point would do this; we have not yet saved VBN and VBC to confirm it,
+and a longer settling before level 0 is the next step. signoff counts the row as met on the schematic until the
 LO driver, bias and loads are drawn as well, so the row is on the pending list with this run
 standing in.
