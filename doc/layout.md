@@ -119,8 +119,11 @@ The levels bow in an S of under 0.07 LSB at tt. At ss_cold the first step (T0) i
 while the other steps lie within 0.05 LSB of 16; both level 0 and level 1 have settled within their
 windows (their last three periods agree within 0.003 LSB). A run at ss_cold with the thermometer
 order reversed (T14 first) gives a long first step again (0.19 LSB) and a normal step for T0, so the
-error belongs to the record's start, not to a cell. A slow settling of the bias lines once the LO
-starts from the DC operating point would do this; we have not yet saved VBN and VBC to confirm it,
-and a longer settling before level 0 is the next step. signoff counts the row as met on the schematic until the
+error belongs to the record's start, not to a cell. Nor is it the bench's settling: with 24 LO
+periods before level 0 the first step is still 0.13 LSB long. With VBN and VBC saved, the first data
+edge moves VBC down by 7.8 mV and VBN by 1.5 mV at ss_cold, and they recover over tens of
+nanoseconds (VBC's 3.2 pF against the bias's output resistance). Level 0 is the only level taken
+before any data edge, so its step carries the shift. The kick of the data edges on the bias lines
+is the open point this row shows. signoff counts the row as met on the schematic until the
 LO driver, bias and loads are drawn as well, so the row is on the pending list with this run
 standing in.
