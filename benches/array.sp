@@ -21,6 +21,11 @@ VPDIN pd_in 0 0
 XDRVPD pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_8
 
 * LO DRIVER, BIAS, LOADS
+* bench fixtures, not blocks of the array's configuration: their schematics with the top subckt
+* uncommented (the Makefile's fixtures rule)
+.include $ROOT/build/fixtures/pacmix_lodrv.spice
+.include $ROOT/build/fixtures/pacmix_bias.spice
+.include $ROOT/build/fixtures/pacmix_load.spice
 XLO lo_p lo_n pd lop lon vdd 0 pacmix_lodrv
 XBIAS iref pd vbn vbc vdd 0 pacmix_bias
 XLOAD vdd outp outn pacmix_load

@@ -8,6 +8,10 @@ set slot 9.0       ;# one source half, 8 fingers of 1.04 um
 set column 18.0    ;# one cell's cascode, data pair and quad
 set track 1.6      ;# cascode-source tracks, 1 um met3 at 0.6 um space
 
+# NODE C CAPACITOR AND DATA PAIR (k = 16)
+set cc_side 12.25  ;# sqrt(k * 150 / 16) um, about 300 fF
+set data_w 10.0    ;# data pair fingers, 40/0.15 in 4
+
 # ROWS (um)
 set y_bus 0.0      ;# VSS return, 20 um of met1 to met5
 set bus_height 20.0
@@ -17,8 +21,10 @@ set y_mim [expr {31.3 + $mim_l / 2.0}]
 set y_tracks [expr {$y_mim + $mim_l / 2.0 + 2.7}]
 set y_cascode [expr {$y_tracks + 26.0}]
 set y_vbc [expr {$y_cascode + 2.48}]
-set y_data [expr {$y_cascode + 7.0}]
-set y_quad [expr {$y_cascode + 16.5}]
+set y_cc [expr {$y_cascode + 4.2 + $cc_side / 2.0}]
+set y_cc_tap [expr {$y_cc + $cc_side / 2.0 + 1.75}]
+set y_data [expr {$y_cc_tap + 1.6 + $data_w / 2.0}]
+set y_quad [expr {$y_data + $data_w / 2.0 + 6.5}]
 set y_outp [expr {$y_quad + 10.5}]
 set y_outn [expr {$y_quad + 15.5}]
 set y_tree [expr {$y_quad + 19.5}]
@@ -136,6 +142,7 @@ proc tap {x0 x1 y} {
 # substrate taps: under the source row, under the cascodes, over the quads; met1 rails at the ends
 tap -$x_end $x_end [expr {$y_bus + $bus_height - 1.2}]
 tap -$x_end $x_end [expr {$y_cascode - 3.5}]
+tap -$x_end $x_end $y_cc_tap
 tap -$x_end $x_end [expr {$y_quad + 8.0}]
 rect metal1 -$x_end $y_bus [expr {-$x_end + 1.0}] [expr {$y_quad + 8.5}]
 rect metal1 [expr {$x_end - 1.0}] $y_bus $x_end [expr {$y_quad + 8.5}]
@@ -221,8 +228,16 @@ for {set i 0} {$i < 15} {incr i} {
 }
 
 # CELL COLUMNS
-# cascode (64/0.5, 16 fingers), data pair (24/0.15, 4), quad (32/0.15, 4)
+# cascode (64/0.5, 16 fingers), node C capacitor, data pair (40/0.15, 4), quad (32/0.15, 4)
 set tree_taps {}
+box 0 0 0 0
+set before [cellname list children pacmix_unary_array]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $cc_side l $cc_side
+foreach c [cellname list children pacmix_unary_array] {
+    if {[lsearch $before $c] < 0} { set cc_cell $c }
+}
+select cell proto
+delete
 for {set i 0} {$i < 15} {incr i} {
     set c [lindex $columns $i]
     set x [column_x $c]
@@ -235,16 +250,28 @@ for {set i 0} {$i < 15} {incr i} {
     via1 [expr {$x - 6.0}] $y_vbc
     via2 [expr {$x - 6.0}] $y_vbc
     via3 [expr {$x - 6.0}] $y_vbc
+    # node C capacitor over the column: top plate to node C above it, bottom plate to the tap
+    box 0 0 0 0
+    getcell $cc_cell child 0 0 parent [q $x]um [q $y_cc]um
+    identify cc_$i
+    set h [expr {$cc_side / 2.0}]
+    rect metal4 [expr {$x - 0.5}] $y_cc [expr {$x + 0.5}] [expr {$y_cc_tap + 0.3}]
+    via3 $x $y_cc_tap
+    via2 $x $y_cc_tap
+    rect metal3 [expr {$x + $h - 0.6}] [expr {$y_cc + $h - 1.0}] [expr {$x + $h + 0.7}] [expr {$y_cc_tap + 0.3}]
+    via2 [expr {$x + $h + 0.1}] $y_cc_tap
+    via1 [expr {$x + $h + 0.1}] $y_cc_tap
     # data pair: M3 under M5/M6 (node A), M4 under M8/M7 (node B), sources shared (node C)
-    nfet m3_$i 6 0.15 4 [expr {$x - 4.0}] $y_data 1
-    nfet m4_$i 6 0.15 4 [expr {$x + 4.0}] $y_data 1
-    rect metal2 [expr {$x - 5.08}] [expr {$y_data - 2.75}] [expr {$x + 5.08}] [expr {$y_data - 0.2}]
+    nfet m3_$i $data_w 0.15 4 [expr {$x - 4.0}] $y_data 1
+    nfet m4_$i $data_w 0.15 4 [expr {$x + 4.0}] $y_data 1
+    rect metal2 [expr {$x - 5.08}] [expr {$y_data - $data_w / 2.0 + 0.25}] [expr {$x + 5.08}] [expr {$y_data - 0.2}]
     rect metal2 [expr {$x - 0.5}] [expr {$y_cascode + 0.2}] [expr {$x + 0.5}] [expr {$y_data - 0.2}]
+    set y_gate [expr {$y_data + $data_w / 2.0 + 0.48}]
     foreach {dev pol} {m3 P m4 N} {
         set xd [expr {$dev eq "m3" ? $x - 4.0 : $x + 4.0}]
-        via1 [expr {$xd - 1.43}] [expr {$y_data + 3.48}]
-        via2 [expr {$xd - 1.43}] [expr {$y_data + 3.48}]
-        pin D$pol$i metal3 [expr {$xd - 1.43}] [expr {$y_data + 3.48}]
+        via1 [expr {$xd - 1.43}] $y_gate
+        via2 [expr {$xd - 1.43}] $y_gate
+        pin D$pol$i metal3 [expr {$xd - 1.43}] $y_gate
         # drain up to the quad's shared source
         rect metal2 [expr {$xd - 0.5}] [expr {$y_data + 0.2}] [expr {$xd + 0.5}] [expr {$y_quad - 0.2}]
     }
