@@ -1,7 +1,7 @@
 # Layout of the unary array
 
-We draw the 15 unary cells (k = 16) of the I channel, their LO tree, output buses, bias lines and
-the VBC capacitor in one Magic script of placements and straight wires, with the kit's device
+We draw the 15 unary cells (k = 16) of the I channel, each with its node C capacitor, their LO
+tree, output buses, bias lines and the VBC capacitor in one Magic script of placements and straight wires, with the kit's device
 generators. The script writes its GDS and .mag files to build/ only:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pacmix_unary_array.tcl
@@ -10,7 +10,7 @@ generators. The script writes its GDS and .mag files to build/ only:
 
 ![The drawn unary array](unary_array.png)
 
-*Figure: the drawn layout (GDS), 292 um x 130.5 um = 38,106 um2.*
+*Figure: the drawn layout (GDS), 292 um x 150.3 um = 43,888 um2.*
 
 ## Floorplan
 
@@ -24,12 +24,14 @@ From the bottom up (y in um):
 | VBC capacitor | 29.7 to 52.9 | 4 MIM units of 20 x 20 um (3.2 pF), top plates to VSS, bottom plates to VBC | met3, capm, met4 |
 | Source tracks | 54 to 77.4 | 15 tracks at 1.6 um, one a cell, joining its two source halves to its cascode; the source drains rise on met2 under the capacitor | met3 tracks, met2 risers |
 | Cascode row | 78 to 82.8 | 15 columns at 18 um: M2 (64/0.5, 16 fingers); the VBC line over it | met2, met4 |
-| Data pair | 84 to 90.8 | M3 under the quad's A side, M4 under its B side (24/0.15, 4 fingers each), sources joined (node C) | met2 |
-| Quad | 92.5 to 101.3 | M5, M6, M8, M7 (32/0.15, 4 fingers each); LOP on the outer two, LON on the inner two | met1, met2 |
-| Output buses | 105 to 114 | OUTP and OUTN, 4 um each, the whole width | met4 |
-| LO trees | 115.5 to 130.5 | LOP and LON binary trees, 16 leaves at the column pitch | met4 levels, met3 risers |
+| Node C capacitor | 84 to 98.7 | CC of each cell over its column (MIM 12.25 x 12.25 um, about 300 fF), top plate to node C, bottom plate to a substrate tap along the band's top | met3, capm, met4 |
+| Data pair | 99 to 110.6 | M3 under the quad's A side, M4 under its B side (40/0.15, 4 fingers of 10 um each), sources joined (node C) | met2 |
+| Quad | 112.3 to 121.1 | M5, M6, M8, M7 (32/0.15, 4 fingers each); LOP on the outer two, LON on the inner two | met1, met2 |
+| Output buses | 124.8 to 133.8 | OUTP and OUTN, 4 um each, the whole width | met4 |
+| LO trees | 135.3 to 150.3 | LOP and LON binary trees, 16 leaves at the column pitch | met4 levels, met3 risers |
 
-Substrate taps run under the source row, under the cascode row and over the quads, tied to the VSS
+Substrate taps run under the source row, under the cascode row, between the node C capacitors and
+the data pairs, and over the quads, tied to the VSS
 return by met1 rails at both ends (Magic's latch-up rule wants a tap within 15 um of every n-diffusion).
 
 **Sources.** Each unary source is split into two halves placed mirror-wise about the array's
@@ -48,6 +50,13 @@ higher and 1.4 um to the left, and its taps sit 2 um above LOP's, so both phases
 length and the same vias (at each quad: via1 to the gate bars, via2, then one via3 at each level)
 to every quad. Inside a column LOP joins M5 and M7 on a met2 strap and LON joins M6 and M8 on their
 met1 gate bars. The roots, the pins LOP and LON, are at the top of the trees.
+
+**Node C capacitors.** Node C runs on one met2 strap from M2's drain up to the data pair's joined
+sources, under its cell's capacitor. Just above the capacitor's bottom plate the strap rises through
+via2 and via3 to a met4 tongue on the top plate, 1.75 um clear of the plate (the kit's MIM wants
+1.2 um from its bottom plate and 1.34 um from the capacitor to other met3). The bottom plate reaches
+the tap beside it through a met3 tab on its right and a via2 and via1 stack. Every cell's capacitor
+and its two connections are the same drawing, one column pitch apart.
 
 **Outputs.** Each quad's drains rise on met3 to the OUTP or OUTN bus; the buses are equal in width,
 length and taps (two to each bus from every column).
