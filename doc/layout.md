@@ -100,39 +100,67 @@ Both from the array's signoff configuration, on the GDS above:
 | Check | Result |
 |---|---|
 | DRC, KLayout (the kit's deck) and Magic (full rules) | no violation |
-| LVS (Magic extraction, netgen) | 124 devices and 37 ports match |
+| LVS (Magic extraction, netgen) | 139 devices and 37 ports match |
 | Planted fault lo_crossed_cell (one cell's quad drawn in the wrong order) | LVS fails: nets xu7/a and xu7/b wired differently |
 
 ## The array on its extraction
 
-The array bench runs the extracted array alone: the LO through the LO driver (schematic) from two
-clkinv_8 cells, the bias (schematic) from a 50 uA pfet mirror, the two 50 ohm loads (schematic),
-and each of the 30 data pins from an inv_1 cell on a bench supply of its own. The thermometer steps
-from 0 to 15, each level held 4 LO periods, with the data edges a quarter LO period after an LO
-rise. We demodulate each level by the LO's sign at the array's pins over its last three LO periods
-and take the INL of the 16 levels against their endpoints, in LSB of the full scale (a unary step
-is 16 LSB).
+The array bench runs the extracted array alone. The LO driver, bias and loads are bench fixtures,
+not blocks of the array's configuration: the deck includes their schematic netlists with xschem's
+commented top subcircuit opened (build/fixtures/), so signoff judges the row on the extraction.
+The LO reaches the LO driver from two clkinv_8 cells, the bias takes 50 uA from a pfet mirror, the
+two 50 ohm loads sit on VDD, and each of the 30 data pins is driven by an inv_8 cell on a bench
+supply of its own (in the channel the latch's 22/0.18 over 10/0.15 output stage drives them). The
+thermometer steps from 0 to 15, each level held 4 LO periods, with the data edges a quarter LO
+period after an LO rise. We demodulate each level by the LO's sign at the array's pins over its
+last three LO periods and take the INL of the 16 levels against their endpoints, in LSB of the
+full scale (a unary step is 16 LSB).
 
-| Corner | array.inl_lsb (extracted array) | Demodulated span |
-|---|---|---|
-| tt | 0.067 LSB | 945 mV |
-| ss_cold | 0.141 LSB | 919 mV |
-| ss_hot | 0.118 LSB | 953 mV |
-| ff_hot | 0.066 LSB | 933 mV |
-| fs_cold | 0.084 LSB | 790 mV |
+| Corner | array.inl_lsb (extracted array) | Demodulated span | Largest step error | Bench time |
+|---|---|---|---|---|
+| tt | 0.056 LSB | 922 mV | 0.022 LSB | 5.1 min |
+| ss_cold | 0.080 LSB | 886 mV | 0.042 LSB | 5.1 min |
+| ss_hot | 0.186 LSB | 927 mV | 0.121 LSB | 4.4 min |
+| ff_hot | 0.080 LSB | 923 mV | 0.032 LSB | 4.6 min |
+| fs_cold | 0.060 LSB | 772 mV | 0.026 LSB | 5.3 min |
 
-*Table: the array signoff configuration's full run, extracted array (capacitance only), LO driver,
-bias and loads from their schematics, no mismatch; the row's limit is 1 LSB.*
+*Table: `signoff sim signoff/unary_array.toml array --corner tt,ss_cold,ss_hot,ff_hot,fs_cold -j 2
+--samples 0`, extracted array (capacitance only) with the settled cell (data pair 40/0.15, CC on
+node C), fixtures from their schematics, inv_8 data drivers, no mismatch; the row's limit is 1 LSB.
+Bench time is the run's wall time, two corners at a time on a shared machine.*
 
-The levels bow in an S of under 0.07 LSB at tt. At ss_cold the first step (T0) is 0.14 LSB long
-while the other steps lie within 0.05 LSB of 16; both level 0 and level 1 have settled within their
-windows (their last three periods agree within 0.003 LSB). A run at ss_cold with the thermometer
-order reversed (T14 first) gives a long first step again (0.19 LSB) and a normal step for T0, so the
-error belongs to the record's start, not to a cell. Nor is it the bench's settling: with 24 LO
-periods before level 0 the first step is still 0.13 LSB long. With VBN and VBC saved, the first data
-edge moves VBC down by 7.8 mV and VBN by 1.5 mV at ss_cold, and they recover over tens of
-nanoseconds (VBC's 3.2 pF against the bias's output resistance). Level 0 is the only level taken
-before any data edge, so its step carries the shift. The kick of the data edges on the bias lines
-is the open point this row shows. signoff counts the row as met on the schematic until the
-LO driver, bias and loads are drawn as well, so the row is on the pending list with this run
-standing in.
+**The ss_cold first step was the bench's data driver.** With the settled cell and inv_1 data
+drivers the extracted array gave 0.480 LSB at tt, 1.538 at ss_cold, 1.191 at ss_hot, 0.157 at
+ff_hot and 0.339 at fs_cold, each from a long first step (17.54 LSB at ss_cold, the fourteen others
+15.84 to 15.91). One ss_cold run with VBN and VBC saved shows the bias settled before the first
+data edge: over the four LO periods before it VBN holds 880.15 mV and VBC 1422.10 mV to within
+0.01 mV. The edge pulls VBN down 1.1 mV and VBC 7 mV, both back within two LO periods; their window
+means differ from level 1's by 0.14 mV and 0.64 mV, worth about 0.3 LSB. The output demodulated one
+LO period at a time shows the rest:
+
+| LO period | 2 to 4 | 5 (edge) | 6 | 7 | 8 | 9 (edge) | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| Demodulated output, inv_1 drivers (mV) | 440.8 | 422.4 | 364.2 | 382.2 | 382.1 | 364.0 | 306.3 | 323.6 | 323.6 |
+
+The period that begins 3/4 of a period after each data edge, the first of the level's window, is
+18 mV (5 LSB) past the settled level; the settled levels step evenly by 58.6 to 58.7 mV. Level 0
+alone has no edge before its window, so the first step carried the whole error. The cell's schematic
+gives the same at ss_cold (1.217 LSB), and with inv_4 drivers 0.096 LSB, with that period settled
+(419.69 against 419.66 mV): inv_1 (1/0.65 um) charges the 40 um data pair's 65 fF gates too slowly,
+and the edge ran into the window. The latch that drives these pins in the channel is stronger than
+inv_8, so inv_8 stays on the conservative side.
+
+## The bench's cost
+
+The row runs at five corners in CI. The bench took 11.5 min at tt with a 5 ps largest step and the
+earlier cell. With 25 ps it took 2.9 to 4.1 min a corner with inv_1 data drivers, and takes 4.4 to
+5.3 min with the inv_8 drivers that the settled cell needs (table above): each inv_8 is 16 finger
+transistors, 480 in all beside the 904 of the extracted array. inv_4 drivers (240 transistors) give
+0.091 LSB at ss_hot in 3.9 min. The time step is limited by the LO edges rather than by the largest
+step: a 5 ps rerun of the tt deck (inv_1 drivers) gives 0.4808 LSB against 0.4802 LSB, the levels
+within 0.06 LSB of each other. Ngspice spends about 30 s of each run expanding the kit's
+subcircuits. Two other savings were tried and dropped: a 50 ps largest step saves only 3% more,
+and a sine ahead of the LO inverters (no breakpoints) saves 25% but moves the demodulated level by
+2%, since it changes the LO edges that reach the quads. The level hold (4 LO periods), the settling
+before level 0 (4 LO periods) and the saved vectors (the two outputs and the two LO phases) are as
+planned.
