@@ -9,9 +9,13 @@ mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the ra
 bursts, so it wakes within 300 ns (161 ns at worst in the run below) and draws under 5 uA in
 power-down (0.49 uA at ff_hot). All figures are untrimmed.
 
-This is the first cut of the whole channel (issue 2): every block in transistors at first-cut sizes,
-every bench in place, measured at every corner and over mismatch. Corners, mismatch and the drawn
-unary array are closed in later work; what is not met or not built stands in `signoff/pending`.
+The channel is built to its specification's rows at every corner: every block in transistors, every
+pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
+its extraction in every channel bench. What is not built yet (the real-number model, the decoder
+through the flow, the datasheet) stands in `signoff/pending`.
+
+The IP has no feedback amplifier and no self-biased block, so no stability or start-up row applies:
+the bias starts from the user's reference, and its boost is covered by the wakeup bench.
 
 ## Block diagram
 
