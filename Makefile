@@ -35,7 +35,7 @@ FIXTURES := $(addprefix build/fixtures/,pacmix_lodrv.spice pacmix_bias.spice pac
 fixtures: $(FIXTURES)
 build/fixtures/%.spice: build/netlists/%.spice
 	@mkdir -p build/fixtures
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
 
 # The drawn unary array: GDS and .mag under build/layout/.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
