@@ -101,6 +101,8 @@ Both from the array's signoff configuration, on the GDS above:
 |---|---|
 | DRC, KLayout (the kit's deck) and Magic (full rules) | no violation |
 | LVS (Magic extraction, netgen) | 139 devices and 37 ports match |
+| Wiring capacitance (extraction) | 3,240 fF |
+| array_inl on the extraction, five corners | 0.056 to 0.186 LSB (at most 1) |
 | Planted fault lo_crossed_cell (one cell's quad drawn in the wrong order) | LVS fails: nets xu7/a and xu7/b wired differently |
 
 ## The array on its extraction
@@ -127,7 +129,8 @@ full scale (a unary step is 16 LSB).
 *Table: `signoff sim signoff/unary_array.toml array --corner tt,ss_cold,ss_hot,ff_hot,fs_cold -j 2
 --samples 0`, extracted array (capacitance only) with the settled cell (data pair 40/0.15, CC on
 node C), fixtures from their schematics, inv_8 data drivers, no mismatch; the row's limit is 1 LSB.
-Bench time is the run's wall time, two corners at a time on a shared machine.*
+Bench time is the run's wall time, two corners at a time on a shared machine. The full run of the
+configuration (`signoff run signoff/unary_array.toml -j 2`) gives the same figures and SIGNOFF PASS.*
 
 **The ss_cold first step was the bench's data driver.** With the settled cell and inv_1 data
 drivers the extracted array gave 0.480 LSB at tt, 1.538 at ss_cold, 1.191 at ss_hot, 0.157 at
