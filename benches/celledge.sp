@@ -4,12 +4,22 @@
 .include $ROOT/build/stimuli/celledge.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0
+* PROBES
+* The extracted array is flat and splits M1 and M2 into fingers named by the drawing, so one finger of
+* each (4/0.75 and 4/0.5, as drawn) is copied on the bench side at unary cell 7's own node voltages:
+* its vds, vdsat and current are those of every finger of that device.
+ESCOPY s_copy 0 xdut.xarr.xu7_s 0 1
+ECCOPY c_copy 0 xdut.xarr.xu7_c 0 1
+EVBN vbn_copy 0 xdut.vbn 0 1
+EVBC vbc_copy 0 xdut.vbc 0 1
+XPROBE1 s_copy vbn_copy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.75 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XPROBE2 c_copy vbc_copy s_copy 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 .tran 2p {tstop} 0 10p
 .control
 save v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
-save v(xdut.xarr.xu7.a) v(xdut.xarr.xu7.b) v(xdut.xarr.xu7.c) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(xdut.vbc)
-save @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarr.xu7.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xarr.xu7.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarr.xu7.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.xarr.xu7_a) v(xdut.xarr.xu7_b) v(xdut.xarr.xu7_c) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(xdut.vbc)
+save @m.xprobe1.msky130_fd_pr__nfet_01v8[id] @m.xprobe1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe2.msky130_fd_pr__nfet_01v8[vds] @m.xprobe2.msky130_fd_pr__nfet_01v8[vdsat]
 run
 write celledge.raw
 .endc

@@ -3,9 +3,10 @@ import numpy as np
 from .. import spectrum, stimulus
 from . import fail, figure, retimed, run, transient
 
-CELL = "xdut.xarr.xu7"
-SOURCE = f"@m.{CELL}.xm1.msky130_fd_pr__nfet_01v8"
-CASCODE = f"@m.{CELL}.xm2.msky130_fd_pr__nfet_01v8"
+# unary cell 7 in the extracted (flat) array, and the deck's copies of one finger of M1 and of M2
+CELL = "xdut.xarr.xu7_"
+SOURCE = "@m.xprobe1.msky130_fd_pr__nfet_01v8"
+CASCODE = "@m.xprobe2.msky130_fd_pr__nfet_01v8"
 
 
 def lowest(*nodes):
@@ -58,8 +59,8 @@ def main():
         return spectrum.uniform(plot.scale, plot[vector], start, stop, points)
 
     try:
-        figure("va_min_v", lowest(window(f"v({CELL}.a)"), window(f"v({CELL}.b)")))
-        figure("vc_min_v", lowest(window(f"v({CELL}.c)")))
+        figure("va_min_v", lowest(window(f"v({CELL}a)"), window(f"v({CELL}b)")))
+        figure("vc_min_v", lowest(window(f"v({CELL}c)")))
         figure("tail_dip_pct", dip_pct(window(f"i({SOURCE}[id])")))
         figure("m1_margin_v", margin(window(f"v({SOURCE}[vds])"), window(f"v({SOURCE}[vdsat])")))
         figure("m2_margin_v", margin(window(f"v({CASCODE}[vds])"), window(f"v({CASCODE}[vdsat])")))
