@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures
-all: netlists stimuli fixtures layout
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted
+all: netlists stimuli fixtures layout extracted
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -45,8 +45,16 @@ build/layout/pacmix_unary_array.gds: layout/pacmix_unary_array.tcl
 	$(MAGIC) layout/pacmix_unary_array.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 
+# The channel's decks simulate the array from its extraction (signoff's own, capacitance only) with
+# each device's fingers merged back into one, as the schematic has them: Magic gives 875 finger
+# transistors, which made every channel deck several times slower.
+extracted: build/extracted/pacmix_unary_array.merged.spice
+build/extracted/pacmix_unary_array.merged.spice: build/layout/pacmix_unary_array.gds layout/merge_fingers.py build/netlists/pacmix_cell.spice
+	signoff extract signoff/unary_array.toml pacmix_unary_array
+	python3 layout/merge_fingers.py build/extracted/pacmix_unary_array.spice $@
+
 clean:
-	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
@@ -63,13 +71,13 @@ decoder-sim:
 
 # The main job: every channel bench once at the typical corner (no mismatch samples), one after another.
 TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise decoder_sim
-tt: netlists stimuli fixtures layout
+tt: netlists stimuli fixtures layout extracted
 	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 0 || exit 1; done
 
 # One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
 BENCH ?= sideband
 CORNER ?= tt
-sim: netlists stimuli fixtures layout
+sim: netlists stimuli fixtures layout extracted
 	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The unit tests of the measurement code (the README's test command is `make test`).

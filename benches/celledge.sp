@@ -5,9 +5,9 @@
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0
 * PROBES
-* The extracted array is flat and splits M1 and M2 into fingers named by the drawing, so one finger of
-* each (4/0.75 and 4/0.5, as drawn) is copied on the bench side at unary cell 7's own node voltages:
-* its vds, vdsat and current are those of every finger of that device.
+* The extracted array is flat and its devices are named by the extraction, so one finger of M1 and
+* of M2 (4/0.75 and 4/0.5, as drawn) is copied on the bench side at unary cell 7's own node
+* voltages: its vds, vdsat and current are those of every finger of that device.
 ESCOPY s_copy 0 xdut.xarr.xu7_s 0 1
 ECCOPY c_copy 0 xdut.xarr.xu7_c 0 1
 EVBN vbn_copy 0 xdut.vbn 0 1

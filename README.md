@@ -70,31 +70,36 @@ project's own (design review R1).
 
 ## Set-up and use
 
-The project needs the machine's ngspice, xschem, Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
-and **signoff**, the project's sign-off command: only a last line of **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that all that failed is on `signoff/pending`. Python 3 with numpy, scipy,
-matplotlib and pytest (`.ci/run` makes a venv under `build/`).
+The project needs the machine's ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the sky130A
+kit under `$PDK_ROOT`, and **signoff**, the project's sign-off command: only a last line of
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`.
+Python 3 with numpy, scipy, matplotlib and pytest comes from a venv under `build/` that the Makefile
+makes from the machine's python3 (`.ci/run` installs Icarus and python3-venv with apt where missing).
 
-Run the channel's benches at the typical corner (netlists, stimuli, then each bench at tt, the
-mismatch rows with 2 samples; about 25 minutes on one core):
+Run the channel's benches once each at the typical corner, with no mismatch samples (netlists,
+stimuli, the array's layout, then each bench, one after another, on the extracted array; TT-TIME-FILL):
 
     make tt
 
-Run the tests (the measurement code: FFT, IMD3, raw reader, stimuli):
+Run the tests (the measurement code: FFT, IMD3, raw reader, stimuli, each post script's arithmetic):
 
     make test
 
-`make sim BENCH=twotone CORNER=ss_hot` runs one bench at one corner while designing;
-`signoff run signoff/pacmix.toml` runs everything, as CI does (`.ci/run`).
+`make sim BENCH=twotone CORNER=ss_hot` runs one bench at one corner while designing; `make layout`
+draws the array; `signoff run signoff/pacmix.toml` and `signoff run signoff/unary_array.toml` run
+everything, as CI does (`.ci/run`).
 
 ## Interface timing
 
 - CODE is captured by the decoder's input register at CK rise, and CK follows CLK rise by the clock
-  gate's delay (129 ps at tt, measured in the channel) plus the decoder's clock tree. CODE must
-  therefore be held after CLK rise for at least the slowest corner's gate delay plus the tree's
-  insertion delay plus the register's hold, and set up before CLK rise less the fastest such delay.
-  The flow's input delays will be derived from these numbers once the decoder goes through the flow
-  (pending `decoder_flow`; second review, case 1).
+  gate's delay (144 ps at tt, the record header's value from a sideband run at tt with the kit-cell
+  drivers) plus the decoder's clock tree. CODE must therefore be held after CLK rise for at least the
+  slowest corner's gate delay plus the tree's insertion delay plus the register's hold, and set up
+  before CLK rise less the fastest such delay. The flow's input delays come from these numbers once
+  the decoder goes through the flow (pending `decoder_flow`, R10).
+- CLK, LO_P and LO_N want sharp edges: the benches drive CLK with two sky130_fd_sc_hd clkinv_16 in
+  parallel (about 0.3 pF of clock-gate input, 67/54 ps edges at tt) and each LO pin with a clkinv_4
+  (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
 - In power-down CK parks high, the decoder gates each CODE bit with PD at its first cell, and CODE
   may keep changing (the powerdown bench runs with CODE changing at 225 MS/s through the decoder RTL).
 - LO_P/LO_N keep running in power-down; IREF is 50 uA sunk into the IP from the user's reference.
@@ -120,5 +125,6 @@ core-minutes; on a 2-core machine that would be about 95 minutes (estimated, not
 
 ## Documents
 
-- `docs/review.md`: the review table, R1 to R9 and the second review's cases, with the test or run of each.
-- `docs/failures.md`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the review table, R1 to R11, D1 to D15 and P1 to P5, each with its test or run and status.
+- `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.

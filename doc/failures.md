@@ -147,6 +147,20 @@ the quads, tied to VSS at both ends.
 **Wrong-signed INL (array measurement code).** The LSB came from a signed span, so falling levels
 gave a negative INL. The known-answer test caught it. Fix: the span's magnitude.
 
+**MIM keep-out at the node C contact (array layout).** The via stack that lifts node C to its
+capacitor's top plate sat 0.35 um above the bottom plate: KLayout capm.2b_a, Magic capm.11 and
+met3.3d. The kit's MIM keeps other met3 further away than the plain spacing rules. Fix: the stack
+1.75 um above the capacitor's edge.
+
+**array_inl missed with inv_1 data drivers (array bench).** On the extraction with the settled cell it
+read 0.48, 1.54, 1.19, 0.16 and 0.34 LSB at tt, ss_cold, ss_hot, ff_hot and fs_cold. inv_1 is too weak
+for the 65 fF gates of the wider data pair, so each level's data edge ran into its measuring window;
+level 0, the only one without such an edge, made the first step long. Fix: inv_8 data drivers (the
+latch that drives these gates in the channel is stronger still): 0.06 to 0.19 LSB.
+
+**The array bench took 11.5 minutes a corner (array bench).** A 5 ps largest step. Fix: 25 ps, which
+moved INL at tt from 0.4802 to 0.4808 LSB against a 5 ps rerun.
+
 **The LO driver's skew is not where the plan put it (planted fault lodrv_unskewed).** An output stage
 at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 V at tt, and the cells
 did not notice. The crossing is set by the first stage (a NOR whose two series pfets rise slowly):
