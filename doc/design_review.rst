@@ -6,7 +6,7 @@ first cut of the channel, and P1 to P5 on the plan that followed. Each row gives
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (RUN-FILL) unless another run is named.
+CI run named in the README's results table (the CI run of the commit that the README names) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - high
      - LO driver and latches cross near 0.8 VDD; node voltages, not a crossing fraction, are the rule
      - ``celledge``: rows ``cell_node_a``, ``cell_node_c``, ``cell_tail_dip`` at every corner
-     - R1-FILL
+     - met at every corner on the extracted array (the README's results table)
    * - R2
      - A clock gate that parks CK low, or draws on CLK, breaks power-down current with the clocks
        running
@@ -32,19 +32,19 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - R2-FILL
+     - row met at ff_hot; ``pd_gate_tied_low`` caught; ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
      - corners ss_hot (res high, 85 C) and fs_cold (res low, -40 C)
      - every corner row at ss_hot and fs_cold
-     - R3-FILL
+     - every corner row ran at both; the loads now carry their contact heads (D8)
    * - R4
      - No skewed corner moves the crossings down
      - high
      - corner fs_cold
      - ``celledge``, ``sideband``, ``twotone``, ``wakeup`` at fs_cold
-     - R4-FILL
+     - met at fs_cold
    * - R5
      - IMD3 contributions were added as powers, not amplitudes
      - medium
@@ -64,19 +64,19 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - wake_ns on the LO-demodulated output against a reference analysis; every post checks its stop
        time
      - ``wakeup`` at every corner; ``tests/test_raw.py`` (short and garbled files fail)
-     - R7-FILL
+     - met at every corner; the reference is now a short second analysis (D9)
    * - R8
      - The matching budget was loose
      - medium
      - sigma(I)/I 0.4% at k = 16; bias boost; budgets for 30 samples
      - rows ``inl``, ``dnl``, ``lo_feedthrough`` over 30 fixed seeds
-     - R8-FILL
+     - met over 30 seeds, on the extracted array in the channel
    * - R9
      - The CI budget did not hold
      - medium
      - shorter records; costs from device count and time points
      - the README's core-time table from the CI run
-     - R9-FILL
+     - not met: the CI run exceeds 200 core-minutes (the README's core-time table)
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
@@ -88,89 +88,89 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - high
      - PD gates each CODE bit at the decoder's first cell
      - ``powerdown`` with CODE changing at 225 MS/s (decoder RTL); the gate netlist waits for the flow
-     - R11-FILL
+     - in part: CODE changes at 225 MS/s through the decoder RTL's data; the gate netlist waits for the flow (pending ``decoder_in_decks``)
    * - D1
      - The cascode M2 in triode at both slow corners (vds - vdsat down to -0.175 V at ss_hot)
      - high
      - M2 twice as wide; VBC from a replica of the stack set for node C at the LO crossing
-     - ``celledge`` rows ``cell_m1_margin``, ``cell_m2_margin`` at every corner
-     - D1-FILL
+     - ``celledge`` rows ``cell_source_margin``, ``cell_cascode_margin`` at every corner
+     - met at every corner; VBC is VBN plus an n+ diffusion offset, not a replica (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
    * - D2
      - VBC has no decoupling: 63 mV of switching ripple common to all cascodes at ss_hot
      - high
      - a MIM capacitor on VBC at the array
-     - ``celledge`` row ``cell_vbc_ripple`` at every corner; ``wakeup``
-     - D2-FILL
+     - ``celledge`` row ``cascode_gate_ripple`` at every corner; ``wakeup``
+     - met at every corner: 3.2 pF of MIM on VBC
    * - D3
      - The wake-up boost hands over 25% short at ss_hot
      - medium
      - the boost fed from a scaled-up pfet mirror of the reference's own nfet diode
      - ``wakeup`` at every corner within 200 ns
-     - D3-FILL
+     - met at every corner
    * - D4
      - Every bench drove the pins from ideal sources; IREF ideal; CK unloaded
      - high
      - kit sky130_fd_sc_hd cells on a bench supply drive every pin; IREF from a pfet mirror; CK
        loaded with the decoder's clock input and wire
      - every channel deck; ``celledge`` row ``cell_edge_gap`` at every corner
-     - D4-FILL
+     - done: benches/drivers.sp (clkinv_4 on each LO pin, two clkinv_16 on CLK, buf_8 on PD, inv_1 on D), benches/held.sp for static and noise, the IREF mirror and 120 fF on CK in benches/channel.sp; the CLK phase placed again
    * - D5
      - Wire loads named in the levels above were missing
      - medium
      - one estimate each, beside the capacitor, in the level above
      - ``celledge`` and every channel row
-     - D5-FILL
+     - done: spice/pacmix_core.sp, 0.2 fF/um of metal 2 (Q/QB 8 fF, VBN and VBC 20 fF, PD 60 fF, CK and CKB 100 fF); the array's own loads now come from its extraction
    * - D6
      - CK parked high 1.41 ns after PD at ss_hot
      - medium
      - a wider PD pull-down in the clock gate
      - ``powerdown`` prints ck_park_ns
-     - D6-FILL
+     - fixed: 96 um pull-down, and PD buffered in the bias for its supply switches; ck_park_ns 0.10 ns at ff_hot (powerdown, schematic run with the kit-cell drivers); the cell branch's block deck gave 0.09 to 0.24 ns over the five corners (not committed)
    * - D7
      - Figures said more than their runs showed (noise, power-down, block benches)
      - medium
      - the noise estimate adds translated baseband noise and says what it leaves out; the negative
        VDD current explained by a run with LO and CLK stopped; quoted figures from committed benches
      - ``noise``; the powerdown run with LO and CLK stopped; the README
-     - D7-FILL
+     - done: noise prints its static and translated parts and says what it leaves out; the negative VDD current was the integration of saved currents (doc/failures.md); a run with LO and CLK stopped (``--at clocks_stopped=1``) gave 0.131 uA at ff_hot against 0.128 uA with them running
    * - D8
      - The load model leaves out its contact heads
      - low
-     - D8-FIX
+     - modelled: each load's heads from the kit's contact models (70 licon, 67 mcon a head), 0.8 to 3.5 ohm a side; the body keeps its length
      - ``sideband`` at ss_hot and fs_cold
-     - D8-FILL
+     - met at both corners
    * - D9
      - wake_ns reads 0 when power-down does nothing
      - high
      - the record is refused unless the output was off before release and the reference at full
        amplitude
      - unit tests of the three cases
-     - D9-FILL
+     - passing: three unit tests in tests/test_post.py
    * - D10
      - The post scripts' arithmetic had no tests
      - medium
      - each script's arithmetic as a function on arrays, with known-answer tests
      - the unit tests (``make test``)
-     - D10-FILL
+     - passing; each listed mutation was tried by hand on a scratch copy and failed a test
    * - D11
      - The IMD3 test could not tell the worst spur from the first
      - medium
      - the worst spur at different positions, unequal wanted tones, the lower tone stronger once
      - ``tests/test_spectrum.py``
-     - D11-FILL
+     - passing: tests/cases/imd3_cases.json puts the worst spur at all four positions
    * - D12
      - The feedthrough reference was 0.2 dB optimistic
      - low
      - refer to the weaker full-scale sideband
      - ``lo_feedthrough``
-     - D12-FILL
+     - done: the weaker sideband, each inferred from the ideal model's folded images and the network's slope (the 0.23 dB gap comes from the hold's images, not the balun)
    * - D13
      - No planted fault was caught
      - high
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - D13-FILL
+     - ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one`` and ``lo_crossed_cell`` caught in the CI run; ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -183,27 +183,27 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - ``make test`` builds its own venv; .ci/run installs Icarus and python3-venv; ``make tt`` runs
        each bench once
      - .ci/run with an empty HOME on a clean clone
-     - D15-FILL
+     - done
    * - P1
      - Node C has no room for both margins at ss_hot
      - high
      - M2 twice as wide; the VBC replica set at the LO crossing with its quad drain at the lowest
        output level
-     - ``cell_m1_margin``, ``cell_m2_margin`` at every corner
-     - P1-FILL
+     - ``cell_source_margin``, ``cell_cascode_margin`` at every corner
+     - met at every corner, with the node C capacitor and an offset VBC in place of the crossing replica (D1)
    * - P2
      - The boost could not start until VBN was up
      - medium
      - the reference turned round in its own nfet diode; no capacitor on VBN
      - ``wakeup`` at every corner within 200 ns
-     - P2-FILL
+     - met at every corner
    * - P3
      - A capacitance-only extraction made array_inl unable to fail
      - medium
      - array_inl with the LO running; VSS drop and LO branch lengths computed from the drawing;
        thermometer order alternating about the centre
      - ``array_inl`` at every corner; doc/layout.md
-     - P3-FILL
+     - met at every corner on the extraction (unary_array configuration); VSS drop 0.236 mV, LO branches equal (doc/layout.md)
    * - P4
      - The model's fault could not be caught, and its IMD3 had no mismatch
      - medium
@@ -216,4 +216,27 @@ CI run named in the README's results table (RUN-FILL) unless another run is name
      - inv_1 drivers on D, resistors in decks without edges, the decoder as d_cosim in decks with
        edges and as transistors only in powerdown
      - the README's core-time table
-     - P5-FILL
+     - not met: the decks on the extracted array cost more than the plan's 220 core-minutes (the README's core-time table); the d_cosim decoder waits for the flow
+
+Notes on the findings
+---------------------
+
+**R2's first planted fault cannot be caught.** The patch ``ck_parked_low`` swaps the clock gate's
+outputs, so CK parks low in power-down and the latches go transparent. But the decoder is clocked
+from the same CK and gates CODE with PD, so nothing moves D in power-down and a transparent latch
+passes a constant: the fault costs no current. It stays on the pending list as a listed miss. The
+fault ``pd_gate_tied_low`` (the gate's PD input tied to VSS, so CK follows CLK) is what pd_current
+catches.
+
+**D1 and P1 took another route than the plan.** A replica of the stack's top with its quad drain at
+the lowest output level moved VBC one for one with node C, about 0.25 V across the corners, where the
+two margins need S to follow only half of that; it also landed 0.1 to 0.3 V high. VBC is therefore
+VBN plus 200 uA through an n+ diffusion resistor, whose spread between ss_hot and ff_hot is the
+least of the kit's resistors, and each cell carries a 300 fF MIM on node C, which holds C through
+the 50 ps of each LO crossing. The tightest margins are M1's at ff_hot and M2's at ss_hot.
+
+**D13 and lodrv_unskewed.** The plan placed the LO driver's skew in its output stage, but the output
+stage is already at about equal p and n strength; the crossing near 0.8 VDD comes from the first
+stage, a NOR whose series pfets rise slowly. The planted fault therefore sizes that stage as a
+balanced gate, which brings the crossing to mid-rail and the cascode's margin at ss_hot to 0.001 V
+(a celledge run with the patch).

@@ -161,6 +161,12 @@ latch that drives these gates in the channel is stronger still): 0.06 to 0.19 LS
 **The array bench took 11.5 minutes a corner (array bench).** A 5 ps largest step. Fix: 25 ps, which
 moved INL at tt from 0.4802 to 0.4808 LSB against a 5 ps rerun.
 
+**The channel's decks several times slower on the extracted array (channel benches).** Magic extracts
+every finger as a transistor of its own: 875 in the array against 135 devices in its schematic, so
+celledge at tt went from under 3 minutes to well over 8 before it was stopped. Fix: the channel
+simulates signoff's own extraction with each device's fingers merged back into one (W summed, nf the
+count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140 devices).
+
 **The LO driver's skew is not where the plan put it (planted fault lodrv_unskewed).** An output stage
 at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 V at tt, and the cells
 did not notice. The crossing is set by the first stage (a NOR whose two series pfets rise slowly):
