@@ -3,8 +3,6 @@
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/held.sp
 VCODE code 0 0
-* Each code flips many decoder outputs at once: more DC iterations spare ngspice its gmin stepping.
-.option itl2=400
 .dc VCODE 0 255 1
 .control
 save v(outp) v(outn)
