@@ -167,6 +167,11 @@ celledge at tt went from under 3 minutes to well over 8 before it was stopped. F
 simulates signoff's own extraction with each device's fingers merged back into one (W summed, nf the
 count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140 devices).
 
+**The static bench's sweep needs gmin stepping (static, open).** On the extracted array ngspice fell
+back to dynamic gmin stepping at 181 of the 256 codes, so one sample takes about 6 minutes at tt and
+the 30-sample rows dominate CI's core time. Raising the DC iteration limit (itl2 400) did not avoid
+it. Not fixed yet.
+
 **The LO driver's skew is not where the plan put it (planted fault lodrv_unskewed).** An output stage
 at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 V at tt, and the cells
 did not notice. The crossing is set by the first stage (a NOR whose two series pfets rise slowly):
