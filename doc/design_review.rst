@@ -6,7 +6,7 @@ first cut of the channel, and P1 to P5 on the plan that followed. Each row gives
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (the CI run of the commit that the README names) unless another run is named.
+CI run named in the README's results table (the local CI run of commit 3ea898f that the README names, as far as it had gone, and the single-bench runs named in the rows) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ CI run named in the README's results table (the CI run of the commit that the RE
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - row met at ff_hot; ``pd_gate_tied_low`` caught; ``ck_parked_low`` cannot be caught here (see below) and stays listed
+     - row met at ff_hot (0.19 uA, a single powerdown run on the extracted array); signoff's run of ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
@@ -170,7 +170,7 @@ CI run named in the README's results table (the CI run of the commit that the RE
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one`` and ``lo_crossed_cell`` caught in the CI run; ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
+     - ``lo_crossed_cell`` caught (the array configuration's run of 3ea898f); ``thermometer_off_by_one`` caught (a faults-only run during the work, 2172 bench failures); ``lodrv_unskewed`` missed cell_cascode_margin at ss_hot in a celledge run with the patch (0.001 V); signoff's own runs of ``lodrv_unskewed`` and ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
    * - D14
      - Files named issues and a review the project did not hold
      - low
