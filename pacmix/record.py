@@ -113,7 +113,7 @@ POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2, "park_s
 
 
 def powerdown_pd_rise():
-    """PD rises (at its source) in the middle of CLK low, after the lead-in periods."""
+    """PD rises (at its source) in the middle of CLK low, after POWERDOWN["lead"] active periods."""
     return T_CLK0 + (POWERDOWN["lead"] + 0.75) * TS
 
 
