@@ -24,7 +24,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - high
      - LO driver and latches cross near 0.8 VDD; node voltages, not a crossing fraction, are the rule
      - ``celledge``: rows ``cell_node_a``, ``cell_node_c``, ``cell_tail_dip`` at every corner
-     - met at tt on the extracted array and at all five corners on the schematic with the first drivers (the cell repairs' runs); the local CI's celledge corners had not finished when this was written
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot)
    * - R2
      - A clock gate that parks CK low, or draws on CLK, breaks power-down current with the clocks
        running
@@ -32,7 +32,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - row met at ff_hot (0.19 uA, a single powerdown run on the extracted array); signoff's run of ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` cannot be caught here (see below) and stays listed
+     - row met at ff_hot (0.19 uA, the README's table); signoff's run of ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
@@ -64,7 +64,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - wake_ns on the LO-demodulated output against a reference analysis; every post checks its stop
        time
      - ``wakeup`` at every corner; ``tests/test_raw.py`` (short and garbled files fail)
-     - met at all five corners on the schematic (70 to 94 ns, the cell repairs' runs; 100.8 ns at ss_hot with the PD buffer) and at tt on the extracted array (87.5 ns); the local CI's wakeup runs had not finished when this was written; the reference is now a short second analysis (D9)
+     - met at all five corners on the extracted array: 72 to 104 ns (the README's table); the reference is now a short second analysis (D9)
    * - R8
      - The matching budget was loose
      - medium
@@ -94,19 +94,19 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - high
      - M2 twice as wide; VBC from a replica of the stack set for node C at the LO crossing
      - ``celledge`` rows ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at tt on the extracted array and at all five corners on the schematic with the first drivers (the cell repairs' runs); the local CI's celledge corners had not finished when this was written; VBC is VBN plus an n+ diffusion offset, not a replica (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot); VBC is VBN plus an n+ diffusion offset, not a replica (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
    * - D2
      - VBC has no decoupling: 63 mV of switching ripple common to all cascodes at ss_hot
      - high
      - a MIM capacitor on VBC at the array
      - ``celledge`` row ``cascode_gate_ripple`` at every corner; ``wakeup``
-     - met at tt on the extracted array and at all five corners on the schematic with the first drivers (the cell repairs' runs); the local CI's celledge corners had not finished when this was written; 3.2 pF of MIM on VBC
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot); 3.2 pF of MIM on VBC
    * - D3
      - The wake-up boost hands over 25% short at ss_hot
      - medium
      - the boost fed from a scaled-up pfet mirror of the reference's own nfet diode
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the schematic (70 to 94 ns, the cell repairs' runs; 100.8 ns at ss_hot with the PD buffer) and at tt on the extracted array (87.5 ns); the local CI's wakeup runs had not finished when this was written
+     - met at all five corners on the extracted array: 72 to 104 ns (the README's table)
    * - D4
      - Every bench drove the pins from ideal sources; IREF ideal; CK unloaded
      - high
@@ -190,13 +190,13 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - M2 twice as wide; the VBC replica set at the LO crossing with its quad drain at the lowest
        output level
      - ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at tt on the extracted array and at all five corners on the schematic with the first drivers (the cell repairs' runs); the local CI's celledge corners had not finished when this was written, with the node C capacitor and an offset VBC in place of the crossing replica (D1)
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot), with the node C capacitor and an offset VBC in place of the crossing replica (D1)
    * - P2
      - The boost could not start until VBN was up
      - medium
      - the reference turned round in its own nfet diode; no capacitor on VBN
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the schematic (70 to 94 ns, the cell repairs' runs; 100.8 ns at ss_hot with the PD buffer) and at tt on the extracted array (87.5 ns); the local CI's wakeup runs had not finished when this was written
+     - met at all five corners on the extracted array: 72 to 104 ns (the README's table)
    * - P3
      - A capacitance-only extraction made array_inl unable to fail
      - medium

@@ -6,8 +6,8 @@ on a 900 MHz carrier into 100 ohm differential. Each of its 19 unit cells (15 un
 bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8 current source, a
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
-bursts, so it must wake within 300 ns (87.5 ns at tt on the extracted array, a single wakeup run) and
-draw under 5 uA in power-down (0.19 uA at ff_hot, a single powerdown run on the extracted array). All figures are untrimmed.
+bursts, so it must wake within 300 ns (104 ns at worst in the run below) and
+draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
@@ -48,7 +48,8 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 ## Results
 
 From `.ci/run` on a clean clone of commit 3ea898f (2026-12-20, HOME empty; sources as in this commit but
-this README), run on this machine before submission: signoff's `spec/table.md` of each configuration.
+this README), run on this machine before submission. The array's table is signoff's `spec/table.md`; the
+channel's is read from the runs' logs, as said below, and 'met' there means within the limit.
 The margin column is the worst value's distance from its limit. Corners: tt, ss_cold, ss_hot, ff_hot,
 fs_cold (the locked limits); mismatch rows: 30 fixed seeds at tt.
 
@@ -56,9 +57,9 @@ Every channel row runs with the unary array from its extraction (capacitance onl
 and the other blocks from their schematics; signoff marks such a row "on the schematic" because
 some blocks of its bench are not drawn. The array's own row runs on the extraction alone.
 
-The channel (`signoff/pacmix.toml`). Signoff's own table of this run was not yet written when this
-README was committed (its last benches and planted faults were still running), so the figures
-below are read from each finished run's post.log; a row with no figure had not finished.
+The channel (`signoff/pacmix.toml`). Every row's runs had finished when this README was committed,
+but the planted faults were still running, so signoff's own table and verdict for this run were not
+yet written: the figures below are read from each run's post.log.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -68,8 +69,8 @@ below are read from each finished run's post.log; a row with no figure had not f
 | INL with the LO static, worst over the mismatch run | at most 1 | 0.382 | LSB | tt sample 28 | 0.11576 | 0.382 | met | 0.618 |
 | DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.32926 | LSB | tt sample 2 | 0.095336 | 0.32926 | met | 0.171 |
 | LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.744 | dBc | tt sample 29 | -42.679 | -37.744 | met | 7.74 |
-| Power-down release to within 1% of full-scale current | at most 300 |  | ns |  |  |  | not reached when this was written |  |
-| Power-down supply current, reference excluded | at most 5 |  | uA |  |  |  | not reached when this was written |  |
+| Power-down release to within 1% of full-scale current | at most 300 | 104.12 | ns | ss_hot | 71.963 | 104.12 | met | 196 |
+| Power-down supply current, reference excluded | at most 5 | 0.19138 | uA | ff_hot | 0.19138 | 0.19138 | met | 4.81 |
 | Active power, full-scale sine | at most 68 | 36.415 | mW | tt | 36.415 | 36.415 | met | 31.6 |
 | The model's sideband power against the transistors', at each corner | at most 0.5 |  | dB |  |  |  | not built (pending) |  |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
@@ -78,13 +79,13 @@ below are read from each finished run's post.log; a row with no figure had not f
 | Decoder layout DRC violations | at most 0 |  |  |  |  |  | not built (pending) |  |
 | IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not built (pending) |  |
 | Output noise density near the carrier, an estimate from .noise | at most -160 | -161.38 | dBm/Hz | tt | -161.38 | -161.38 | met (stretch) | 1.38 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65331 | V | ss_cold | 0.65331 | 0.7828 | met | 0.153 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62112 | V | ss_cold | 0.62112 | 0.74933 | met | 0.121 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.27639 | % | tt | 0.23685 | 0.27639 | met | 1.72 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.085153 | V | tt | 0.085153 | 0.10963 | met | 0.0352 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.18457 | V | ss_cold | 0.18457 | 0.25129 | met | 0.135 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.2108 | mV | tt | 4.7344 | 5.2108 | met | 4.79 |
-| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 266.26 | ps | tt | 266.26 | 275.31 | met | 116 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65331 | V | ss_cold | 0.65331 | 0.90319 | met | 0.153 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62112 | V | ss_cold | 0.62112 | 0.86807 | met | 0.121 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.39012 | % | ff_hot | 0.22996 | 0.39012 | met | 1.61 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.056832 | V | ff_hot | 0.056832 | 0.10963 | met | 0.00683 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.062946 | V | ss_hot | 0.062946 | 0.32623 | met | 0.0129 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.9692 | mV | ff_hot | 4.7344 | 5.9692 | met | 4.03 |
+| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 260.3 | ps | ff_hot | 260.3 | 275.31 | met | 110 |
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
 Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2.
@@ -134,17 +135,20 @@ everything, as CI does (`.ci/run`).
 Each ngspice run takes one core. Measured in the same local run (`python3 -m pacmix.coretime
 build/signoff/pacmix`, from each run's log times, with eight runs at a time on 8 cores):
 
-The runs finished when this README was committed; wakeup (five runs), powerdown, celledge (five
-runs) and the planted faults were still running and are not counted; the array's configuration took another 69.8 core-minutes (array, five runs).
+The channel's rows (the planted faults were still running when this README was committed and are not
+counted); the array's configuration took another 69.8 core-minutes (array, five runs):
 
 | Bench | ngspice runs | core-minutes |
 |---|---|---|
+| celledge | 5 | 28.5 |
 | feedthrough | 30 | 159.7 |
 | noise | 1 | 0.2 |
+| powerdown | 1 | 15.2 |
 | sideband | 5 | 37.9 |
 | static | 30 | 292.1 |
 | twotone | 5 | 75.5 |
-| all finished runs | 71 | 565.4 |
+| wakeup | 5 | 104.0 |
+| all | 82 | 713.1 |
 
 This is well over the plan's 220 core-minutes, and a 2-core machine would not finish inside CI's
 120 minutes. The static bench dominates: on the extracted array ngspice falls back to gmin stepping
