@@ -14,7 +14,8 @@ EVBN vbn_copy 0 xdut.vbn 0 1
 EVBC vbc_copy 0 xdut.vbc 0 1
 XPROBE1 s_copy vbn_copy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.75 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XPROBE2 c_copy vbc_copy s_copy 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-.tran 2p {tstop} 0 10p
+* 20 ps largest step: against 10 ps at tt the margins moved at most 1.2 mV (va_min), edge_gap 0.5 ps
+.tran 2p {tstop} 0 20p
 .control
 save v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 save v(xdut.xarr.xu7_a) v(xdut.xarr.xu7_b) v(xdut.xarr.xu7_c) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(xdut.vbc)
