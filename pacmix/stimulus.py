@@ -19,7 +19,7 @@ class StimulusError(Exception):
 def benches():
     """{bench: (pd per period, code per period)} for every deck that takes decoder data."""
     feed = rec.FEEDTHROUGH
-    feed_periods = feed["settle"] + feed["record"] + rec.PIPELINE
+    feed_segment = feed["settle"] + feed["record"]
     edge = rec.CELLEDGE
     wake_periods = int(np.ceil((rec.WAKEUP["stop"] - rec.T_CLK0) / rec.TS)) + 1
     pd_wake = [1 if rec.T_CLK0 + n * rec.TS < rec.WAKEUP["pd_fall"] else 0 for n in range(wake_periods)]
@@ -27,7 +27,8 @@ def benches():
     return {
         "sideband": ([0] * len(rec.sideband_codes()), list(rec.sideband_codes())),
         "twotone": ([0] * len(rec.twotone_codes()), list(rec.twotone_codes())),
-        "feedthrough": ([0] * 2 * feed_periods, [feed["codes"][0]] * feed_periods + [feed["codes"][1]] * feed_periods),
+        "feedthrough": ([0] * (2 * feed_segment + rec.PIPELINE),
+                        [feed["codes"][0]] * feed_segment + [feed["codes"][1]] * (feed_segment + rec.PIPELINE)),
         "celledge": ([0] * (edge["settle"] + edge["record"] + rec.PIPELINE),
                      [edge["codes"][n % 2] for n in range(edge["settle"] + edge["record"] + rec.PIPELINE)]),
         "wakeup": (pd_wake, [rec.WAKEUP["code"]] * wake_periods),
@@ -152,8 +153,10 @@ def record_window(bench):
 
 
 def feedthrough_windows():
+    """The two codes' records: the second code follows the first's record at once (its settling sample
+    covers the change), and only the run's end carries the pipeline's periods."""
     feed = rec.FEEDTHROUGH
-    periods = feed["settle"] + feed["record"] + rec.PIPELINE
+    periods = feed["settle"] + feed["record"]
     first = rec.T_CLK0 + (feed["settle"] + 1.5) * rec.TS
     return [(first + k * periods * rec.TS, first + k * periods * rec.TS + feed["record"] * rec.TS) for k in (0, 1)]
 
