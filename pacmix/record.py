@@ -96,14 +96,14 @@ def placement_delays(t, lop, lon, clk, ck, q, qb, vdd, after=20e-9):
     return lo_to_cells, float(np.median(gate)), float(np.median(latch))
 
 # Benches (samples are CLK periods).
-SIDEBAND = {"settle": 8, "record": 32, "bin": 3}
+SIDEBAND = {"settle": 3, "record": 32, "bin": 3}
 # Bins and phases from search_twotone (python3 -m pacmix.record): ideal codes give -70.5 dBc.
 TWOTONE = {"settle": 16, "record": 64, "dbfs": -6.0, "bins": (11, 12), "phases": (3.1916, 2.0135)}
 # One settling sample and 8 LO periods per code: in a feedthrough run at tt with 3 and 4, the LO bin over
 # each single sample was within 0.03 dB of its settled level from the second sample after the code
 # reached the cells (mid-scale -47.13 against -47.10 dBm; full scale -0.985 against -0.978 dBm).
 FEEDTHROUGH = {"settle": 1, "record": 2, "codes": (128, 255)}
-CELLEDGE = {"settle": 4, "record": 8, "codes": (112, 143)}      # unary cell 7 toggles every sample
+CELLEDGE = {"settle": 3, "record": 4, "codes": (112, 143)}      # unary cell 7 toggles every sample
 # The reference (PD low throughout) is periodic at code 255 once its network has settled, so a short
 # run gives it: its level is its mean envelope from settle to reference_stop.
 WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,
