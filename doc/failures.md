@@ -177,3 +177,10 @@ at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 
 did not notice. The crossing is set by the first stage (a NOR whose two series pfets rise slowly):
 sizing that stage as a balanced gate brings it to 0.83 V in a block deck into 1 pF. The fault was
 written that way.
+
+**M1 margin 0.036 V at a crossed corner, ss, 1.71 V, 85 C with res and cap low (pacmix_bias, open).**
+celledge at x_ss_hot_rlow (signoff/crossed.toml, run by hand) missed cell_source_margin. Cause: VBC is
+VBN plus 200 uA through the n+ diffusion RC, chosen for the least spread between ss_hot and ff_hot;
+with res low the offset is 71 mV smaller than at ss_hot and node S 54 mV lower, while the slow, hot
+M1 keeps its 0.267 V vdsat. The locked corners never pair slow, hot nfets with low resistors.
+Not fixed yet (doc/crossed_corners.md).
