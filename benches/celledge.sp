@@ -1,6 +1,8 @@
 * celledge: unary cell 7 toggled every sample (codes 112/143) with the LO running: its source nodes, M1 and M2 margins,
 * VBC ripple at the array and the data edges' distance to the LO crossings (R1, D1, D2, D5).
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/celledge.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0

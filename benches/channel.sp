@@ -1,11 +1,12 @@
 * channel: the harness that every channel deck includes: supply, the 50 uA reference through a pfet
 * mirror on its own bench supply (not counted), the IP (pacmix_core), the decoder's load on CK and the
-* bench network to the 100 ohm load. The deck adds what drives LO_P/LO_N, CLK, PD and D0..D18.
+* supply of the pins' drivers. The deck adds what drives LO_P/LO_N, CLK, PD and D0..D18, and the bench
+* network to the 100 ohm load (benches/network.sp) where it needs it.
 .include $ROOT/spice/pacmix_core.sp
-.include $ROOT/benches/network.sp
 VDD vdd 0 {vdd}
 XDUT vdd 0 iref pd clk lo_p lo_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 ck outp outn pacmix_core
-XNET outp outn load 0 pacmix_balun
+* The pins' drivers and held levels on a bench supply of their own (not counted in VDD's current).
+VBENCH vbench 0 {vdd}
 
 * REFERENCE
 * The user's 50 uA as a pfet mirror's output, so IREF sees a real compliance: the copy stays saturated

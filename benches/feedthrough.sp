@@ -1,6 +1,8 @@
 * feedthrough: LO running, code 128 then code 255, each 13.3 ns of settling and 16 LO periods, then the network's slope by .ac;
 * post prints the LO bin at mid-scale against the weaker full-scale sideband inferred from code 255 (lo_ft_dbc). D12.
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/feedthrough.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0

@@ -1,7 +1,10 @@
 * noise: .noise estimate at the 100 ohm load, 880 to 920 MHz, code 128, LO static, plus the cells' and bias's baseband noise
 * translated by the square LO; leaves out the quad's noise while it crosses, the drivers' jitter and noise folded from LO harmonics.
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/benches/held.sp
+.include $ROOT/benches/heldcode.sp
 VCODE code 0 128
 * Test current for the transimpedances by .ac, and the noise analyses' input: zero at DC.
 IOUTAC outp outn dc 0 ac 1

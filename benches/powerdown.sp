@@ -1,6 +1,8 @@
 * powerdown: PD high from t = 0, LO and CLK running and CODE changing, then a short run that parks CK; post prints the mean
 * current of VDD and the input pins over the last 20 CLK periods (ipd_ua) and PD to CK parked high (ck_park_ns).
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/powerdown.sp
 .include $ROOT/benches/drivers.sp
 * park = 1: PD low through a short active lead-in, rising in the middle of CLK low.

@@ -1,6 +1,8 @@
 * sideband: full-scale sine at bin 3 of 32 samples (21.1 MHz) after 8 settling samples; post prints each
 * sideband's power at the 100 ohm load in dBm (sideband_dbm) and the mean VDD power over the record (active_mw).
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/sideband.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0

@@ -1,6 +1,8 @@
 * twotone: two tones at -6 dBFS (bins and phases of the record header) over 64 samples after 16 settling;
 * post prints the worst IMD3 product against the mean wanted tone of its side (imd3_dbc) and the circuit's share.
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/twotone.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0

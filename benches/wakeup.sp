@@ -1,6 +1,8 @@
 * wakeup: code 255, LO and CLK running, PD falls at 20 ns, run to 340 ns, then a 40 ns reference with PD low throughout;
 * post prints the time from PD fall to the demodulated output staying within 1% of the reference's level (wake_ns). R7, D9.
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/network.sp
+XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/wakeup.sp
 .include $ROOT/benches/drivers.sp
 * pdref = 1 holds PD low throughout for the reference run.
