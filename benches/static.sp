@@ -1,12 +1,14 @@
-* static: INL and DNL with the LO static (LOP high) and CLK low (latches transparent), from V(OUTP) - V(OUTN)
-* over a .dc sweep of all 256 codes, pins through their drivers' resistance; post prints inl_lsb and dnl_lsb (endpoint fit).
+* static: INL and DNL with the LO static (LOP high) and CLK low (latches transparent), from V(OUTP) - V(OUTN) at the end of
+* each hold of a staircase of codes 0 to 255 (D0..D18 through inv_1); post prints inl_lsb and dnl_lsb (endpoint fit).
 .include $ROOT/benches/channel.sp
+* No bench network: its 100 pF coupling draws no current at DC, but would take tens of ns to settle after each code.
 .include $ROOT/benches/held.sp
-.include $ROOT/benches/heldcode.sp
-VCODE code 0 0
-.dc VCODE 0 255 1
+.include $ROOT/build/stimuli/static.sp
+.include $ROOT/benches/datadrivers.sp
+* Largest step a whole hold, so that the steps grow from each code's settling to the next edge (the default is 10 ps).
+.tran 10p {tstop} 0 {thold}
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run
 write static.raw
 .endc

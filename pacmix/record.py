@@ -101,6 +101,13 @@ SIDEBAND = {"settle": 8, "record": 32, "bin": 3}
 TWOTONE = {"settle": 16, "record": 64, "dbfs": -6.0, "bins": (11, 12), "phases": (3.1916, 2.0135)}
 FEEDTHROUGH = {"settle": 3, "record": 4, "codes": (128, 255)}   # 13.3 ns settling + 16 LO periods per code
 CELLEDGE = {"settle": 4, "record": 8, "codes": (112, 143)}      # unary cell 7 toggles every sample
+# Static staircase: codes 0 to 255 in order, each held "hold" with the LO static and CLK low; code 0
+# from the operating point until the first D edge (source mid-ramp) at "first". Hold 16 ns: a cell's
+# quad source node on the side it leaves charges from the output through the quad device whose gate
+# is high, in subthreshold, and the tails of successive codes add up. At 2 ns the levels lagged the
+# .dc sweep's by up to 215 uV (INL 0.124 against 0.103 LSB); at 16 ns by at most 28 uV (tt, nominal).
+# D source ramp 1 ns, not D_EDGE's 60 ps: 11% fewer iterations over 40 codes, levels as close.
+STATIC = {"hold": 16e-9, "first": 16e-9, "ramp": 1e-9}
 # The reference (PD low throughout) is periodic at code 255 once its network has settled, so a short
 # run gives it: its level is its mean envelope from settle to reference_stop.
 WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,

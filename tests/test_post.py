@@ -79,6 +79,24 @@ def test_linearity_refuses_a_flat_transfer():
         static.linearity(np.ones(256))
 
 
+def static_case():
+    case = json.loads((CASES / "static_holds.json").read_text())
+    timing = (case["first_ns"] * 1e-9, case["hold_ns"] * 1e-9, len(case["levels"]), case["lead_ns"] * 1e-9)
+    return np.array(case["t_ns"]) * 1e-9, np.array(case["v"]), timing, case["levels"]
+
+
+def test_hold_levels_read_each_end_between_the_runs_points():
+    t, wave, timing, levels = static_case()
+    assert static.hold_levels(t, wave, *timing) == pytest.approx(levels, abs=1e-12)
+
+
+def test_hold_levels_refuse_a_run_that_stops_before_the_last_end():
+    t, wave, timing, _ = static_case()
+    keep = t < 7.9e-9
+    with pytest.raises(ValueError, match="every hold's end"):
+        static.hold_levels(t[keep], wave[keep], *timing)
+
+
 # WAKEUP
 
 LEVEL = 0.40

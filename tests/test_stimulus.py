@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from pacmix import record, stimulus
+from pacmix.post import static
 
 VDD = 1.8
 
@@ -41,3 +42,23 @@ def test_code_of_a_decoder_word():
     word[:9] = 1          # thermometer count 9
     word[15:] = [1, 0, 1, 1]
     assert stimulus.code_of(word) == 9 * 16 + 13
+
+
+def test_static_staircase_words_are_the_decoders_outputs(tmp_path):
+    words = stimulus.static_words(tmp_path)
+    codes = np.arange(256)
+    for i in range(15):
+        assert list(words[:, i]) == list((codes >> 4) > i), f"T{i}"
+    for j in range(4):
+        assert list(words[:, 15 + j]) == list((codes >> j) & 1), f"B{j}"
+    assert np.array_equal(words, static.decoder_words())
+
+
+def test_static_staircase_edges_at_each_hold():
+    words = np.zeros((4, stimulus.BITS), dtype=int)
+    words[1::2, 15] = 1          # B0 toggles at every code
+    hold, ramp = 2e-9, 0.5e-9
+    line = stimulus.pwl_lines(words, hold, "{tfirst-thold}", ramp)[15]
+    for n in (1, 2, 3):
+        assert f"{n * hold - ramp / 2:.6e}" in line and f"{n * hold + ramp / 2:.6e}" in line
+    assert line.startswith("VD15 din15 0 pwl(\n+ 0 {vdd}") and line.endswith("td={tfirst-thold}")

@@ -1,7 +1,7 @@
 import numpy as np
 
-from .. import raw
-from . import fail, figure, folder, run
+from .. import record, stimulus
+from . import fail, figure, run, transient, vdd
 
 
 def linearity(levels):
@@ -15,16 +15,33 @@ def linearity(levels):
     return inl, dnl
 
 
+def hold_levels(t, wave, first, hold, count, lead):
+    """The wave at the end of each of `count` holds of a staircase whose first edge is at `first`:
+    `lead` before each next edge (for the last hold, where one more would be), interpolated linearly."""
+    t, wave = np.asarray(t, float), np.asarray(wave, float)
+    ends = first + np.arange(count) * hold - lead
+    if ends[0] < t[0] or ends[-1] > t[-1]:
+        raise ValueError(f"the run from {t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns does not hold every hold's end "
+                         f"({ends[0] * 1e9:.4g} to {ends[-1] * 1e9:.4g} ns)")
+    return np.interp(ends, t, wave)
+
+
+def decoder_words():
+    """D0..D18 for codes 0 to 255: T_i = CODE[7:4] > i, B_j = CODE[j]."""
+    codes = np.arange(stimulus.FULL_RANGE)
+    return np.array([(codes >> 4) > i for i in range(15)] + [(codes >> j) & 1 for j in range(4)], dtype=int).T
+
+
 def main():
-    plot = raw.plot(folder() / "static.raw", "dc")
-    codes = plot.scale
-    if len(codes) != 256 or not np.allclose(codes, np.arange(256)):
-        fail(f"the sweep holds {len(codes)} points, not codes 0 to 255")
-    levels = plot["v(outp)"] - plot["v(outn)"]
-    try:
-        inl, dnl = linearity(levels)
-    except ValueError as error:
-        fail(str(error))
+    plot = transient("static", "static")
+    timing = (record.STATIC["first"], record.STATIC["hold"], stimulus.FULL_RANGE, record.STATIC["ramp"] / 2)
+    levels = hold_levels(plot.scale, plot["v(outp)"] - plot["v(outn)"], *timing)
+    pins = np.array([hold_levels(plot.scale, plot[f"v(d{bit})"], *timing) > vdd() / 2
+                     for bit in range(stimulus.BITS)], dtype=int).T
+    wrong = np.nonzero(np.any(pins != decoder_words(), axis=1))[0]
+    if wrong.size:
+        fail(f"the D pins carry code {stimulus.code_of(pins[wrong[0]])} at the end of code {wrong[0]}'s hold")
+    inl, dnl = linearity(levels)
     figure("inl_lsb", float(np.max(np.abs(inl))))
     figure("dnl_lsb", float(np.max(np.abs(dnl))))
     figure("fs_v", float(abs(levels[-1] - levels[0])))

@@ -40,8 +40,10 @@ drawn by a short Magic script (`layout/pacmix_unary_array.tcl`, `make layout`, n
 every channel deck simulates it from signoff's capacitance-only extraction, with each device's fingers
 merged back into one (`make extracted`), and `signoff/unary_array.toml` judges its DRC, LVS and INL alone. The decoder is
 SystemVerilog (`rtl/`, bench in `tb/`). Benches are plain ngspice decks (`benches/`) sharing one harness
-(`benches/channel.sp`), one set of pin drivers (`benches/drivers.sp`, or `benches/held.sp` in the decks
-without edges) and one bench network (`benches/network.sp`); their data come from the decoder
+(`benches/channel.sp`), one set of pin drivers (`benches/drivers.sp`, with D0..D18's in
+`benches/datadrivers.sp`; `benches/held.sp` holds LO, CLK and PD without edges in static and noise, and
+`benches/heldcode.sp` noise's D levels) and one bench network (`benches/network.sp`, in every deck but
+static, whose staircase its 100 pF coupling would slow); their data come from the decoder
 RTL's simulation (`make stimuli`), and their figures from the post scripts in `pacmix/post/` (Python,
 numpy). The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
 

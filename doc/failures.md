@@ -167,10 +167,18 @@ celledge at tt went from under 3 minutes to well over 8 before it was stopped. F
 simulates signoff's own extraction with each device's fingers merged back into one (W summed, nf the
 count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140 devices).
 
-**The static bench's sweep needs gmin stepping (static, open).** On the extracted array ngspice fell
+**The static bench's sweep needs gmin stepping (static).** On the extracted array ngspice fell
 back to dynamic gmin stepping at 181 of the 256 codes, so one sample takes about 6 minutes at tt and
 the 30-sample rows dominate CI's core time. Raising the DC iteration limit (itl2 400) did not avoid
-it. Not fixed yet.
+it. Cause: in signoff's HSPICE-compatible mode every .dc point starts from a cold operating point.
+Fix: the deck is a transient staircase, codes 0 to 255 each held 16 ns with D through inv_1: about
+3.3 minutes at tt, INL 0.1049 and DNL 0.1100 LSB against the sweep's 0.1034 and 0.1098.
+
+**A 2 ns hold left the static staircase unsettled (static).** INL came out 0.124 LSB against the .dc
+sweep's 0.103. When a cell switches, the source node of its quad pair on the side it leaves charges
+from the output through the quad device whose gate is high, in subthreshold: some 20 uV at the
+output 2 ns after a binary LSB step, still 9 uV at 16 ns, and the tails of successive codes add up
+(up to 215 uV behind the sweep's levels). Fix: 16 ns holds, at most 28 uV from the sweep's levels.
 
 **The LO driver's skew is not where the plan put it (planted fault lodrv_unskewed).** An output stage
 at equal p and n widths moved the LOP/LON crossing only from about 1.5 V to 1.3 V at tt, and the cells
