@@ -171,8 +171,8 @@ count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140
 back to dynamic gmin stepping at 181 of the 256 codes, so one sample takes about 6 minutes at tt and
 the 30-sample rows dominate CI's core time. Raising the DC iteration limit (itl2 400) did not avoid
 it. Cause: in signoff's HSPICE-compatible mode every .dc point starts from a cold operating point.
-Fix: the deck is a transient staircase, codes 0 to 255 each held 16 ns with D through inv_1: about
-3.3 minutes at tt, INL 0.1049 and DNL 0.1100 LSB against the sweep's 0.1034 and 0.1098.
+Fix: the deck is a transient staircase, codes 0 to 255 each held 16 ns with D through inv_1: 145 s
+at tt against the sweep's 287 s, INL 0.1049 and DNL 0.1100 LSB against the sweep's 0.1034 and 0.1098.
 
 **A 2 ns hold left the static staircase unsettled (static).** INL came out 0.124 LSB against the .dc
 sweep's 0.103. When a cell switches, the source node of its quad pair on the side it leaves charges
