@@ -99,6 +99,8 @@ XDRVN14 dnin14 0 0 vbench vbench dn14 sky130_fd_sc_hd__inv_8
 XDUT outp outn lop lon dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 vbn vbc 0 pacmix_unary_array
 
+* KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
+.options klu
 .tran 5p {tstop} 0 25p
 .control
 save v(outp) v(outn) v(lop) v(lon)

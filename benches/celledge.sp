@@ -16,6 +16,8 @@ EVBN vbn_copy 0 xdut.vbn 0 1
 EVBC vbc_copy 0 xdut.vbc 0 1
 XPROBE1 s_copy vbn_copy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.75 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XPROBE2 c_copy vbc_copy s_copy 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+* KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
+.options klu
 * 20 ps largest step: against 10 ps at tt the margins moved at most 1.2 mV (va_min), edge_gap 0.5 ps
 .tran 2p {tstop} 0 20p
 .control

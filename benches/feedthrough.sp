@@ -1,4 +1,4 @@
-* feedthrough: LO running, code 128 then code 255, each 13.3 ns of settling and 16 LO periods, then the network's slope by .ac;
+* feedthrough: LO running, code 128 then code 255, each one settling sample (4.4 ns) and 8 LO periods, then the network's slope by .ac;
 * post prints the LO bin at mid-scale against the weaker full-scale sideband inferred from code 255 (lo_ft_dbc). D12.
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
@@ -9,6 +9,8 @@ VPD pd_in 0 0
 * Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
 IOUTAC outp outn dc 0 ac 1
 .csparam slope_start={f_lo-f_tone} slope_stop={f_lo+f_tone}
+* KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
+.options klu
 * 20 ps largest step: against 10 ps, sideband at tt moved 0.01 dB and IMD3 0.8 dB (-68.2 to
 * -67.4 dBc), at 0.55 of the time
 .tran 2p {tstop} 0 20p

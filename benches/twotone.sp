@@ -6,6 +6,8 @@ XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/twotone.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0
+* KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
+.options klu
 * 20 ps largest step: against 10 ps, sideband at tt moved 0.01 dB and IMD3 0.8 dB (-68.2 to
 * -67.4 dBc), at 0.55 of the time
 .tran 2p {tstop} 0 20p

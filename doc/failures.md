@@ -168,7 +168,7 @@ simulates signoff's own extraction with each device's fingers merged back into o
 count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140 devices).
 
 **The static bench's sweep needs gmin stepping (static).** On the extracted array ngspice fell
-back to dynamic gmin stepping at 181 of the 256 codes, so one sample takes about 6 minutes at tt and
+back to dynamic gmin stepping at 181 of the 256 codes (155 with the array's schematic), so one sample takes about 6 minutes at tt and
 the 30-sample rows dominate CI's core time. Raising the DC iteration limit (itl2 400) did not avoid
 it. Cause: in signoff's HSPICE-compatible mode every .dc point starts from a cold operating point.
 Fix: the deck is a transient staircase, codes 0 to 255 each held 16 ns with D through inv_1: 145 s
