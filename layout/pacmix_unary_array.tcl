@@ -61,15 +61,15 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# One generated device of each kind, placed by its centre
+# One generated cell of each kind and size (the kit's generator parameters), placed by its centre
 set made {}
-proc device {kind w l nf} {
+proc device {kind args} {
     global made
-    set key "$kind $w $l $nf"
+    set key "$kind $args"
     if {[dict exists $made $key]} { return [dict get $made $key] }
     set before [cellname list children pacmix_unary_array]
     box 0 0 0 0
-    magic::gencell sky130::$kind proto w $w l $l nf $nf guard 0
+    magic::gencell sky130::$kind proto {*}$args
     set new {}
     foreach c [cellname list children pacmix_unary_array] {
         if {[lsearch $before $c] < 0} { set new $c }
@@ -81,7 +81,7 @@ proc device {kind w l nf} {
 }
 proc place {name kind w l nf x y} {
     box 0 0 0 0
-    getcell [device $kind $w $l $nf] child 0 0 parent [q $x]um [q $y]um
+    getcell [device $kind w $w l $l nf $nf guard 0] child 0 0 parent [q $x]um [q $y]um
     identify $name
 }
 
@@ -183,19 +183,9 @@ pin VBN metal3 [expr {[slot_x 1] - 3.5}] $y_vbn
 # above the source row: top plates to VSS, bottom plates to VBC
 set mim_pitch [expr {$mim_w + 3.0}]
 set mim_x0 [expr {-($mim_count - 1) * $mim_pitch / 2.0}]
-set mim_cell ""
+set mim_cell [device sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l]
 for {set m 0} {$m < $mim_count} {incr m} {
     set xm [expr {$mim_x0 + $m * $mim_pitch}]
-    if {$mim_cell eq ""} {
-        box 0 0 0 0
-        set before [cellname list children pacmix_unary_array]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $mim_w l $mim_l
-        foreach c [cellname list children pacmix_unary_array] {
-            if {[lsearch $before $c] < 0} { set mim_cell $c }
-        }
-        select cell proto
-        delete
-    }
     box 0 0 0 0
     getcell $mim_cell child 0 0 parent [q $xm]um [q $y_mim]um
     identify cvbc$m
@@ -230,14 +220,7 @@ for {set i 0} {$i < 15} {incr i} {
 # CELL COLUMNS
 # cascode (64/0.5, 16 fingers), node C capacitor, data pair (40/0.15, 4), quad (32/0.15, 4)
 set tree_taps {}
-box 0 0 0 0
-set before [cellname list children pacmix_unary_array]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $cc_side l $cc_side
-foreach c [cellname list children pacmix_unary_array] {
-    if {[lsearch $before $c] < 0} { set cc_cell $c }
-}
-select cell proto
-delete
+set cc_cell [device sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side]
 for {set i 0} {$i < 15} {incr i} {
     set c [lindex $columns $i]
     set x [column_x $c]
