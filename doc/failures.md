@@ -192,3 +192,8 @@ VBN plus 200 uA through the n+ diffusion RC, chosen for the least spread between
 with res low the offset is 71 mV smaller than at ss_hot and node S 54 mV lower, while the slow, hot
 M1 keeps its 0.267 V vdsat. The locked corners never pair slow, hot nfets with low resistors.
 Not fixed yet (doc/crossed_corners.md).
+
+**ngspice refuses .noise under the KLU solver (noise).** With KLU set for every simulation of the
+configuration (`[spice] options`), the noise deck's four .noise analyses stopped with "Noise simulation
+is not (yet) supported with 'option KLU'" and the row had no value. Fix: each transient deck sets
+`.options klu` itself; noise keeps ngspice's default solver.
