@@ -9,8 +9,8 @@ XNET outp outn load 0 pacmix_balun
 .param pdref=0
 .csparam stop_reference={tstop_ref}
 VPD pd_in 0 pwl(0 {vdd*(1-pdref)} {tpd_fall-tedge_pd/2} {vdd*(1-pdref)} {tpd_fall+tedge_pd/2} 0)
-* KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
-.options klu
+* ngspice's default solver: with KLU the run at ss_hot stopped at PD's fall (timestep too small at the
+* bias's boost source node SB)
 .tran 5p {tstop} 0 20p
 .control
 save v(outp) v(outn) v(pd)
