@@ -197,3 +197,15 @@ Not fixed yet (doc/crossed_corners.md).
 configuration (`[spice] options`), the noise deck's four .noise analyses stopped with "Noise simulation
 is not (yet) supported with 'option KLU'" and the row had no value. Fix: each transient deck sets
 `.options klu` itself; noise keeps ngspice's default solver.
+
+**wakeup stopped at PD's fall under KLU (wakeup, ss_hot).** In the local CI run of a5662c4 the ss_hot
+run ended "timestep too small" at 20.03 ns, at the bias's boost source node SB, as PD fell. The other
+corners and every other deck ran. Fix: wakeup keeps ngspice's default solver; ss_hot then woke in
+104.12 ns, as before (a single run of 8aa5208).
+
+**pd_current depends on the solver at the 1 uA level (powerdown, open).** At ff_hot the same deck read
+0.191 uA with ngspice's default solver and 1.129 uA with KLU (single runs of 8aa5208 and the CI run of
+a5662c4), and 1.85 uA with the run cut from 300 to 200 ns. The figure is the mean of VDD's current
+over 20 CLK periods while LO and CLK run: a small remainder of much larger edge currents, still
+falling at the end of the run, so it sits near ngspice's tolerance. Both solvers leave it well under
+5 uA; the deck keeps KLU and its 300 ns, and the README quotes the higher reading.
