@@ -2,11 +2,12 @@ Pacmix design review table
 ==========================
 
 We keep one table of the review findings on Pacmix: R1 to R11 on the plan, D1 to D15 on the
-first cut of the channel, and P1 to P5 on the plan that followed. Each row gives the failing case,
+first cut of the channel, P1 to P5 on the plan that followed, and C1 from the channel's runs at
+crossed corners. Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (the local CI run of commit 3ea898f that the README names, as far as it had gone, and the single-bench runs named in the rows) unless another run is named.
+CI run named in the README's results table (the local CI run of commit 8aa5208) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - row met at ff_hot (0.19 uA, the README's table); signoff's run of ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` cannot be caught here (see below) and stays listed
+     - row met at ff_hot (1.13 uA with KLU, 0.19 uA with ngspice's default solver: the figure is good to about 1 uA, the README's notes); ``pd_gate_tied_low`` caught (563 uA); ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
@@ -76,7 +77,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - medium
      - shorter records; costs from device count and time points
      - the README's core-time table from the CI run
-     - not met: the CI run exceeds 200 core-minutes (the README's core-time table)
+     - not met: 353.5 core-minutes in the CI run, against 713 plus 70 for the array before (the README's core-time table)
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
@@ -170,7 +171,7 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - ``lo_crossed_cell`` caught (the array configuration's run of 3ea898f); ``thermometer_off_by_one`` caught (a faults-only run during the work, 2172 bench failures); ``lodrv_unskewed`` missed cell_cascode_margin at ss_hot in a celledge run with the patch (0.001 V); signoff's own runs of ``lodrv_unskewed`` and ``pd_gate_tied_low`` had not finished when this was written; ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
+     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0027 V at ss_hot), ``pd_gate_tied_low`` (563 uA); ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -216,7 +217,16 @@ CI run named in the README's results table (the local CI run of commit 3ea898f t
      - inv_1 drivers on D, resistors in decks without edges, the decoder as d_cosim in decks with
        edges and as transistors only in powerdown
      - the README's core-time table
-     - not met: the decks on the extracted array cost more than the plan's 220 core-minutes (the README's core-time table); the d_cosim decoder waits for the flow
+     - not met: 353.5 core-minutes (KLU, a static staircase, shorter settling; the README's core-time table), against 220; the d_cosim decoder waits for the flow
+   * - C1
+     - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
+       source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet
+     - medium
+     - none yet: the mend is an offset that tracks M1 (a device, not a resistor); listed on
+       signoff/pending as crossed_ss_hot_rlow
+     - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
+       doc/crossed_corners.md)
+     - open: M1 margin 0.036 V against 0.05 V at x_ss_hot_rlow; every other row of those benches met there
 
 Notes on the findings
 ---------------------

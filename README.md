@@ -7,7 +7,7 @@ bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
 bursts, so it must wake within 300 ns (104 ns at worst in the run below) and
-draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
+draw under 5 uA in power-down (1.13 uA at ff_hot). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
@@ -49,52 +49,76 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 3ea898f (2026-12-20, HOME empty; sources as in this commit but
-this README), run on this machine before submission. The array's table is signoff's `spec/table.md`; the
-channel's is read from the runs' logs, as said below, and 'met' there means within the limit.
-The margin column is the worst value's distance from its limit. Corners: tt, ss_cold, ss_hot, ff_hot,
-fs_cold (the locked limits); mismatch rows: 30 fixed seeds at tt.
+The channel's figures are from `.ci/run` on a clean clone of commit 8aa5208 (2026-12-20, HOME empty),
+run on this machine before submission; the commits since change only the array's configuration, the
+Makefile's extraction line (both back as in d34bcae), the README, the review table and the failure notes. The array's are
+from `signoff run signoff/unary_array.toml` on a clean clone of de69dd8, after its configuration
+went back to signoff's finger-level extraction (in 8aa5208's run it was on the merged netlist and
+read 0.058 to 0.155 LSB; doc/failures.md). Both tables are signoff's `spec/table.md` of their run,
+with the margin added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked
+limits); mismatch rows: 30 fixed seeds at tt.
 
 Every channel row runs with the unary array from its extraction (capacitance only, fingers merged)
 and the other blocks from their schematics; signoff marks such a row "on the schematic" because
 some blocks of its bench are not drawn. The array's own row runs on the extraction alone.
 
-The channel (`signoff/pacmix.toml`). Every row's runs had finished when this README was committed,
-but the planted faults were still running, so signoff's own table and verdict for this run were not
-yet written: the figures below are read from each run's post.log.
+The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, every failure on `signoff/pending` (the
+model and the decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss).
+Planted faults: thermometer_off_by_one caught (decoder bench, 2172 failures), lodrv_unskewed caught
+(cascode margin 0.0027 V at ss_hot), pd_gate_tied_low caught (power-down current 563 uA at ff_hot);
+ck_parked_low not caught, as listed (doc/design_review.rst, R2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.5633 | dBm | fs_cold | -8.5633 | -6.3069 | met | 1.44 |
-| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.2362 | dBm | tt | -7.2362 | -7.0249 | met | 2.76 |
-| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -61.902 | dBc | fs_cold | -65.338 | -61.902 | met | 15.9 |
-| INL with the LO static, worst over the mismatch run | at most 1 | 0.382 | LSB | tt sample 28 | 0.11576 | 0.382 | met | 0.618 |
-| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.32926 | LSB | tt sample 2 | 0.095336 | 0.32926 | met | 0.171 |
-| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.744 | dBc | tt sample 29 | -42.679 | -37.744 | met | 7.74 |
-| Power-down release to within 1% of full-scale current | at most 300 | 104.12 | ns | ss_hot | 71.963 | 104.12 | met | 196 |
-| Power-down supply current, reference excluded | at most 5 | 0.19138 | uA | ff_hot | 0.19138 | 0.19138 | met | 4.81 |
-| Active power, full-scale sine | at most 68 | 36.415 | mW | tt | 36.415 | 36.415 | met | 31.6 |
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.5631 | dBm | fs_cold | -8.5631 | -6.3085 | met on the schematic | 1.44 |
+| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.2363 | dBm | tt | -7.2363 | -7.0266 | met on the schematic | 2.76 |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -61.902 | dBc | fs_cold | -65.338 | -61.902 | met on the schematic | 15.9 |
+| INL with the LO static, worst over the mismatch run | at most 1 | 0.38134 | LSB | tt sample 28 | 0.11449 | 0.38134 | met on the schematic | 0.619 |
+| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.32768 | LSB | tt sample 2 | 0.094611 | 0.32768 | met on the schematic | 0.172 |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.684 | dBc | tt sample 29 | -42.405 | -37.684 | met on the schematic | 7.68 |
+| Power-down release to within 1% of full-scale current | at most 300 | 104.12 | ns | ss_hot | 71.963 | 104.12 | met on the schematic | 196 |
+| Power-down supply current, reference excluded | at most 5 | 1.1285 | uA | ff_hot | 1.1285 | 1.1285 | met on the schematic | 3.87 |
+| Active power, full-scale sine | at most 68 | 36.41 | mW | tt | 36.41 | 36.41 | met on the schematic | 31.6 |
 | The model's sideband power against the transistors', at each corner | at most 0.5 |  | dB |  |  |  | not built (pending) |  |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
 | Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not built (pending) |  |
 | Decoder hold slack, worst over the flow's corners | at least 0 |  | ns |  |  |  | not built (pending) |  |
 | Decoder layout DRC violations | at most 0 |  |  |  |  |  | not built (pending) |  |
-| IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not built (pending) |  |
-| Output noise density near the carrier, an estimate from .noise | at most -160 | -161.38 | dBm/Hz | tt | -161.38 | -161.38 | met (stretch) | 1.38 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65331 | V | ss_cold | 0.65331 | 0.90319 | met | 0.153 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62112 | V | ss_cold | 0.62112 | 0.86807 | met | 0.121 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.39012 | % | ff_hot | 0.22996 | 0.39012 | met | 1.61 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.056832 | V | ff_hot | 0.056832 | 0.10963 | met | 0.00683 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.062946 | V | ss_hot | 0.062946 | 0.32623 | met | 0.0129 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.9692 | mV | ff_hot | 4.7344 | 5.9692 | met | 4.03 |
-| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 260.3 | ps | ff_hot | 260.3 | 275.31 | met | 110 |
+| IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not built (pending, stretch) |  |
+| Output noise density near the carrier, an estimate from .noise | at most -160 | -161.38 | dBm/Hz | tt | -161.38 | -161.38 | met on the schematic (stretch) | 1.38 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65442 | V | ss_cold | 0.65442 | 0.90288 | met on the schematic | 0.154 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62163 | V | ss_cold | 0.62163 | 0.86696 | met on the schematic | 0.122 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.40243 | % | ff_hot | 0.22353 | 0.40243 | met on the schematic | 1.6 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.056732 | V | ff_hot | 0.056732 | 0.10965 | met on the schematic | 0.00673 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.06362 | V | ss_hot | 0.06362 | 0.32527 | met on the schematic | 0.0136 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.9091 | mV | ff_hot | 4.6499 | 5.9091 | met on the schematic | 4.09 |
+| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 259.55 | ps | ff_hot | 259.55 | 275.39 | met on the schematic | 110 |
+
+The power-down current is the mean of VDD's current over 20 CLK periods while LO and CLK keep
+running, a small remainder of much larger edge currents that is still falling when the run ends:
+at ff_hot the same deck reads 1.13 uA with the KLU solver (above) and 0.19 uA with ngspice's default
+solver (a single run of 8aa5208), so the figure is good to about 1 uA, well inside the 5 uA limit.
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
 Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| INL of the extracted unary array's 16 thermometer levels, LO running | at most 1 | 0.30741 | LSB | ss_hot | 0.055201 | 0.30741 | met, extracted | 0.69 |
+| INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.3074 | LSB | ss_hot | 0.055201 | 0.3074 | met, extracted | 0.693 |
+
+The channel's decks simulate the array from the same extraction with each device's fingers merged
+into one; that netlist read array_inl 0.153 LSB at ss_hot against 0.307 here, and a 0.7% larger
+span, with either solver, and the cause is not found yet (doc/failures.md). The channel's rows are
+therefore on an approximation of the extraction; 0.7% of current is 0.06 dB of sideband.
+
+### Crossed corners
+
+Outside CI, celledge and sideband ran once at seven corners that cross the locked pairings within
+the specification's ranges (fast and hot at low supply, slow and cold, passives against
+transistors; `signoff/crossed.toml`, run by hand), and wakeup at two. One row missed: the current
+source's margin at ss, 1.71 V, 85 C with res and cap low, 0.036 V against 0.05 V, because VBC's
+offset above VBN comes from a resistor and M1's vdsat from the nfet. It is listed on
+`signoff/pending` (crossed_ss_hot_rlow); the figures and the mechanism are in `doc/crossed_corners.md`.
 
 ## Set-up and use
 
@@ -105,7 +129,7 @@ Python 3 with numpy, scipy, matplotlib and pytest comes from a venv under `build
 makes from the machine's python3 (`.ci/run` installs Icarus and python3-venv with apt where missing).
 
 Run the channel's benches once each at the typical corner, with no mismatch samples (netlists,
-stimuli, the array's layout, then each bench, one after another, on the extracted array; about an hour on one core: 58 minutes for the eight decks in single runs on this machine on 2026-12-20, seven at a time):
+stimuli, the array's layout, then each bench, one after another, on the extracted array; about 50 minutes on one core, the sum of the eight decks' tt runs in the CI run of 8aa5208, where eight ran at a time, so a lone run is faster):
 
     make tt
 
@@ -134,31 +158,47 @@ everything, as CI does (`.ci/run`).
 
 ## CI core time
 
-Each ngspice run takes one core. Measured in the same local run (`python3 -m pacmix.coretime
-build/signoff/pacmix`, from each run's log times, with eight runs at a time on 8 cores):
-
-The channel's rows (the planted faults were still running when this README was committed and are not
-counted); the array's configuration took another 69.8 core-minutes (array, five runs):
+Each ngspice run takes one core. Measured in the CI run of 8aa5208 named above (`python3 -m
+pacmix.coretime build/signoff/pacmix`, from each run's log times, eight runs at a time on 8 cores,
+the array's configuration beside the channel's); `.ci/run` took 52.6 minutes from start to end. The
+array's configuration, now back on the finger-level extraction, took 19.8 core-minutes for its five
+runs when run alone on a clean clone of de69dd8 (five at a time); beside the channel it will take more.
 
 | Bench | ngspice runs | core-minutes |
 |---|---|---|
-| celledge | 5 | 28.5 |
-| feedthrough | 30 | 159.7 |
-| noise | 1 | 0.2 |
-| powerdown | 1 | 15.2 |
-| sideband | 5 | 37.9 |
-| static | 30 | 292.1 |
-| twotone | 5 | 75.5 |
-| wakeup | 5 | 104.0 |
-| all | 82 | 713.1 |
+| celledge | 5 | 5.7 |
+| celledge (fault lodrv_unskewed) | 5 | 5.9 |
+| feedthrough | 30 | 35.8 |
+| noise | 1 | 0.1 |
+| powerdown | 1 | 7.5 |
+| powerdown (fault ck_parked_low) | 1 | 7.8 |
+| powerdown (fault pd_gate_tied_low) | 1 | 8.0 |
+| sideband | 5 | 35.5 |
+| static | 30 | 92.8 |
+| twotone | 5 | 69.4 |
+| wakeup | 5 | 66.9 |
+| array (`signoff/unary_array.toml`, merged netlist) | 5 | 18.1 |
+| all | 94 | 353.5 |
 
-This is well over the plan's 220 core-minutes, and a 2-core machine would not finish inside CI's
-120 minutes. The static bench dominates: on the extracted array ngspice falls back to gmin stepping
-at most of its 256 codes (doc/failures.md), and it runs 30 samples. Bringing CI back within its
-budget is open work.
+Against the previous CI run's 713 core-minutes for the channel's rows alone (and 70 for the array),
+this comes from: the KLU solver in every transient deck (the same figures, 1.6 times faster; not in
+noise, which ngspice refuses under KLU, nor in wakeup, whose ss_hot run stopped under it), the static
+bench as a transient staircase (ngspice's HSPICE-compatible mode, which signoff sets, solves every
+.dc point from a cold start), shorter settling in sideband, feedthrough and celledge (each checked
+against the longer record at tt: doc/failures.md and pacmix/record.py), and the array's configuration
+on the merged extraction (since moved back). Runs took about 1.7 times as long with eight at a time as alone (sideband at
+tt 408 s against 317 s).
+
+It is still over the plan's 220 core-minutes (P5 in the review table). On a 2-core machine the same runs
+would take somewhere between 120 and 180 minutes (353 core-minutes here, with runs about 1.7 times
+slower than alone), at or past CI's 120. The rest is device evaluation: each Newton
+iteration costs about 5 ms for some 800 transistors, half of them in the 19 latches, and the LO's
+edges set the time step near 20 ps. What is left to try: a latch of fewer devices (its eight clocked
+keeper transistors cut the load time by 18% in a trial run), one clkinv_16 on CLK instead of two.
 
 ## Documents
 
 - `doc/design_review.rst`: the review table, R1 to R11, D1 to D15 and P1 to P5, each with its test or run and status.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.
+- `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, and the one miss.

@@ -209,3 +209,13 @@ a5662c4), and 1.85 uA with the run cut from 300 to 200 ns. The figure is the mea
 over 20 CLK periods while LO and CLK run: a small remainder of much larger edge currents, still
 falling at the end of the run, so it sits near ngspice's tolerance. Both solvers leave it well under
 5 uA; the deck keeps KLU and its 300 ns, and the README quotes the higher reading.
+
+**The merged array netlist is not exact (array bench, open).** With the array's configuration moved
+onto the finger-merged netlist that the channel's decks use, array_inl at ss_hot read 0.153 LSB
+against 0.307 on signoff's own finger-level extraction, and the level span 1173.1 against 1164.8 mV
+(single runs at ss_hot: the merged netlist of 8aa5208's layout read 0.153 under KLU and 0.153 under
+ngspice's default solver too; the finger-level one of 8a448f3, the same drawn array, under the
+default solver). So the merge, not the solver, moves the figure. It keeps every capacitor and sums W
+and the junction areas; what one nf=16 instance leaves out against 16 fingers is not found yet. Fix for now: the array's own row stays on
+the finger-level extraction; the channel's decks keep the merged one (a 0.7% current is 0.06 dB of
+sideband), which stays a known approximation until the cause is found.
