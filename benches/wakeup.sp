@@ -5,12 +5,14 @@
 XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/wakeup.sp
 .include $ROOT/benches/drivers.sp
-* pdref = 1 holds PD low throughout for the reference run.
+* pdref = 1 holds PD low throughout for the reference run, with PD's (empty) fall moved past its end:
+* under KLU a breakpoint there with nothing moving stopped the ss_hot reference (timestep too small at
+* the bias's boost source node SB).
 .param pdref=0
 .csparam stop_reference={tstop_ref}
-VPD pd_in 0 pwl(0 {vdd*(1-pdref)} {tpd_fall-tedge_pd/2} {vdd*(1-pdref)} {tpd_fall+tedge_pd/2} 0)
-* ngspice's default solver: with KLU the run at ss_hot stopped at PD's fall (timestep too small at the
-* bias's boost source node SB)
+VPD pd_in 0 pwl(0 {vdd*(1-pdref)} {tpd_fall-tedge_pd/2+pdref*tstop} {vdd*(1-pdref)} {tpd_fall+tedge_pd/2+pdref*tstop} 0)
+* KLU solver: wake_ns as with ngspice's default solver at all five corners (to six digits), 0.75 of the time
+.options klu
 .tran 5p {tstop} 0 20p
 .control
 save v(outp) v(outn) v(pd)

@@ -198,10 +198,14 @@ configuration (`[spice] options`), the noise deck's four .noise analyses stopped
 is not (yet) supported with 'option KLU'" and the row had no value. Fix: each transient deck sets
 `.options klu` itself; noise keeps ngspice's default solver.
 
-**wakeup stopped at PD's fall under KLU (wakeup, ss_hot).** In the local CI run of a5662c4 the ss_hot
-run ended "timestep too small" at 20.03 ns, at the bias's boost source node SB, as PD fell. The other
-corners and every other deck ran. Fix: wakeup keeps ngspice's default solver; ss_hot then woke in
-104.12 ns, as before (a single run of 8aa5208).
+**wakeup stopped at a breakpoint under KLU (wakeup, ss_hot).** In the local CI run of a5662c4 the ss_hot
+run ended "timestep too small" at 20.03 ns, at the bias's boost source node SB. It was first read as
+PD's fall; a run of 6f121f4's deck under KLU showed the main run complete and the second analysis, the
+reference with PD low throughout, stop there: at the breakpoints of PD's fall, which in the reference
+moves nothing. Fix at first: wakeup kept ngspice's default solver. Fix: in the reference PD's
+(empty) fall is moved past the end of the run, and the deck runs under KLU; wake_ns then equals the
+default solver's at all five corners (87.5297, 95.26, 104.121, 84.2211, 71.9632 ns) in 0.75 of the
+time (single runs by hand of the deck as committed after 6f121f4, five at once).
 
 **pd_current depends on the solver at the 1 uA level (powerdown, open).** At ff_hot the same deck read
 0.191 uA with ngspice's default solver and 1.129 uA with KLU (single runs of 8aa5208 and the CI run of
