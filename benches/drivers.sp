@@ -18,16 +18,15 @@ VALOP lo_p_out lo_p 0
 VALON lo_n_out lo_n 0
 
 * CLK
-* Two clkinv_16 in parallel: the clock gate's CLK input (pfet 140/0.15 into a series node, nfet
-* 24/0.15) takes about 0.3 pF with Miller, on which one clkinv_16 gave 127/100 ps edges (10-90%,
-* tt); two give 67/54 ps. Input inverted, first CLK rise at the pin (mid-rail) at tclk0.
+* clkinv_8: the clock gate's CLK input (pfet 40/0.15 into a series node, nfet 8/0.15) takes
+* about 0.1 pF, on which it gives 78/61 ps edges (10-90%, tt; clkinv_4 gave 162/120 ps).
+* Input inverted, first CLK rise at the pin (mid-rail) at tclk0.
 VCLKIN clk_in 0 pulse({vdd} {vdd*clocks_stopped} {tclk0-tedge_clk/2-tclk_drv} {tedge_clk} {tedge_clk} {ts/2-tedge_clk} {ts})
-XDRVCLKA clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_16
-XDRVCLKB clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_16
+XDRVCLK clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_8
 VACLK clk_out clk 0
 
 * PD
-* buf_8: PD gates the clock gate's 140/0.18 pull-up pfet, the LO driver and the bias: 0.4 ns edges
+* buf_8: PD gates the clock gate's 40/0.18 pull-up pfet and 24 um pull-down, the LO driver and the bias: 0.4 ns edges
 * (10-90%, tt), which ck_park_ns counts from mid-rail.
 XDRVPD pd_in 0 0 vbench vbench pd_out sky130_fd_sc_hd__buf_8
 VAPD pd_out pd 0

@@ -14,26 +14,27 @@ LOAD_OHMS = 100.0                # the balun's load
 # Bench sources: edges and phases. The ideal sources drive kit cells (benches/drivers.sp), and the
 # cells drive the pins, so the ramps below are those at the cells' inputs.
 LO_EDGE = 50e-12                 # LO source ramp (0 to 100%) into each clkinv_4
-CLK_EDGE = 60e-12                # CLK source ramp into the two clkinv_16
+CLK_EDGE = 60e-12                # CLK source ramp into the clkinv_8
 D_EDGE = 60e-12                  # D source ramp into each inv_1
 PD_EDGE = 60e-12                 # PD source ramp into the buf_8: at 100 ps its corners met the LO's and stalled ngspice
 # Driver delays at tt, source mid-ramp to pin mid-rail, measured in the channel (sideband at tt):
-CLK_DRIVER = 0.053e-9            # two clkinv_16 into CLK; the CLK source leads by it, so tclk0 is at the pin
+CLK_DRIVER = 0.058e-9            # clkinv_8 into CLK; the CLK source leads by it, so tclk0 is at the pin
 D_DRIVER = 0.070e-9              # inv_1 into a latch's D; the D sources lead by it
 T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise at the D pin, tt (a deck parameter)
-T_GATE = 0.144e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
+T_GATE = 0.132e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
 
 # CLK PHASE
 # The cells' data edges (Q/QB crossings) must fall a quarter LO period from the nearest LOP/LON
-# crossing at tt (design review R6). They follow CLK fall by the clock gate (CLK fall to CK fall) and
-# a latch (CK fall to the Q/QB crossing); the LO crossings follow the LO source by its driver cell
-# and pacmix_lodrv. The three delays below are measured at tt in the channel: after any change to
-# the clock gate, latch, LO driver or bench drivers, run sideband at tt (it saves LOP, LON, CLK,
-# CK, Q7 and QB7), then `python3 -m pacmix.record placement RAW 1.8` on its raw file prints them
-# and the T_CLK0 they give; set them here and remake the stimuli.
-LO_TO_CELLS = 0.2977e-9          # LO source mid-ramp to the cells' LOP/LON crossing
-CLK_FALL_TO_CK_FALL = 0.1360e-9  # CLK pin fall to CK fall
-CK_FALL_TO_DATA = 0.0872e-9      # CK fall to the cells' Q/QB crossing
+# crossing at tt (design review R6). They follow CLK fall by the clock gate (CLK fall to CK fall)
+# and a latch (CK fall to the Q/QB crossing, through the gate's CKB inverter); the LO crossings
+# follow the LO source by its driver cell and pacmix_lodrv. The three delays below are measured at
+# tt in the channel: after any change to the clock gate, latch, LO driver or bench drivers, run
+# sideband at tt (it saves LOP, LON, CLK, CK, Q7 and QB7), then `python3 -m pacmix.record placement
+# RAW 1.8` on its raw file prints them and the T_CLK0 they give; set them here and remake the
+# stimuli.
+LO_TO_CELLS = 0.3047e-9          # LO source mid-ramp to the cells' LOP/LON crossing
+CLK_FALL_TO_CK_FALL = 0.1258e-9  # CLK pin fall to CK fall
+CK_FALL_TO_DATA = 0.1956e-9      # CK fall to the cells' Q/QB crossing
 EARLIEST_CLK0 = 0.8e-9           # room for the drivers' leads before the first CLK rise
 
 

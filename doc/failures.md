@@ -219,3 +219,17 @@ default solver). So the merge, not the solver, moves the figure. It keeps every 
 and the junction areas; what one nf=16 instance leaves out against 16 fingers is not found yet. Fix for now: the array's own row stays on
 the finger-level extraction; the channel's decks keep the merged one (a 0.7% current is 0.06 dB of
 sideband), which stays a known approximation until the cause is found.
+
+**A latch written through pfets crossed low (pacmix_latch, fewer devices).** A first 16-device cut
+wrote X and XB through pfets on CK, with weak cross-coupled inverters holding them: the side that
+falls stopped near |Vtp|, the output it drives rose late, and Q/QB crossed at 0.03 VDD; node C fell
+to 0.38 V (block deck, tt, LO static, not committed). Cause: a pfet passes a high level, not a low
+one, so the falling output led. Fix: write through nfets on CKB. The side that rises then stops at
+VDD - Vth, the output it drives falls late, and the pair crosses high; the keeper's pfet completes the
+rise. CK carries no latch gate at all.
+
+**Q/QB crossing lower at ff_hot (pacmix_latch, nfet write).** With the old 10 um output pull-downs and
+2.5 um keeper pfets the crossing fell to 0.77 VDD at ff_hot (0.82 with the old latch), where the
+write nfet lifts X nearest VDD, and node C sat 19 mV lower at the data edges (block deck), where
+M1's margin had 9 mV to spare. Fix: 7 um pull-downs and 2 um keepers: 0.84 VDD at ff_hot and 0.92
+to 0.97 at the other corners, node C and M1's margin as before at every corner (celledge).
