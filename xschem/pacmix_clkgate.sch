@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l15 lab=n1}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 lab=VSS}
-T {MN2 W=24 L=0.15 nf=5: NOR pull-down from PD, 3 x MN1 to beat the PD pfet still on as PD rises: CK parks high within 0.3 ns of PD at every corner (D6)} 60 540 0 0 0.2 0.2 {}
+T {MN2 W=24 L=0.15 nf=5: NOR pull-down from PD, 3 x MN1 to beat the PD pfet still on as PD rises: CK parks high 0.10 ns (ff_hot) to 0.19 ns (ss_cold) after PD (D6; powerdown at each corner); PD's buf_8 still gives 0.4 ns edges} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP3 L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 lab=CK}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=n1}

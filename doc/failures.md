@@ -231,5 +231,5 @@ rise. CK carries no latch gate at all.
 **Q/QB crossing lower at ff_hot (pacmix_latch, nfet write).** With the old 10 um output pull-downs and
 2.5 um keeper pfets the crossing fell to 0.77 VDD at ff_hot (0.82 with the old latch), where the
 write nfet lifts X nearest VDD, and node C sat 19 mV lower at the data edges (block deck), where
-M1's margin had 9 mV to spare. Fix: 7 um pull-downs and 2 um keepers: 0.84 VDD at ff_hot and 0.92
+M1's margin had 9 mV to spare. Fix: 7 um pull-downs and 2 um keepers: 0.84 VDD at ff_hot and 0.91
 to 0.97 at the other corners, node C and M1's margin as before at every corner (celledge).
