@@ -114,7 +114,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - kit sky130_fd_sc_hd cells on a bench supply drive every pin; IREF from a pfet mirror; CK
        loaded with the decoder's clock input and wire
      - every channel deck; ``celledge`` row ``cell_edge_gap`` at every corner
-     - done: benches/drivers.sp (clkinv_4 on each LO pin, two clkinv_16 on CLK, buf_8 on PD, inv_1 on D), benches/held.sp for static and noise, the IREF mirror and 120 fF on CK in benches/channel.sp; the CLK phase placed again
+     - done: benches/drivers.sp (clkinv_4 on each LO pin, clkinv_8 on CLK, buf_8 on PD, inv_1 on D), benches/held.sp for static and noise, the IREF mirror and 120 fF on CK in benches/channel.sp; the CLK phase placed again
    * - D5
      - Wire loads named in the levels above were missing
      - medium
@@ -126,7 +126,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - medium
      - a wider PD pull-down in the clock gate
      - ``powerdown`` prints ck_park_ns
-     - fixed: 96 um pull-down, and PD buffered in the bias for its supply switches; ck_park_ns 0.10 ns at ff_hot (powerdown, schematic run with the kit-cell drivers); the cell branch's block deck gave 0.09 to 0.24 ns over the five corners (not committed)
+     - fixed: PD's pull-down in the clock gate, and PD buffered in the bias for its supply switches; with the three-stage clock gate that drives the 14-device latches, ck_park_ns 0.098 ns at ff_hot, 0.130 at tt, 0.189 at ss_cold, 0.176 at ss_hot, 0.148 at fs_cold (single powerdown runs of the schematic with the kit-cell drivers, one a corner)
    * - D7
      - Figures said more than their runs showed (noise, power-down, block benches)
      - medium

@@ -9,25 +9,25 @@ xclk CLK PD CK CKB VDD VSS pacmix_clkgate
 xlo LO_P LO_N PD LOP LON VDD VSS pacmix_lodrv
 xbias IREF PD VBN VBC VDD VSS pacmix_bias
 xload VDD OUTP OUTN pacmix_load
-xl0 D0 CK CKB Q0 QB0 VDD VSS pacmix_latch
-xl1 D1 CK CKB Q1 QB1 VDD VSS pacmix_latch
-xl2 D2 CK CKB Q2 QB2 VDD VSS pacmix_latch
-xl3 D3 CK CKB Q3 QB3 VDD VSS pacmix_latch
-xl4 D4 CK CKB Q4 QB4 VDD VSS pacmix_latch
-xl5 D5 CK CKB Q5 QB5 VDD VSS pacmix_latch
-xl6 D6 CK CKB Q6 QB6 VDD VSS pacmix_latch
-xl7 D7 CK CKB Q7 QB7 VDD VSS pacmix_latch
-xl8 D8 CK CKB Q8 QB8 VDD VSS pacmix_latch
-xl9 D9 CK CKB Q9 QB9 VDD VSS pacmix_latch
-xl10 D10 CK CKB Q10 QB10 VDD VSS pacmix_latch
-xl11 D11 CK CKB Q11 QB11 VDD VSS pacmix_latch
-xl12 D12 CK CKB Q12 QB12 VDD VSS pacmix_latch
-xl13 D13 CK CKB Q13 QB13 VDD VSS pacmix_latch
-xl14 D14 CK CKB Q14 QB14 VDD VSS pacmix_latch
-xl15 D15 CK CKB Q15 QB15 VDD VSS pacmix_latch
-xl16 D16 CK CKB Q16 QB16 VDD VSS pacmix_latch
-xl17 D17 CK CKB Q17 QB17 VDD VSS pacmix_latch
-xl18 D18 CK CKB Q18 QB18 VDD VSS pacmix_latch
+xl0 D0 CKB Q0 QB0 VDD VSS pacmix_latch
+xl1 D1 CKB Q1 QB1 VDD VSS pacmix_latch
+xl2 D2 CKB Q2 QB2 VDD VSS pacmix_latch
+xl3 D3 CKB Q3 QB3 VDD VSS pacmix_latch
+xl4 D4 CKB Q4 QB4 VDD VSS pacmix_latch
+xl5 D5 CKB Q5 QB5 VDD VSS pacmix_latch
+xl6 D6 CKB Q6 QB6 VDD VSS pacmix_latch
+xl7 D7 CKB Q7 QB7 VDD VSS pacmix_latch
+xl8 D8 CKB Q8 QB8 VDD VSS pacmix_latch
+xl9 D9 CKB Q9 QB9 VDD VSS pacmix_latch
+xl10 D10 CKB Q10 QB10 VDD VSS pacmix_latch
+xl11 D11 CKB Q11 QB11 VDD VSS pacmix_latch
+xl12 D12 CKB Q12 QB12 VDD VSS pacmix_latch
+xl13 D13 CKB Q13 QB13 VDD VSS pacmix_latch
+xl14 D14 CKB Q14 QB14 VDD VSS pacmix_latch
+xl15 D15 CKB Q15 QB15 VDD VSS pacmix_latch
+xl16 D16 CKB Q16 QB16 VDD VSS pacmix_latch
+xl17 D17 CKB Q17 QB17 VDD VSS pacmix_latch
+xl18 D18 CKB Q18 QB18 VDD VSS pacmix_latch
 xarr OUTP OUTN LOP LON Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 VBN VBC VSS pacmix_unary_array
 xb0 OUTP OUTN LOP LON Q15 QB15 VBN VBC VSS pacmix_cell k=1
 xb1 OUTP OUTN LOP LON Q16 QB16 VBN VBC VSS pacmix_cell k=2
@@ -40,7 +40,8 @@ cwlon LON VSS 12f
 cwop OUTP VSS 12f
 cwon OUTN VSS 12f
 * Wire estimates on metal 2 at 0.2 fF/um until the core is drawn (design review D5).
-* CK, CKB: a 300 um spine plus 19 drops of 10 um to the latches, 490 um: 100 fF each.
+* CK: a 300 um spine to the decoder; CKB: the spine plus 19 drops of 10 um to the latches, 490 um:
+* 100 fF each, as first estimated.
 cwck CK VSS 100f
 cwckb CKB VSS 100f
 * Q, QB: 19 runs of about 40 um from each latch to its cell's data pair: 8 fF each.

@@ -6,9 +6,8 @@ S {}
 E {}
 T {pacmix_latch: static differential latch, transparent while CK is low (CKB high), opaque while CK is high (R6).} -600 -290 0 0 0.3 0.3 {}
 T {DB and DT settle while CKB is low; at CKB rise two nfets write XB and X together, the weak cross-coupled pair restores} -600 -260 0 0 0.3 0.3 {}
-T {the high side and holds (fully static, CK parked high in PD); Q/QB cross high for the data pair (R1). CK is not used inside.} -600 -230 0 0 0.3 0.3 {}
+T {the high side and holds (fully static, CK parked high in PD); Q/QB cross high for the data pair (R1). CK is not an input: the write nfets take CKB alone.} -600 -230 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -500 0 0 0 {name=p1 lab=D}
-C {devices/ipin.sym} -500 40 0 0 {name=p2 lab=CK}
 C {devices/ipin.sym} -500 80 0 0 {name=p3 lab=CKB}
 C {devices/opin.sym} -500 120 0 0 {name=p4 lab=Q}
 C {devices/opin.sym} -500 160 0 0 {name=p5 lab=QB}

@@ -22,13 +22,13 @@ the bias starts from the user's reference, and its boost is covered by the wakeu
 ```
 CODE[7:0] -> pacmix_decoder (SV): PD gate, input register, thermometer, output register, clocked by CK
 CLK ------> pacmix_clkgate: CK = CLK or PD (one static gate) -> CK, CKB
-                      -> 19 x pacmix_latch (transparent while CK is low, opaque while high)
+                      -> 19 x pacmix_latch on CKB (transparent while CK is low, opaque while high)
                                                |  Q/QB = DP/DN
 LO_P, LO_N -> pacmix_lodrv (PD) -> LOP, LON ---+--> pacmix_unary_array (15 x pacmix_cell k=16, drawn,
 IREF 50 uA -> pacmix_bias (PD) -> VBN, VBC ----+        3.2 pF MIM on VBC) + 4 x pacmix_cell (k = 8, 4, 2, 1)
                                                         | OUTP, OUTN
                                     pacmix_load (2 x res_generic_po with contact heads to VDD)
-bench drivers: sky130_fd_sc_hd cells on a bench supply (clkinv_4 on LO_P/LO_N, 2 x clkinv_16 on CLK,
+bench drivers: sky130_fd_sc_hd cells on a bench supply (clkinv_4 on LO_P/LO_N, clkinv_8 on CLK,
                buf_8 on PD, inv_1 on D); IREF from a pfet mirror; 120 fF on CK for the decoder
 bench: OUTP/OUTN -> 0.5 pF pad + 1 nH bond wire per side -> 100 pF AC coupling
        -> LC lattice balun at 900 MHz (L 17.7 nH Q 30, C 1.77 pF Q 100) -> 100 ohm
@@ -144,13 +144,13 @@ everything, as CI does (`.ci/run`).
 ## Interface timing
 
 - CODE is captured by the decoder's input register at CK rise, and CK follows CLK rise by the clock
-  gate's delay (144 ps at tt, the record header's value from a sideband run at tt with the kit-cell
+  gate's delay (132 ps at tt, the record header's value from a sideband run at tt with the kit-cell
   drivers) plus the decoder's clock tree. CODE must therefore be held after CLK rise for at least the
   slowest corner's gate delay plus the tree's insertion delay plus the register's hold, and set up
   before CLK rise less the fastest such delay. The flow's input delays come from these numbers once
   the decoder goes through the flow (pending `decoder_flow`, R10).
-- CLK, LO_P and LO_N want sharp edges: the benches drive CLK with two sky130_fd_sc_hd clkinv_16 in
-  parallel (about 0.3 pF of clock-gate input, 67/54 ps edges at tt) and each LO pin with a clkinv_4
+- CLK, LO_P and LO_N want sharp edges: the benches drive CLK with one sky130_fd_sc_hd clkinv_8
+  (about 0.1 pF of clock-gate input, 78/61 ps edges at tt) and each LO pin with a clkinv_4
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
 - In power-down CK parks high, the decoder gates each CODE bit with PD at its first cell, and CODE
   may keep changing (the powerdown bench runs with CODE changing at 225 MS/s through the decoder RTL).
