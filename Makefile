@@ -46,8 +46,8 @@ build/layout/pacmix_unary_array.gds: layout/pacmix_unary_array.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 
 # The channel's decks simulate the array from its extraction (signoff's own, capacitance only) with
-# each device's fingers merged back into one, as the schematic has them: Magic gives 875 finger
-# transistors, which made every channel deck several times slower.
+# each device's fingers merged into one instance of one finger's width and m=N: Magic gives 856
+# finger transistors, which made every channel deck several times slower.
 extracted: build/extracted/pacmix_unary_array.merged.spice
 build/extracted/pacmix_unary_array.merged.spice: build/layout/pacmix_unary_array.gds layout/merge_fingers.py build/netlists/pacmix_cell.spice
 	signoff extract signoff/unary_array.toml pacmix_unary_array

@@ -1,12 +1,16 @@
-# Merges the fingers that Magic extracts as separate transistors back into one device each, as the
-# schematic draws them (W the sum, nf the count, junction areas summed), and keeps every capacitor.
-# The channel's decks then evaluate one BSIM instance a device instead of one a finger.
+# Merges the fingers that Magic extracts as separate transistors back into one instance a device, and
+# keeps every capacitor. The instance is one finger's width with m=mult=N, not W summed with nf=N:
+# the kit's fet wrappers scale the corner's Vth shift by a narrow-width factor of the instance's w,
+# so w must stay the finger's. m also gives each finger its own gmin across the junctions, as Magic's
+# netlist has them, and mult keeps the mismatch term at one draw over N fingers' area.
+# Junction areas and perimeters are the fingers' mean, drain and source as the first finger reads.
 import re
 import sys
 from collections import OrderedDict
 
 SIZE = re.compile(r"(\w+)=(\S+)")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+AREAS = ("ad", "as", "pd", "ps")
 
 
 def number(text):
@@ -24,28 +28,29 @@ def merge(lines):
             continue
         name, drain, gate, source, body, model = words[:6]
         size = dict(SIZE.findall(" ".join(words[6:])))
-        key = (model, min(drain, source), gate, max(drain, source), body, size["l"], size["w"])
+        count = int(number(size.get("nf", "1")))
+        finger = number(size["w"]) / count
+        key = (model, min(drain, source), gate, max(drain, source), body, size["l"], f"{finger:.6g}")
         if key not in devices:
-            devices[key] = {"name": name, "drain": drain, "source": source, "nf": 0,
-                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            devices[key] = {"name": name, "drain": drain, "source": source, "count": 0, "w": finger,
+                            **{area: 0.0 for area in AREAS}}
             out.append(key)
         if drain != devices[key]["drain"]:
             size["ad"], size["as"] = size.get("as", "0"), size.get("ad", "0")
             size["pd"], size["ps"] = size.get("ps", "0"), size.get("pd", "0")
         merged = devices[key]
-        merged["nf"] += int(number(size.get("nf", "1")))
-        for area in ("ad", "as", "pd", "ps"):
+        merged["count"] += count
+        for area in AREAS:
             merged[area] += number(size.get(area, "0"))
     text = []
     for item in out:
         if isinstance(item, tuple):
-            model, _, gate, _, body, length, width = item
+            model, _, gate, _, body, length, _ = item
             merged = devices[item]
-            drain, source = merged["drain"], merged["source"]
-            total = number(width) * merged["nf"]
-            text.append(f"{merged['name']} {drain} {gate} {source} {body} {model} w={total:g} l={length} "
-                        f"nf={merged['nf']} ad={merged['ad']:g} as={merged['as']:g} "
-                        f"pd={merged['pd']:g} ps={merged['ps']:g}\n")
+            n = merged["count"]
+            mean = " ".join(f"{area}={merged[area] / n:.10g}" for area in AREAS)
+            text.append(f"{merged['name']} {merged['drain']} {gate} {merged['source']} {body} {model} "
+                        f"w={merged['w']:.10g} l={length} {mean} mult={n} m={n}\n")
         else:
             text.append(item)
     return text

@@ -107,9 +107,11 @@ Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 u
 | INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.3074 | LSB | ss_hot | 0.055201 | 0.3074 | met, extracted | 0.693 |
 
 The channel's decks simulate the array from the same extraction with each device's fingers merged
-into one; that netlist read array_inl 0.153 LSB at ss_hot against 0.307 here, and a 0.7% larger
-span, with either solver, and the cause is not found yet (doc/failures.md). The channel's rows are
-therefore on an approximation of the extraction; 0.7% of current is 0.06 dB of sideband.
+into one instance of one finger's width and m = N (`make extracted`). Merged as W summed with nf = N
+it had read 0.153 LSB at ss_hot against 0.307 here and a 0.7% larger span: the kit scales each
+corner's threshold shift by the instance's width (doc/failures.md). Merged as now, the array bench
+read the finger-level figures at all five corners, inl_lsb within 1e-4 LSB and the span within
+0.01 mV (single runs at each corner of both netlists, by hand, not in CI).
 
 ### Crossed corners
 

@@ -164,8 +164,8 @@ moved INL at tt from 0.4802 to 0.4808 LSB against a 5 ps rerun.
 **The channel's decks several times slower on the extracted array (channel benches).** Magic extracts
 every finger as a transistor of its own: 875 in the array against 135 devices in its schematic, so
 celledge at tt went from under 3 minutes to well over 8 before it was stopped. Fix: the channel
-simulates signoff's own extraction with each device's fingers merged back into one (W summed, nf the
-count, junction areas summed, every capacitor kept; layout/merge_fingers.py, 140 devices).
+simulates signoff's own extraction with each device's fingers merged back into one instance (every
+capacitor kept; layout/merge_fingers.py, 140 instances; its form is in the merged-netlist note below).
 
 **The static bench's sweep needs gmin stepping (static).** On the extracted array ngspice fell
 back to dynamic gmin stepping at 181 of the 256 codes (155 with the array's schematic), so one sample takes about 6 minutes at tt and
@@ -214,15 +214,23 @@ over 20 CLK periods while LO and CLK run: a small remainder of much larger edge 
 falling at the end of the run, so it sits near ngspice's tolerance. Both solvers leave it well under
 5 uA; the deck keeps KLU and its 300 ns, and the README quotes the higher reading.
 
-**The merged array netlist is not exact (array bench, open).** With the array's configuration moved
-onto the finger-merged netlist that the channel's decks use, array_inl at ss_hot read 0.153 LSB
-against 0.307 on signoff's own finger-level extraction, and the level span 1173.1 against 1164.8 mV
-(single runs at ss_hot: the merged netlist of 8aa5208's layout read 0.153 under KLU and 0.153 under
-ngspice's default solver too; the finger-level one of 8a448f3, the same drawn array, under the
-default solver). So the merge, not the solver, moves the figure. It keeps every capacitor and sums W
-and the junction areas; what one nf=16 instance leaves out against 16 fingers is not found yet. Fix for now: the array's own row stays on
-the finger-level extraction; the channel's decks keep the merged one (a 0.7% current is 0.06 dB of
-sideband), which stays a known approximation until the cause is found.
+**The merged array netlist read the array unlike its fingers (array bench).** Merged into one
+instance of W summed and nf=N a device, the extraction read array_inl 0.153 LSB and a 1173.1 mV span
+at ss_hot against the finger-level 0.307 LSB and 1164.8 mV, and 0.155 against 0.066 LSB at tt with
+the span equal. Found on one cell's devices alone, fingers against merged, in a DC deck and a 900 MHz
+transient deck. Two causes:
+- The kit's fet wrapper scales the corner's Vth shift by factors of the instance's w,
+  (0.245/w + 0.965)(0.056/(w l) + 0.999), meant for one finger. At ss (15 mV) a 4 um finger of M1
+  shifts 16.88 mV and the w=64 instance 15.66; M2 17.71 against 16.29, the quad and data pair about
+  1.1 mV less too. The merged cell drew 742.9 uA at ss_hot against 737.4 (+0.74%, the span's +0.71%);
+  at tt, with no shift, the two agreed to 1e-7. Binning (W/nf under hsa), junction and overlap
+  capacitances agreed.
+- ngspice's step control saw one charge where the fingers have N: under the deck's tolerances a
+  cell's demodulated output at tt read 37610.0 uV against the fingers' 37585.1, and both 37618.2 at
+  reltol 1e-5. In the array that alone moved INL by 0.09 LSB at tt.
+Fix: layout/merge_fingers.py writes each device as one finger's width with m=mult=N and the
+fingers' mean junction areas. On it the array's row reads the finger-level figures at all five
+corners, inl_lsb to 1e-4 LSB and the span to 0.01 mV, in about 0.6 of the time.
 
 **A latch written through pfets crossed low (pacmix_latch, fewer devices).** A first 16-device cut
 wrote X and XB through pfets on CK, with weak cross-coupled inverters holding them: the side that
