@@ -1,9 +1,6 @@
-# Merges the fingers that Magic extracts as separate transistors back into one instance a device, and
-# keeps every capacitor. The instance is one finger's width with m=mult=N, not W summed with nf=N:
-# the kit's fet wrappers scale the corner's Vth shift by a narrow-width factor of the instance's w,
-# so w must stay the finger's. m also gives each finger its own gmin across the junctions, as Magic's
-# netlist has them, and mult keeps the mismatch term at one draw over N fingers' area.
-# Junction areas and perimeters are the fingers' mean, drain and source as the first finger reads.
+# Merges Magic's finger transistors into one instance a device, every capacitor kept: one finger's w
+# with m=mult=N and the fingers' mean junction areas. Not W summed with nf=N: the kit scales the
+# corner's Vth shift by a narrow-width factor of the instance's w, which must stay the finger's.
 import re
 import sys
 from collections import OrderedDict

@@ -162,7 +162,7 @@ latch that drives these gates in the channel is stronger still): 0.06 to 0.19 LS
 moved INL at tt from 0.4802 to 0.4808 LSB against a 5 ps rerun.
 
 **The channel's decks several times slower on the extracted array (channel benches).** Magic extracts
-every finger as a transistor of its own: 875 in the array against 135 devices in its schematic, so
+every finger as a transistor of its own: 875 in the array then (856 now) against 135 devices in its schematic, so
 celledge at tt went from under 3 minutes to well over 8 before it was stopped. Fix: the channel
 simulates signoff's own extraction with each device's fingers merged back into one instance (every
 capacitor kept; layout/merge_fingers.py, 140 instances; its form is in the merged-netlist note below).
@@ -219,18 +219,21 @@ instance of W summed and nf=N a device, the extraction read array_inl 0.153 LSB 
 at ss_hot against the finger-level 0.307 LSB and 1164.8 mV, and 0.155 against 0.066 LSB at tt with
 the span equal. Found on one cell's devices alone, fingers against merged, in a DC deck and a 900 MHz
 transient deck. Two causes:
-- The kit's fet wrapper scales the corner's Vth shift by factors of the instance's w,
-  (0.245/w + 0.965)(0.056/(w l) + 0.999), meant for one finger. At ss (15 mV) a 4 um finger of M1
-  shifts 16.88 mV and the w=64 instance 15.66; M2 17.71 against 16.29, the quad and data pair about
-  1.1 mV less too. The merged cell drew 742.9 uA at ss_hot against 737.4 (+0.74%, the span's +0.71%);
+- The kit's fet wrapper scales the corner's Vth shift by narrow-width and area factors of the
+  instance's w, (0.245/w + 0.965)(0.056/(w l) + 0.999): a finger's 4 um, or the summed 64 um. At
+  ss (15 mV) a 4 um finger of M1 shifts 16.88 mV and the w=64 instance 15.66; M2 17.71 against
+  16.29, the quad and data pair about 1.1 mV less too. The merged cell drew 742.9 uA at ss_hot against 737.4 (+0.74%, the span's +0.71%);
   at tt, with no shift, the two agreed to 1e-7. Binning (W/nf under hsa), junction and overlap
   capacitances agreed.
 - ngspice's step control saw one charge where the fingers have N: under the deck's tolerances a
   cell's demodulated output at tt read 37610.0 uV against the fingers' 37585.1, and both 37618.2 at
   reltol 1e-5. In the array that alone moved INL by 0.09 LSB at tt.
-Fix: layout/merge_fingers.py writes each device as one finger's width with m=mult=N and the
-fingers' mean junction areas. On it the array's row reads the finger-level figures at all five
-corners, inl_lsb to 1e-4 LSB and the span to 0.01 mV, in about 0.6 of the time.
+At reltol 1e-5 the array read 0.061 LSB and 1030.1 mV at tt on either netlist, and at ss_hot 0.273
+LSB and 1166.8 mV with the fingers' Vth shift against 0.174 and 1174.9 with the summed width's: the
+fingers are right, each a narrow channel of its own. Fix: layout/merge_fingers.py writes each
+device as one finger's width with m=mult=N and the fingers' mean junction areas. On it the array's
+row reads the finger-level figures at all five corners, inl_lsb to 1e-4 LSB and the span to 0.01 mV,
+in 0.56 of the time.
 
 **A latch written through pfets crossed low (pacmix_latch, fewer devices).** A first 16-device cut
 wrote X and XB through pfets on CK, with weak cross-coupled inverters holding them: the side that
@@ -245,3 +248,13 @@ rise. CK carries no latch gate at all.
 write nfet lifts X nearest VDD, and node C sat 19 mV lower at the data edges (block deck), where
 M1's margin had 9 mV to spare. Fix: 7 um pull-downs and 2 um keepers: 0.84 VDD at ff_hot and 0.91
 to 0.97 at the other corners, node C and M1's margin as before at every corner (celledge).
+
+**The schematics' multi-finger devices take the corner shift of their summed width (open).** Found
+with the merged-netlist cause above: the kit's fet wrapper scales each corner's threshold shift by
+(0.245/w + 0.965)(0.056/(w l) + 0.999) of the instance's w, and the xschem schematics write a device
+as W summed with nf fingers (the bias's replica XM1R and XM2R at 17.07 um in 4 fingers, every device
+of pacmix_cell). At ss, ff and fs the replica and the four binary cells therefore take a smaller
+shift than one finger would, while the extracted array now takes its fingers'. At tt, where the
+mismatch rows are judged, there is no shift. How far it moves the corner rows is not measured. Mend
+(not made): each multi-finger device as one finger's width with m = N, then every corner again;
+listed on signoff/pending (schematic_finger_width).
