@@ -7,7 +7,7 @@ crossed corners. Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (the local CI run of commit 8aa5208) unless another run is named.
+CI run named in the README's results table (the local CI run of commit 1e1964f) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - row met at ff_hot (1.13 uA with KLU, 0.19 uA with ngspice's default solver: the figure is good to about 1 uA, the README's notes); ``pd_gate_tied_low`` caught (563 uA); ``ck_parked_low`` cannot be caught here (see below) and stays listed
+     - row met at ff_hot (0.185 uA; with the earlier clock path 1.13 uA with KLU in the CI run of 8aa5208 and 0.19 uA with ngspice's default solver in a single run of it: the figure is good to about 1 uA, the README's notes); ``pd_gate_tied_low`` caught (417 uA); ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
@@ -77,7 +77,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - medium
      - shorter records; costs from device count and time points
      - the README's core-time table from the CI run
-     - not met: 353.5 core-minutes in the CI run, against 713 plus 70 for the array before (the README's core-time table)
+     - not met: 248.2 core-minutes of CPU in the CI run (39.0 minutes on 8 cores), after 353.5 run-minutes in the run of 8aa5208 and 713 plus 70 before it (the README's core-time table)
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
@@ -171,7 +171,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0027 V at ss_hot), ``pd_gate_tied_low`` (563 uA); ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
+     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0028 V at ss_hot), ``pd_gate_tied_low`` (417 uA); ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -217,7 +217,7 @@ CI run named in the README's results table (the local CI run of commit 8aa5208) 
      - inv_1 drivers on D, resistors in decks without edges, the decoder as d_cosim in decks with
        edges and as transistors only in powerdown
      - the README's core-time table
-     - not met: 353.5 core-minutes (KLU, a static staircase, shorter settling; the README's core-time table), against 220; the d_cosim decoder waits for the flow
+     - not met: 248.2 core-minutes of CPU against 220 (KLU in every transient deck, a static staircase, shorter settling, a 14-device latch and one clkinv_8 on CLK, an exact merged array netlist; the README's core-time table); the d_cosim decoder waits for the flow
    * - C1
      - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
        source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet

@@ -49,36 +49,34 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 ## Results
 
-The channel's figures are from `.ci/run` on a clean clone of commit 8aa5208 (2026-12-20, HOME empty),
-run on this machine before submission; the commits since change only the array's configuration, the
-Makefile's extraction line (both back as in d34bcae), the README, the review table and the failure notes. The array's are
-from `signoff run signoff/unary_array.toml` on a clean clone of de69dd8, after its configuration
-went back to signoff's finger-level extraction (in 8aa5208's run it was on the merged netlist and
-read 0.058 to 0.155 LSB; doc/failures.md). Both tables are signoff's `spec/table.md` of their run,
-with the margin added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked
-limits); mismatch rows: 30 fixed seeds at tt.
+Both configurations' figures are from `.ci/run` on a clean clone of commit 1e1964f (2026-12-21, HOME
+empty, 39.0 minutes), run on this machine before submission; the commits since change only the
+README, the review table, the failure notes, `signoff/pending` (one listed row added) and a comment
+in `layout/merge_fingers.py`. Both tables are signoff's `spec/table.md` of that run, with the margin
+added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold
+(the locked limits); mismatch rows: 30 fixed seeds at tt.
 
 Every channel row runs with the unary array from its extraction (capacitance only, fingers merged)
 and the other blocks from their schematics; signoff marks such a row "on the schematic" because
-some blocks of its bench are not drawn. The array's own row runs on the extraction alone.
+some blocks of its bench are not drawn. The array's own row runs on the finger-level extraction alone.
 
 The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, every failure on `signoff/pending` (the
 model and the decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss).
 Planted faults: thermometer_off_by_one caught (decoder bench, 2172 failures), lodrv_unskewed caught
-(cascode margin 0.0027 V at ss_hot), pd_gate_tied_low caught (power-down current 563 uA at ff_hot);
+(cascode margin 0.0028 V at ss_hot), pd_gate_tied_low caught (power-down current 417 uA at ff_hot);
 ck_parked_low not caught, as listed (doc/design_review.rst, R2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.5631 | dBm | fs_cold | -8.5631 | -6.3085 | met on the schematic | 1.44 |
-| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.2363 | dBm | tt | -7.2363 | -7.0266 | met on the schematic | 2.76 |
-| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -61.902 | dBc | fs_cold | -65.338 | -61.902 | met on the schematic | 15.9 |
-| INL with the LO static, worst over the mismatch run | at most 1 | 0.38134 | LSB | tt sample 28 | 0.11449 | 0.38134 | met on the schematic | 0.619 |
-| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.32768 | LSB | tt sample 2 | 0.094611 | 0.32768 | met on the schematic | 0.172 |
-| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.684 | dBc | tt sample 29 | -42.405 | -37.684 | met on the schematic | 7.68 |
-| Power-down release to within 1% of full-scale current | at most 300 | 104.12 | ns | ss_hot | 71.963 | 104.12 | met on the schematic | 196 |
-| Power-down supply current, reference excluded | at most 5 | 1.1285 | uA | ff_hot | 1.1285 | 1.1285 | met on the schematic | 3.87 |
-| Active power, full-scale sine | at most 68 | 36.41 | mW | tt | 36.41 | 36.41 | met on the schematic | 31.6 |
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.704 | dBm | fs_cold | -8.704 | -6.3912 | met on the schematic | 1.3 |
+| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.241 | dBm | tt | -7.241 | -7.0393 | met on the schematic | 2.76 |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -64.078 | dBc | ss_hot | -66.444 | -64.078 | met on the schematic | 18.1 |
+| INL with the LO static, worst over the mismatch run | at most 1 | 0.3714 | LSB | tt sample 20 | 0.13441 | 0.3714 | met on the schematic | 0.629 |
+| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.3167 | LSB | tt sample 25 | 0.11083 | 0.3167 | met on the schematic | 0.183 |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.912 | dBc | tt sample 26 | -43.633 | -37.912 | met on the schematic | 7.91 |
+| Power-down release to within 1% of full-scale current | at most 300 | 100.89 | ns | ss_hot | 72.043 | 100.89 | met on the schematic | 199 |
+| Power-down supply current, reference excluded | at most 5 | 0.18538 | uA | ff_hot | 0.18538 | 0.18538 | met on the schematic | 4.81 |
+| Active power, full-scale sine | at most 68 | 36.12 | mW | tt | 36.12 | 36.12 | met on the schematic | 31.9 |
 | The model's sideband power against the transistors', at each corner | at most 0.5 |  | dB |  |  |  | not built (pending) |  |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
 | Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not built (pending) |  |
@@ -86,18 +84,19 @@ ck_parked_low not caught, as listed (doc/design_review.rst, R2).
 | Decoder layout DRC violations | at most 0 |  |  |  |  |  | not built (pending) |  |
 | IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not built (pending, stretch) |  |
 | Output noise density near the carrier, an estimate from .noise | at most -160 | -161.38 | dBm/Hz | tt | -161.38 | -161.38 | met on the schematic (stretch) | 1.38 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65442 | V | ss_cold | 0.65442 | 0.90288 | met on the schematic | 0.154 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62163 | V | ss_cold | 0.62163 | 0.86696 | met on the schematic | 0.122 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.40243 | % | ff_hot | 0.22353 | 0.40243 | met on the schematic | 1.6 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.056732 | V | ff_hot | 0.056732 | 0.10965 | met on the schematic | 0.00673 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.06362 | V | ss_hot | 0.06362 | 0.32527 | met on the schematic | 0.0136 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.9091 | mV | ff_hot | 4.6499 | 5.9091 | met on the schematic | 4.09 |
-| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 259.55 | ps | ff_hot | 259.55 | 275.39 | met on the schematic | 110 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65471 | V | ss_cold | 0.65471 | 0.90262 | met on the schematic | 0.155 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62185 | V | ss_cold | 0.62185 | 0.86705 | met on the schematic | 0.122 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.39719 | % | ff_hot | 0.21973 | 0.39719 | met on the schematic | 1.6 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.057201 | V | ff_hot | 0.057201 | 0.10928 | met on the schematic | 0.0072 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.063905 | V | ss_hot | 0.063905 | 0.32524 | met on the schematic | 0.0139 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.98 | mV | ff_hot | 4.6209 | 5.98 | met on the schematic | 4.02 |
+| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.25 | ps | ss_hot | 246.25 | 269.31 | met on the schematic | 96.2 |
 
 The power-down current is the mean of VDD's current over 20 CLK periods while LO and CLK keep
-running, a small remainder of much larger edge currents that is still falling when the run ends:
-at ff_hot the same deck reads 1.13 uA with the KLU solver (above) and 0.19 uA with ngspice's default
-solver (a single run of 8aa5208), so the figure is good to about 1 uA, well inside the 5 uA limit.
+running, a small remainder of much larger edge currents that is still falling when the run ends. With
+the earlier clock path the same deck read 1.13 uA at ff_hot under KLU (the CI run of 8aa5208) and
+0.19 uA under ngspice's default solver (a single run of 8aa5208), so the figure is good to about 1 uA, well inside the 5 uA
+limit.
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
 Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2.
@@ -131,7 +130,7 @@ Python 3 with numpy, scipy, matplotlib and pytest comes from a venv under `build
 makes from the machine's python3 (`.ci/run` installs Icarus and python3-venv with apt where missing).
 
 Run the channel's benches once each at the typical corner, with no mismatch samples (netlists,
-stimuli, the array's layout, then each bench, one after another, on the extracted array; about 50 minutes on one core, the sum of the eight decks' tt runs in the CI run of 8aa5208, where eight ran at a time, so a lone run is faster):
+stimuli, the array's layout, then each bench, one after another, on the extracted array; about 37 minutes on one core, the sum of the eight decks' tt runs in the CI run of 1e1964f (powerdown's at ff_hot, its only corner there), where eight ran at a time, so a lone run is faster):
 
     make tt
 
@@ -160,43 +159,50 @@ everything, as CI does (`.ci/run`).
 
 ## CI core time
 
-Each ngspice run takes one core. Measured in the CI run of 8aa5208 named above (`python3 -m
-pacmix.coretime build/signoff/pacmix`, from each run's log times, eight runs at a time on 8 cores,
-the array's configuration beside the channel's); `.ci/run` took 52.6 minutes from start to end. The
-array's configuration, now back on the finger-level extraction, took 19.8 core-minutes for its five
-runs when run alone on a clean clone of de69dd8 (five at a time); beside the channel it will take more.
+Measured in the CI run of 1e1964f named above: `.ci/run` took 39.0 minutes from start to end on 8
+cores, and its processes used 248.2 core-minutes of CPU (bash's `time` of the whole `.ci/run`: user
+246.4 plus system 1.8 minutes, every tool included). The table gives each bench's ngspice runs and
+the sum of their times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix`, from
+each run's log times). That sum is above the CPU time because the array's configuration runs beside
+the channel's, so at the start up to 13 runs share the 8 cores.
 
-| Bench | ngspice runs | core-minutes |
+| Bench | ngspice runs | run-minutes |
 |---|---|---|
-| celledge | 5 | 5.7 |
-| celledge (fault lodrv_unskewed) | 5 | 5.9 |
-| feedthrough | 30 | 35.8 |
+| celledge | 5 | 4.9 |
+| celledge (fault lodrv_unskewed) | 5 | 4.3 |
+| feedthrough | 30 | 27.9 |
 | noise | 1 | 0.1 |
-| powerdown | 1 | 7.5 |
-| powerdown (fault ck_parked_low) | 1 | 7.8 |
-| powerdown (fault pd_gate_tied_low) | 1 | 8.0 |
-| sideband | 5 | 35.5 |
-| static | 30 | 92.8 |
-| twotone | 5 | 69.4 |
-| wakeup | 5 | 66.9 |
-| array (`signoff/unary_array.toml`, merged netlist) | 5 | 18.1 |
-| all | 94 | 353.5 |
+| powerdown | 1 | 5.5 |
+| powerdown (fault ck_parked_low) | 1 | 5.4 |
+| powerdown (fault pd_gate_tied_low) | 1 | 5.5 |
+| sideband | 5 | 37.0 |
+| static | 30 | 72.6 |
+| twotone | 5 | 51.1 |
+| wakeup | 5 | 39.0 |
+| array (`signoff/unary_array.toml`, finger-level extraction) | 5 | 36.1 |
+| all | 94 | 289.6 |
 
-Against the previous CI run's 713 core-minutes for the channel's rows alone (and 70 for the array),
-this comes from: the KLU solver in every transient deck (the same figures, 1.6 times faster; not in
-noise, which ngspice refuses under KLU, nor in wakeup, whose ss_hot run stopped under it), the static
-bench as a transient staircase (ngspice's HSPICE-compatible mode, which signoff sets, solves every
-.dc point from a cold start), shorter settling in sideband, feedthrough and celledge (each checked
-against the longer record at tt: doc/failures.md and pacmix/record.py), and the array's configuration
-on the merged extraction (since moved back). Runs took about 1.7 times as long with eight at a time as alone (sideband at
-tt 408 s against 317 s).
+The CI run before (8aa5208) took 52.6 minutes and 353.5 run-minutes (its CPU time was not
+recorded). What changed since: wakeup runs under KLU (its reference analysis had stopped at the
+breakpoints of a PD fall that moves nothing; the fall is now past its end, and wake_ns is the same
+at all five corners in 0.75 of the time); the clock path has fewer transistors (a 14-device latch
+written through nfets on CKB against 22, a smaller clock gate, one clkinv_8 on CLK against two
+clkinv_16: 593 transistors in the decks with the LO running against 803, sideband at tt 147 s
+against 225 s alone); and the merged array netlist is exact, so the channel's decks keep it.
 
-It is still over the plan's 220 core-minutes (P5 in the review table). On a 2-core machine the same runs
-would take somewhere between 120 and 180 minutes (353 core-minutes here, with runs about 1.7 times
-slower than alone), at or past CI's 120. The rest is device evaluation: each Newton
-iteration costs about 5 ms for some 800 transistors, half of them in the 19 latches, and the LO's
-edges set the time step near 20 ps. What is left to try: a latch of fewer devices (its eight clocked
-keeper transistors cut the load time by 18% in a trial run), one clkinv_16 on CLK instead of two.
+Tried and dropped, each in single runs by hand at tt: a .dc sweep with D ramped over eighths of a
+code (in signoff's HSPICE-compatible mode ngspice solves every .dc point as a new operating point;
+537 points had fallen back to gmin stepping when it was stopped, and on a 33-point stretch 19 did,
+against 2 without that mode); a 30 or 40 ps largest step in sideband (10157 and 10115 time points
+against 11096, with more Newton iterations: the truncation error sets the step, not the limit);
+Gear integration in static (58143 iterations against 32228); the static staircase in a Gray order,
+one cell switching a code (16% fewer iterations, but levels up to 128 uV from the binary order's).
+
+It is still over the plan's 220 core-minutes (P5 in the review table): 248.2 of CPU. On a 2-core
+machine the same work would take somewhere between 75 and 125 minutes (248 core-minutes here, runs
+about 1.7 times slower eight at a time than alone), near CI's 120 at the upper end. What remains is
+device evaluation, about 70% of ngspice's time, over some 600 transistors in 30-sample static and
+feedthrough rows and 80-sample two-tone records on the full channel.
 
 ## Documents
 
