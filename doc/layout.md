@@ -112,7 +112,7 @@ not blocks of the array's configuration: the deck includes their schematic netli
 commented top subcircuit opened (build/fixtures/), so signoff judges the row on the extraction.
 The LO reaches the LO driver from two clkinv_8 cells, the bias takes 50 uA from a pfet mirror, the
 two 50 ohm loads sit on VDD, and each of the 30 data pins is driven by an inv_8 cell on a bench
-supply of its own (in the channel the latch's 22/0.18 over 10/0.15 output stage drives them). The
+supply of its own (in the channel the latch's 22/0.18 over 7/0.15 output stage drives them). The
 thermometer steps from 0 to 15, each level held 4 LO periods, with the data edges a quarter LO
 period after an LO rise. We demodulate each level by the LO's sign at the array's pins over its
 last three LO periods and take the INL of the 16 levels against their endpoints, in LSB of the
