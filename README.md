@@ -51,8 +51,10 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 Both configurations' figures are from `.ci/run` on a clean clone of commit 1e1964f (2026-12-21, HOME
 empty, 39.0 minutes), run on this machine before submission; the commits since change only the
-README, the review table, the failure notes, `signoff/pending` (one listed row added) and a comment
-in `layout/merge_fingers.py`. Both tables are signoff's `spec/table.md` of that run, with the margin
+README, the review table, the failure notes, `doc/layout.md`, `signoff/pending` (one listed row
+added), a comment in `layout/merge_fingers.py`, and the held pins' resistors in `benches/held.sp`
+(the clkinv_4, clkinv_8 and buf_8 output resistances, where clkinv_8's and a first reading stood; no
+current flows through them, and noise and static at tt read the same with either, in single runs). Both tables are signoff's `spec/table.md` of that run, with the margin
 added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold
 (the locked limits); mismatch rows: 30 fixed seeds at tt.
 
