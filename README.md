@@ -54,7 +54,9 @@ empty, 39.0 minutes), run on this machine before submission; the commits since c
 README, the review table, the failure notes, `doc/layout.md`, `signoff/pending` (one listed row
 added), a comment in `layout/merge_fingers.py`, and the held pins' resistors in `benches/held.sp`
 (the clkinv_4, clkinv_8 and buf_8 output resistances, where clkinv_8's and a first reading stood; no
-current flows through them, and noise and static at tt read the same with either, in single runs). Both tables are signoff's `spec/table.md` of that run, with the margin
+current flows through them, and noise and static at tt read the same with either, in single runs).
+A second `.ci/run` on a clean clone of de1b21f, with those changes, gave the same verdicts, the same
+channel table and the same planted-fault results, in 39.2 minutes and 254.0 core-minutes of CPU. Both tables are signoff's `spec/table.md` of that run, with the margin
 added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold
 (the locked limits); mismatch rows: 30 fixed seeds at tt.
 
