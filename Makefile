@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted
-all: netlists stimuli fixtures layout extracted
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model
+all: netlists stimuli fixtures layout extracted model
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -53,8 +53,17 @@ build/extracted/pacmix_unary_array.merged.spice: build/layout/pacmix_unary_array
 	signoff extract signoff/unary_array.toml pacmix_unary_array
 	python3 layout/merge_fingers.py build/extracted/pacmix_unary_array.spice $@
 
+# The real-number model under Verilator, for the model bench (pacmix/model.py). UNUSEDSIGNAL: the
+# harness keeps every variant's output levels for a look in a waveform.
+MODEL_SRC := model/pacmix_model.sv model/pacmix_model_tb.sv
+model: build/model/pacmix_model
+build/model/pacmix_model: $(MODEL_SRC)
+	@mkdir -p build/model
+	verilator --binary --timing -O3 -Wall -Wno-UNUSEDSIGNAL --top-module pacmix_model_tb -Mdir build/model/obj \
+	  -o ../pacmix_model $(MODEL_SRC) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+
 clean:
-	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)

@@ -105,6 +105,14 @@ TWOTONE = {"settle": 16, "record": 64, "dbfs": -6.0, "bins": (11, 12), "phases":
 # reached the cells (mid-scale -47.13 against -47.10 dBm; full scale -0.985 against -0.978 dBm).
 FEEDTHROUGH = {"settle": 1, "record": 2, "codes": (128, 255)}
 CELLEDGE = {"settle": 3, "record": 4, "codes": (112, 143)}      # unary cell 7 toggles every sample
+# Model bench: a short full-channel sideband as the transistors' reference (settling and record samples,
+# tone bin), the model's time steps a sample and how many it averages a point, and its long two-tone
+# record. The long record's bins are odd, so its quantization error spreads over every bin, and come
+# from search_long_twotone (python3 -m pacmix.record long): ideal codes give -89.0 dBc. The edges run
+# (cells' data and LO crossings) stops edges_stop samples after the first CLK rise, past the second data edge.
+MODEL = {"settle": 2, "record": 8, "bin": 1, "points": 256, "decimate": 4, "edges_stop": 4.2,
+         "long_record": 8192, "long_points": 128, "long_decimate": 2, "long_bins": (1423, 1545),
+         "sets": 30, "seed": 20261221}
 # Static staircase: codes 0 to 255 in order, each held "hold" with the LO static and CLK low; code 0
 # from the operating point until the first D edge (source mid-ramp) at "first". Hold 16 ns: a cell's
 # quad source node on the side it leaves charges from the output through the quad device whose gate
@@ -137,6 +145,19 @@ def sideband_codes():
     n = np.arange(SIDEBAND["settle"] + SIDEBAND["record"] + PIPELINE)
     sine = np.sin(2 * np.pi * SIDEBAND["bin"] * n / SIDEBAND["record"])
     return np.round(FULL_SCALE / 2 + FULL_SCALE / 2 * sine).astype(int)
+
+
+def model_codes(settle=None, record=None, tone_bin=None):
+    settle = MODEL["settle"] if settle is None else settle
+    record = record or MODEL["record"]
+    n = np.arange(settle + record + PIPELINE)
+    sine = np.sin(2 * np.pi * (tone_bin or MODEL["bin"]) * n / record)
+    return np.round(FULL_SCALE / 2 + FULL_SCALE / 2 * sine).astype(int)
+
+
+def long_twotone_codes(bins=None, phases=None, record=None, settle=1):
+    """The model's long two-tone record: the header's phases and level, the long bins."""
+    return twotone_codes(bins or MODEL["long_bins"], phases, settle, record or MODEL["long_record"])
 
 
 def twotone_codes(bins=None, phases=None, settle=None, record=None):
@@ -183,9 +204,31 @@ def search_twotone(record=64, step=np.pi / 16):
     return best
 
 
+def search_long_twotone(record=None, near=None, span=16):
+    """The generator of MODEL's long bins: odd pairs near the header's tones scaled to the long record,
+    at the header's phases, with the lowest code-DFT IMD3."""
+    record = record or MODEL["long_record"]
+    scale = record // TWOTONE["record"]
+    near = near or tuple(scale * f for f in TWOTONE["bins"])
+    n = np.arange(record)
+    best = (0.0, None)
+    for f1 in range(near[0] - span + 1, near[0] + span, 2):
+        for f2 in range(near[1] - span + 1, near[1] + span, 2):
+            codes = twotone_codes((f1, f2), TWOTONE["phases"], 0, record)[:record]
+            spec = np.abs(np.fft.rfft(codes)) * np.sinc(np.arange(record // 2 + 1) / record)
+            worst = 20 * np.log10(max(spec[2 * f1 - f2], spec[2 * f2 - f1]) / ((spec[f1] + spec[f2]) / 2))
+            if worst < best[0]:
+                best = (worst, (f1, f2))
+    return best
+
+
 def main(argv):
     """`python3 -m pacmix.record`: the two-tone search; `python3 -m pacmix.record placement RAW VDD`:
     the CLK placement's delays from a channel run that saved lo_p, lop, lon, clk, ck, q7 and qb7."""
+    if len(argv) > 1 and argv[1] == "long":
+        worst, bins = search_long_twotone()
+        print(f"long bins {bins}: code-DFT IMD3 {worst:.1f} dBc")
+        return
     if len(argv) > 1 and argv[1] == "placement":
         from . import raw
         plot = raw.plot(argv[2], "transient")

@@ -27,6 +27,7 @@ def benches():
     down_periods = int(np.ceil((rec.POWERDOWN["stop"] - rec.T_CLK0) / rec.TS)) + 1
     return {
         "sideband": ([0] * len(rec.sideband_codes()), list(rec.sideband_codes())),
+        "model": ([0] * len(rec.model_codes()), list(rec.model_codes())),
         "twotone": ([0] * len(rec.twotone_codes()), list(rec.twotone_codes())),
         "feedthrough": ([0] * (2 * feed_segment + rec.PIPELINE),
                         [feed["codes"][0]] * feed_segment + [feed["codes"][1]] * (feed_segment + rec.PIPELINE)),
@@ -176,7 +177,7 @@ def extra_params(bench):
 def record_window(bench):
     """(start, stop) of the coherent record: whole periods after the settling ones, starting mid-period
     (a CK fall, once the latches have released the period's data)."""
-    table = {"sideband": rec.SIDEBAND, "twotone": rec.TWOTONE, "celledge": rec.CELLEDGE}[bench]
+    table = {"sideband": rec.SIDEBAND, "twotone": rec.TWOTONE, "celledge": rec.CELLEDGE, "model": rec.MODEL}[bench]
     start = rec.T_CLK0 + (table["settle"] + 1.5) * rec.TS
     return start, start + table["record"] * rec.TS
 
@@ -193,7 +194,7 @@ def feedthrough_windows():
 def stop_time(bench):
     if bench == "static":
         return rec.STATIC["first"] + (FULL_RANGE - 1) * rec.STATIC["hold"]
-    if bench in ("sideband", "twotone", "celledge"):
+    if bench in ("sideband", "twotone", "celledge", "model"):
         return record_window(bench)[1] + 0.1e-9
     if bench == "feedthrough":
         return feedthrough_windows()[1][1] + 0.1e-9
