@@ -137,7 +137,7 @@ module pacmix_model #(
 
   always @(posedge clk) begin
     real t, tau, theta, own, other, swapped_own, swapped_other, ramp, previous, present, data;
-    real sum_p, sum_n, load_p, load_n, common, differential;
+    real a_p, a_n, g_p, g_n, alpha, beta, drive_p, drive_n, determinant, sum_p, sum_n, load_p, load_n;
     real share_p [CELLS];
     real share_n [CELLS];
     real current [CELLS];
@@ -177,23 +177,28 @@ module pacmix_model #(
       conductance[j] = IMPEDANCE ? cell_conductance[j] : 0.0;
     end
 
-    // output levels: common mode through the loads, differential through the network at the carrier
-    load_p = vdd;
-    load_n = vdd;
-    sum_p = 0.0;
-    sum_n = 0.0;
-    for (int pass = 0; pass < 3; pass++) begin
-      sum_p = 0.0;
-      sum_n = 0.0;
-      for (int j = 0; j < CELLS; j++) begin
-        sum_p += share_p[j] * (current[j] + conductance[j] * (load_p - v_ref));
-        sum_n += share_n[j] * (current[j] + conductance[j] * (load_n - v_ref));
-      end
-      common = vdd - r_load * (sum_p + sum_n) / 2.0;
-      differential = r_carrier * (sum_p - sum_n) / 2.0;
-      load_p = common - differential;
-      load_n = common + differential;
+    // output levels: each cell's current against the level of the output it feeds; the common mode through
+    // the loads, the difference through the loads and the network at the carrier:
+    //   i_p = a_p + g_p v_p,  v_p = vdd - alpha i_p - beta i_n (and the same with p and n swapped)
+    a_p = 0.0;
+    a_n = 0.0;
+    g_p = 0.0;
+    g_n = 0.0;
+    for (int j = 0; j < CELLS; j++) begin
+      a_p += share_p[j] * (current[j] - conductance[j] * v_ref);
+      a_n += share_n[j] * (current[j] - conductance[j] * v_ref);
+      g_p += share_p[j] * conductance[j];
+      g_n += share_n[j] * conductance[j];
     end
+    alpha = (r_load + r_carrier) / 2.0;
+    beta = (r_load - r_carrier) / 2.0;
+    drive_p = a_p + g_p * vdd;
+    drive_n = a_n + g_n * vdd;
+    determinant = (1.0 + g_p * alpha) * (1.0 + g_n * alpha) - g_p * g_n * beta * beta;
+    sum_p = (drive_p * (1.0 + g_n * alpha) - g_p * beta * drive_n) / determinant;
+    sum_n = (drive_n * (1.0 + g_p * alpha) - g_n * beta * drive_p) / determinant;
+    load_p = vdd - alpha * sum_p - beta * sum_n;
+    load_n = vdd - beta * sum_p - alpha * sum_n;
 
     if (start) begin
       word_before <= word_now;

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw, record, spectrum, stimulus
+from . import budget, raw, record, spectrum, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 SIMULATOR = ROOT / "build/model/pacmix_model"
@@ -304,6 +304,8 @@ def unit_sigmas(op, count):
         if np.any(currents <= 0):
             raise ModelError(f"a weight-{weight} cell of the mismatch run carries no current")
         sigmas[weight] = float(np.std(currents, ddof=1) / np.mean(currents))
+    if not 1e-4 < sigmas[16] < 0.05:
+        raise ModelError(f"the unary cells of the mismatch run spread by {100 * sigmas[16]:.3g}%: is the kit's mismatch on?")
     return sigmas
 
 
@@ -393,6 +395,61 @@ def main():
     figure("transistor_lsb_dbm", transistors[1])
     for value in loads:
         figure("load_ohm", value)
+    if environ("SIGNOFF_CORNER") == "tt":
+        typical(folder, scalars, cells, table, (frequency, transfer))
+
+
+def mismatch_run(folder, count=12):
+    """sigma(I)/I of each weight, from separate cells with the kit's mismatch on. Twelve a weight: 24 took
+    34 s against 12 s (tt), most of it in setting up each instance's own draw."""
+    vdd = float(environ("SIGNOFF_VDD"))
+    control = [".control", "op", "write model_mismatch.raw", ".endc"]
+    plots = simulate(folder, "model_mismatch", "benches/model_mismatch.sp", {"v_out": vdd - sum(LEVELS) / 2},
+                     mismatch=True, extra=mismatch_cells(count) + control)
+    return unit_sigmas(plots[0], count)
+
+
+def long_imd3(folder, scalars, cells, table, network_, errors):
+    """IMD3 (dBc) of the model over the long two-tone record, with one set of unit errors."""
+    samples = record.MODEL["long_record"]
+    codes = list(record.long_twotone_codes()[:samples + 1])
+    points, decimate = record.MODEL["long_points"], record.MODEL["long_decimate"]
+    current = run_model(folder, "long", parameter_text(scalars, cells, table, errors), codes, 1, points, decimate)
+    load = load_bins(current, samples, *network_, points, decimate)
+    return spectrum.imd3(load, 4 * samples, *record.MODEL["long_bins"])[0]
+
+
+def twotone_bins(folder, scalars, cells, table, network_, errors, sources):
+    """The model's load spectrum over the twotone bench's record, on the codes that the decoder applied there."""
+    samples = record.TWOTONE["record"]
+    codes = periodic_codes(stimulus.applied_codes("twotone")["codes_out"], record.TWOTONE["settle"], samples)
+    current = run_model(folder, f"twotone_{sources}", parameter_text(scalars, cells, table, errors), [codes[-1]] + codes,
+                        sources=sources)
+    return load_bins(current, samples, *network_)
+
+
+def typical(folder, scalars, cells, table, network_):
+    """At tt: the long records, nominal and over fixed-seed sets of unit errors, and the IMD3 budget."""
+    sigmas = mismatch_run(folder)
+    for weight, sigma in sigmas.items():
+        figure(f"sigma{weight}_pct", 100 * sigma)
+    sets = unit_error_sets(sigmas, record.MODEL["sets"], record.MODEL["seed"])
+    figure("imd3_long_nominal_dbc", long_imd3(folder, scalars, cells, table, network_, None))
+    results = [long_imd3(folder, scalars, cells, table, network_, errors) for errors in sets]
+    worst = int(np.argmax(results))
+    figure("imd3_long_dbc", results[worst])
+    figure("imd3_long_best_dbc", min(results))
+    figure("imd3_long_worst_set", worst)
+
+    errors = sets[worst]
+    spectra = {sources: twotone_bins(folder, scalars, cells, table, network_, errors, sources)
+               for sources in ("none", "all", *budget.SOURCES)}
+    lo_bin = 4 * record.TWOTONE["record"]
+    figures = budget.budget({name: spectra[name] for name in budget.SOURCES}, spectra["none"], spectra["all"],
+                            lo_bin, *record.TWOTONE["bins"])
+    for name, value in figures.items():
+        figure(name, value)
+    figure("imd3_model_dbc", spectrum.imd3(spectra["all"], lo_bin, *record.TWOTONE["bins"])[0])
 
 
 def run(entry):

@@ -108,10 +108,13 @@ CELLEDGE = {"settle": 3, "record": 4, "codes": (112, 143)}      # unary cell 7 t
 # Model bench: a short full-channel sideband as the transistors' reference (settling and record samples,
 # tone bin), the model's time steps a sample and how many it averages a point, and its long two-tone
 # record. The long record's bins are odd, so its quantization error spreads over every bin, and come
-# from search_long_twotone (python3 -m pacmix.record long): ideal codes give -89.0 dBc. The edges run
-# (cells' data and LO crossings) stops edges_stop samples after the first CLK rise, past the second data edge.
+# from search_long_twotone (python3 -m pacmix.record long): ideal codes give -89.0 dBc. Every cell shares
+# one commutation waveform, so coarse steps alias the LO's harmonics onto the tones and the products
+# alike: at 32 steps a sample the long IMD3 read within 0.005 dB of 128 (nominal and two sets of unit
+# errors, tt), in a quarter of the time. The edges run (cells' data and LO crossings) stops edges_stop
+# samples after the first CLK rise, past the second data edge.
 MODEL = {"settle": 2, "record": 8, "bin": 1, "points": 256, "decimate": 4, "edges_stop": 4.2,
-         "long_record": 8192, "long_points": 128, "long_decimate": 2, "long_bins": (1423, 1545),
+         "long_record": 8192, "long_points": 32, "long_decimate": 1, "long_bins": (1423, 1545),
          "sets": 30, "seed": 20261221}
 # Static staircase: codes 0 to 255 in order, each held "hold" with the LO static and CLK low; code 0
 # from the operating point until the first D edge (source mid-ramp) at "first". Hold 16 ns: a cell's
