@@ -92,7 +92,8 @@ def cell_parameters(op_high, op_low, vdd):
     table = {}
     for weight, ammeter, count in ((16, "i(vau)", UNARY), (8, "i(va8)", 1), (4, "i(va4)", 1), (2, "i(va2)", 1), (1, "i(va1)", 1)):
         high, low = -float(op_high[ammeter][0]) / count, -float(op_low[ammeter][0]) / count
-        if not (0.5 < high / (weight * I_LSB) < 1.5 and 0.5 < low / (weight * I_LSB) < 1.5):
+        # a cell off or in a shorted run, not a bias that is merely wrong: that one the model carries
+        if not (0.05 < high / (weight * I_LSB) < 5 and 0.05 < low / (weight * I_LSB) < 5):
             raise ModelError(f"the weight-{weight} cell carries {high * 1e6:.2f} uA at {v_high:.3f} V, far from {weight * I_LSB * 1e6:.2f} uA")
         table[weight] = ((high + low) / 2, (high - low) / (v_high - v_low))
     return table

@@ -234,7 +234,7 @@ def test_cell_parameters_and_loads_from_the_operating_points():
     assert cells[16][0] == pytest.approx(750e-6) and cells[16][1] == pytest.approx(g)
     assert cells[1] == pytest.approx((46.875e-6, 0.0))
     assert model.load_resistance(high, vdd) == pytest.approx([50.0, 51.0])
-    wrong = Op({**{k: dict.__getitem__(high, k) for k in high}, "i(va8)": -2 * 375e-6 * 1.6})
+    wrong = Op({**{k: dict.__getitem__(high, k) for k in high}, "i(va8)": -1e-9})
     with pytest.raises(model.ModelError):
         model.cell_parameters(wrong, low, vdd)
 
