@@ -79,14 +79,14 @@ decoder-sim:
 	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
 
 # The main job: every channel bench once at the typical corner (no mismatch samples), one after another.
-TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise decoder_sim
-tt: netlists stimuli fixtures layout extracted
+TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise model decoder_sim
+tt: netlists stimuli fixtures layout extracted model
 	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 0 || exit 1; done
 
 # One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
 BENCH ?= sideband
 CORNER ?= tt
-sim: netlists stimuli fixtures layout extracted
+sim: netlists stimuli fixtures layout extracted model
 	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The unit tests of the measurement code (the README's test command is `make test`).

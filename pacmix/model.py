@@ -451,6 +451,8 @@ def typical(folder, scalars, cells, table, network_):
     for name, value in figures.items():
         figure(name, value)
     figure("imd3_model_dbc", spectrum.imd3(spectra["all"], lo_bin, *record.TWOTONE["bins"])[0])
+    nominal = twotone_bins(folder, scalars, cells, table, network_, None, "all")
+    figure("imd3_model_nominal_dbc", spectrum.imd3(nominal, lo_bin, *record.TWOTONE["bins"])[0])
 
 
 def run(entry):

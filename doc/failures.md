@@ -258,3 +258,19 @@ shift than one finger would, while the extracted array now takes its fingers'. A
 mismatch rows are judged, there is no shift. How far it moves the corner rows is not measured. Mend
 (not made): each multi-finger device as one finger's width with m = N, then every corner again;
 listed on signoff/pending (schematic_finger_width).
+
+## The real-number model
+
+**The model's sideband 0.65 dB under the transistors' (model bench, tt).** With each quad steering its
+cell's current by a ramp on LOP - LON, the model read -7.75 and -8.07 dBm against the transistors'
+-7.11 and -7.38 (0.69 dB, the row allows 0.5). Cause: at each LO crossing the quad nearly starves (a
+k=16 cell's current falls to about 0.15 mA of its 750 uA in a block run on the driver's own LOP and
+LON, outputs held), and node C's capacitor and the quad's source nodes give the charge back after the
+crossing, about 200 ps of overshoot into the newly chosen output. That puts 0.46 dB more into the LO
+fundamental than a clean square of the same mean. Fix: the model's commutation is the cell's own
+current into OUTP and OUTN over one LO period, from that block run at the corner (128 points); with
+it the model reads -7.16 and -7.49 dBm, 0.11 dB from the transistors.
+
+**A fixed-point solve of the output levels (model).** Three passes of i = I + g (v - v_ref), v = VDD -
+R i were exact for the cells' 0.2 uS, but a known-answer test with 1 mS a unary cell (R G = 0.6)
+read 12.7 mA against 10.5 mA. Fix: the two load equations solved in closed form.
