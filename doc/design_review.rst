@@ -171,7 +171,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0028 V at ss_hot), ``pd_gate_tied_low`` (417 uA); ``ck_parked_low`` listed; ``bias_replica_double`` waits for the model
+     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0028 V at ss_hot), ``pd_gate_tied_low`` (417 uA); ``ck_parked_low`` listed; ``bias_replica_double`` caught by model_sideband_level in a single run by hand (doc/model.md)
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -210,7 +210,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - medium
      - the fault halves the full scale through the bias replica; 30 sets of unit errors in the model
      - fault ``bias_replica_double``; ``imd3_long_dbc``
-     - not built yet (pending ``model``)
+     - built: the fault caught at tt (model_sideband_level -13.33 dBm against -10, model_sideband 0.16 dB), imd3_long_dbc -59.5 dBc worst of 30 sets, -84.7 nominal (single runs by hand; doc/model.md)
    * - P5
      - The CI budget was spent
      - medium

@@ -11,8 +11,9 @@ draw under 5 uA in power-down (1.13 uA at ff_hot). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
-its extraction in every channel bench. What is not built yet (the real-number model, the decoder
-through the flow, the datasheet) stands in `signoff/pending`.
+its extraction in every channel bench. A real-number model takes its parameters from block runs at
+each corner and carries the long two-tone records (`doc/model.md`). What is not built yet (the
+decoder through the flow, the datasheet) stands in `signoff/pending`.
 
 The IP has no feedback amplifier and no self-biased block, so no stability or start-up row applies:
 the bias starts from the user's reference, and its boost is covered by the wakeup bench.
@@ -214,3 +215,4 @@ feedthrough rows and 80-sample two-tone records on the full channel.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.
 - `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, and the one miss.
+- `doc/model.md`: the real-number model, its block runs, its agreement with the transistors and the IMD3 budget.

@@ -1,0 +1,97 @@
+# The real-number model
+
+The model (`model/pacmix_model.sv`) is the I channel below the decoder in real numbers: 19 cell
+currents, each steered by its data and commutated by the LO, summed into the two loads. The
+signoff bench `model` (`pacmix/model.py`) takes every parameter from block runs at the corner,
+checks the model's sideband against a short transistor run of the whole channel, and at tt carries
+the long two-tone records and the IMD3 budget.
+
+## Equations
+
+Each time step (256 a sample for the sideband, 32 for the long records) the model evaluates:
+
+| Quantity | Equation |
+|---|---|
+| cell current | I_j = I_k (1 + e_j) + g_k (v - v_ref), v the level of the output it feeds |
+| data steering | d_j ramps from the last word's bit to this one's (+1 or -1) over the data edge, from the start of the sample |
+| commutation | c_p(theta), c_n(theta): a data-high cell's current into OUTP and OUTN against its mean, over one LO period from LOP's rise |
+| shares | OUTP takes ((1 + d_j) c_p + (1 - d_j) c_n) / 2 of I_j, OUTN the rest of the same form |
+| output levels | v_p = VDD - alpha i_p - beta i_n, v_n = VDD - beta i_p - alpha i_n, alpha = (R_load + R_carrier) / 2, beta = (R_load - R_carrier) / 2 |
+
+The common mode sees the loads alone (the network is AC coupled); the difference sees the loads in
+parallel with the network at the carrier, R_carrier being half the differential impedance there. The
+output equations are linear in i_p and i_n and are solved in closed form. The model's output is
+i_p - i_n; the bench takes its spectrum through the bench network's transfer from an .ac and reads
+the sidebands at the 100 ohm load.
+
+The commutation is measured, not drawn as a ramp: at each LO crossing a quad nearly starves and
+node C gives the charge back afterwards, which puts about 0.5 dB more into the LO fundamental than a
+clean square (doc/failures.md). Three parameters switch the error sources off for the budget:
+`MISMATCH` (e_j = 0), `IMPEDANCE` (g_k = 0) and `SKEW`, which keeps only the part of the
+commutation that repeats with opposite sign each half LO period, so the driver's P/N skew and duty
+error go.
+
+## Block runs at each corner
+
+| Run | Deck | Gives |
+|---|---|---|
+| edges | `benches/model_edges.sp`: the channel, unary cell 7 toggling, 4.2 samples, then an .ac | LOP and LON edges, duty and skew (printed), the data crossing's place against LOP's rise, the data ramp, the network's transfer and R_carrier |
+| commutation | `benches/model_quad.sp`: one unary cell, outputs held, its quad on LOP and LON as the edges run gave them | c_p, c_n (128 points) |
+| cells | `benches/model_cells.sp`: the extracted unary array and the four binary cells on the bias, outputs at VDD - 0.15 V and VDD - 0.45 V; the loads at half the full-scale current | I_k, g_k for each weight, R_load (load_ohm) |
+| mismatch (tt) | `benches/model_mismatch.sp`: twelve separate cells of each weight with the kit's mismatch on | sigma(I)/I of each weight; 30 fixed-seed sets of unit errors |
+| reference | `benches/model_sideband.sp`: the channel with the extracted array, full-scale sine at bin 1 of 8 samples after 2 | the transistors' sidebands |
+
+## Results
+
+Single runs of `signoff sim signoff/pacmix.toml model --corner C --samples 0`, the unary array from
+its extraction and the other blocks from their schematics. The model's sidebands are its own, from
+the block runs of that corner.
+
+| Corner | Model USB / LSB (dBm) | Transistors USB / LSB (dBm) | sideband_error_db | load_ohm |
+|---|---|---|---|---|
+| tt | -7.159 / -7.494 | -7.110 / -7.383 | 0.111 | 54.43 |
+| ss_cold | -7.017 / -7.349 | -7.011 / -7.244 | 0.105 | 60.42 |
+| ss_hot | -6.496 / -6.826 | -6.467 / -6.678 | 0.148 | 67.88 |
+| ff_hot | -7.499 / -7.826 | -7.342 / -7.628 | 0.198 | 47.98 |
+| fs_cold | -8.614 / -8.941 | -8.603 / -8.834 | 0.107 | 42.89 |
+
+The model's lower sideband sits 0.1 to 0.2 dB under the transistors' at every corner, its upper one
+within 0.03 dB but at ff_hot. The data edges' own transient is not in the model.
+
+At tt, from the same run: the mismatch run gave sigma(I)/I of 0.435% (k = 16), 0.513% (8), 0.723%
+(4), 1.11% (2) and 1.24% (1). Over the 8192-sample two-tone record (bins 1423 and 1545, the header's
+phases, -6 dBFS) the nominal model reads -84.7 dBc and the worst of the 30 sets of unit errors -59.5
+dBc (set 3; the best -89.3), 0.5 dB short of the stretch row's -60 dBc. On the twotone bench's own
+record the nominal model reads -68.1 dBc, where the transistors read -66.4 dBc in the CI run of
+1e1964f.
+
+The IMD3 budget (`pacmix/budget.py`) is taken on the twotone bench's record with the worst set of
+unit errors: each source alone on, as the complex third-order bins less the model's with every
+source off, added as phasors.
+
+| Part | dBc |
+|---|---|
+| unit mismatch | -58.4 |
+| output impedance | -158.8 |
+| LO skew | -168.1 |
+| phasor sum | -58.4 |
+| all sources on | -58.4 |
+
+The cascoded cells' output conductance (0.18 uS a unary cell at tt) and the driver's 0.6 ps of
+skew and 0.03% of duty error are far below the mismatch. With its data and LO shared by every cell
+the model is linear in the codes but for g_k and e_j, so the skew reaches the products only through
+the output conductance.
+
+## Run time
+
+The bench took 2 min 42 s at tt on one core (`time` of the `signoff sim` run, signoff's own set-up
+included). By the run files' times at tt: about 65 s the transistor sideband, 33 s the edges run,
+12 s the mismatch run, 29 s the 31 long records, a few seconds each the rest. At ss_hot, without the
+long records, it took 1 min 53 s.
+
+## Planted fault
+
+`bias_replica_double` draws the bias replica M1R/M2R twice as wide, halving the full scale. A copy of
+the project with the patch, `make netlists`, then the bench at tt: the model's sideband read -13.00
+and -13.34 dBm against the row's -10 dBm (model_sideband_level missed, the fault caught), while
+model_sideband still read 0.16 dB, since the transistors halve alike.
