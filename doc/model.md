@@ -59,7 +59,8 @@ The model's lower sideband sits 0.1 to 0.2 dB under the transistors' at every co
 within 0.03 dB but at ff_hot. The data edges' own transient is not in the model.
 
 At tt, from the same run: the mismatch run gave sigma(I)/I of 0.435% (k = 16), 0.513% (8), 0.723%
-(4), 1.11% (2) and 1.24% (1). Over the 8192-sample two-tone record (bins 1423 and 1545, the header's
+(4), 1.11% (2) and 1.24% (1), each from twelve draws and so good to about 20%. With 24 a weight
+the unary cells read 0.393% and the worst long record -60.3 dBc, at almost three times the run time. Over the 8192-sample two-tone record (bins 1423 and 1545, the header's
 phases, -6 dBFS) the nominal model reads -84.7 dBc and the worst of the 30 sets of unit errors -59.5
 dBc (set 3; the best -89.3), 0.5 dB short of the stretch row's -60 dBc. On the twotone bench's own
 record the nominal model reads -68.1 dBc, where the transistors read -66.4 dBc in the CI run of
