@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted
-all: netlists stimuli fixtures layout extracted
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model
+all: netlists stimuli fixtures layout extracted model
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -53,8 +53,17 @@ build/extracted/pacmix_unary_array.merged.spice: build/layout/pacmix_unary_array
 	signoff extract signoff/unary_array.toml pacmix_unary_array
 	python3 layout/merge_fingers.py build/extracted/pacmix_unary_array.spice $@
 
+# The real-number model under Verilator, for the model bench (pacmix/model.py). UNUSEDSIGNAL: the
+# harness keeps every variant's output levels for a look in a waveform.
+MODEL_SRC := model/pacmix_model.sv model/pacmix_model_tb.sv
+model: build/model/pacmix_model
+build/model/pacmix_model: $(MODEL_SRC)
+	@mkdir -p build/model
+	verilator --binary --timing -O3 -Wall -Wno-UNUSEDSIGNAL --top-module pacmix_model_tb -Mdir build/model/obj \
+	  -o ../pacmix_model $(MODEL_SRC) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+
 clean:
-	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
@@ -70,14 +79,14 @@ decoder-sim:
 	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
 
 # The main job: every channel bench once at the typical corner (no mismatch samples), one after another.
-TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise decoder_sim
-tt: netlists stimuli fixtures layout extracted
+TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise model decoder_sim
+tt: netlists stimuli fixtures layout extracted model
 	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 0 || exit 1; done
 
 # One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
 BENCH ?= sideband
 CORNER ?= tt
-sim: netlists stimuli fixtures layout extracted
+sim: netlists stimuli fixtures layout extracted model
 	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The unit tests of the measurement code (the README's test command is `make test`).
