@@ -50,7 +50,7 @@ build/layout/pacmix_unary_array.gds: layout/pacmix_unary_array.tcl
 # finger transistors, which made every channel deck several times slower.
 extracted: build/extracted/pacmix_unary_array.merged.spice
 build/extracted/pacmix_unary_array.merged.spice: build/layout/pacmix_unary_array.gds layout/merge_fingers.py build/netlists/pacmix_cell.spice
-	signoff extract signoff/unary_array.toml pacmix_unary_array
+	signoff extract signoff/unary_array.toml pacmix_unary_array -D array_netlist=
 	python3 layout/merge_fingers.py build/extracted/pacmix_unary_array.spice $@
 
 clean:
