@@ -1,14 +1,15 @@
-* powerdown: PD high from t = 0, LO and CLK running and CODE changing, then a short run that parks CK; post prints the mean
-* current of VDD and the input pins over the last 20 CLK periods (ipd_ua) and PD to CK parked high (ck_park_ns).
+* powerdown: PD high from t = 0, LO and CLK running and CODE changing, a short run that parks CK, then PD high with LO and CLK
+* stopped; post prints the mean current of VDD and the input pins over the last 20 CLK periods of the first run (ipd_ua) and
+* of the third (ipd_static_ua), each once two successive 20-period windows agree, and PD to CK parked high (ck_park_ns).
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
 XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/powerdown.sp
 .include $ROOT/benches/drivers.sp
 * park = 1: PD low through a short active lead-in, rising in the middle of CLK low.
-* clocks_stopped = 1 (signoff sim ... --at clocks_stopped=1) stops LO and CLK, to part VDD's leakage from the clocks' charge.
 .param park=0
 .csparam stop_park={tstop_park}
+.csparam stop={tstop}
 VPD pd_in 0 pwl(0 {vdd*(1-park)} {tpd_rise-tedge_pd/2} {vdd*(1-park)} {tpd_rise+tedge_pd/2} {vdd})
 * CHARGE INTEGRATORS
 * ngspice restarts its integration with backward Euler after every source corner, so a trapezoid of
@@ -33,6 +34,12 @@ alterparam park=1
 reset
 tran 5p $&stop_park 0 10p
 set appendwrite
+write powerdown.raw
+* static leakage: no edge, so the steps grow to 1 ns at once
+alterparam park=0
+alterparam clocks_stopped=1
+reset
+tran 10p $&stop 0 1n
 write powerdown.raw
 .endc
 .end

@@ -272,6 +272,48 @@ def test_ck_park_time():
         powerdown.park_time(t, pd, np.zeros(t.shape), 1.8)
 
 
+
+def falling_charge(first_ua, second_ua, stop=300e-9):
+    """An integrator's voltage (1 pF) for a current of first_ua over the window before the last and
+    second_ua over the last, each 20 CLK periods, with an edge ripple that ends where it starts."""
+    period = 20 * record.TS
+    t = np.linspace(0, stop, 30001)
+    current = np.where(t < stop - period, first_ua, second_ua) * 1e-6
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(t))]) / 1e-12
+    return t, charge + 0.02 * np.sin(2 * np.pi * t / record.TS)
+
+
+def test_window_means_of_two_windows_earliest_first():
+    t, charge = falling_charge(1.6, 0.8)
+    means = powerdown.window_means(t, charge, 300e-9, 20 * record.TS)
+    assert means == pytest.approx([1.6e-6, 0.8e-6], rel=1e-3)
+    with pytest.raises(powerdown.PowerdownError, match="does not hold"):
+        powerdown.window_means(t, charge, 310e-9, 20 * record.TS)
+    with pytest.raises(powerdown.PowerdownError, match="does not hold"):
+        powerdown.window_means(t[t > 200e-9], charge[t > 200e-9], 300e-9, 20 * record.TS)
+
+
+def test_settled_current_is_accepted():
+    # 1.00 then 0.95 uA: 5% apart; 0.05 then 0.12 uA: 70% apart but within 0.1 uA
+    assert powerdown.settled([1.00e-6, 0.95e-6], "x") == pytest.approx(0.95e-6)
+    assert powerdown.settled([0.05e-6, 0.12e-6], "x") == pytest.approx(0.12e-6)
+    assert powerdown.settled([0.95e-6, 1.00e-6], "x") == pytest.approx(1.00e-6)
+    t, charge = falling_charge(417.0, 416.0)
+    assert powerdown.settled(powerdown.window_means(t, charge, 300e-9, 20 * record.TS), "x") == pytest.approx(416e-6, rel=1e-3)
+
+
+def test_current_still_falling_is_refused():
+    # 1.13 uA then 0.6 uA (47%, 0.53 uA apart), in both orders; 0.35 then 0.2 uA (0.15 uA and 75% apart)
+    for means in ([1.13e-6, 0.6e-6], [0.6e-6, 1.13e-6], [0.35e-6, 0.2e-6]):
+        with pytest.raises(powerdown.PowerdownError, match="not settled"):
+            powerdown.settled(means, "the power-down current")
+    with pytest.raises(powerdown.PowerdownError, match="not a number"):
+        powerdown.settled([np.nan, 1e-6], "x")
+    t, charge = falling_charge(1.6, 0.8)
+    with pytest.raises(powerdown.PowerdownError, match="not settled"):
+        powerdown.settled(powerdown.window_means(t, charge, 300e-9, 20 * record.TS), "x")
+
+
 # NOISE
 
 def test_translated_noise_density():

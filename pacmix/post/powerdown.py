@@ -21,6 +21,28 @@ def mean_from_charge(t, charge, start, stop):
     return float((np.interp(stop, t, charge) - np.interp(start, t, charge)) * 1e-12 / (stop - start))
 
 
+def window_means(t, charge, stop, period, count=2):
+    """Mean currents from an integrated charge over `count` successive windows of `period` that end at
+    `stop`, the earliest first."""
+    ends = stop - period * np.arange(count, -1, -1)
+    if ends[0] < t[0] or stop > t[-1]:
+        raise PowerdownError(f"the run from {t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns does not hold the windows "
+                             f"from {ends[0] * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    return [mean_from_charge(t, charge, start, end) for start, end in zip(ends[:-1], ends[1:])]
+
+
+def settled(means, what, relative=0.1, absolute=0.1e-6):
+    """The last of two successive window means, once they agree within `relative` of the last or within
+    `absolute`; a current still moving is refused."""
+    earlier, last = means
+    if not np.isfinite(earlier) or not np.isfinite(last):
+        raise PowerdownError(f"{what} is not a number")
+    if abs(last - earlier) > max(absolute, relative * abs(last)):
+        raise PowerdownError(f"{what} has not settled: {earlier * 1e6:.4g} uA, then {last * 1e6:.4g} uA over the next "
+                             f"window (at most {relative:.0%} or {absolute * 1e6:.2g} uA apart)")
+    return last
+
+
 def powerdown_current(supply_mean, pin_means):
     """(supply, inputs, total) in A drawn by the IP. ngspice's i(vdd) is negative while VDD supplies
     current; each pin's ammeter reads positive for current into the pin."""
@@ -50,23 +72,38 @@ def park_time(t, pd, ck, supply):
     return rising_edge(t, ck, supply / 2, since) - since
 
 
+def leakage(plot, what):
+    """(supply, inputs, total) over the run's last window of POWERDOWN["periods"] CLK periods, once the
+    total agrees with the window before."""
+    stop = record.POWERDOWN["stop"]
+    period = record.POWERDOWN["periods"] * record.TS
+    supply = window_means(plot.scale, plot["v(qvdd)"], stop, period)
+    inputs = window_means(plot.scale, plot["v(qpins)"], stop, period)
+    totals = [powerdown_current(s, [i])[2] for s, i in zip(supply, inputs)]
+    settled(totals, what)
+    return powerdown_current(supply[-1], [inputs[-1]]), totals[0]
+
+
 def main():
     plots = [one for one in raw.read(folder() / "powerdown.raw") if one.name.lower().startswith("transient")]
-    if len(plots) != 2:
-        fail(f"powerdown.raw holds {len(plots)} transient plots, not the power-down run and the parking run")
-    plot, parking = plots
+    if len(plots) != 3:
+        fail(f"powerdown.raw holds {len(plots)} transient plots, not the power-down, parking and stopped-clock runs")
+    plot, parking, stopped = plots
     raw.require_stop(plot, stimulus.stop_time("powerdown"), "the powerdown run")
     raw.require_stop(parking, record.powerdown_pd_rise() + record.POWERDOWN["park_stop"], "the parking run")
+    raw.require_stop(stopped, stimulus.stop_time("powerdown"), "the stopped-clock run")
     retimed(plot)
-    stop = record.POWERDOWN["stop"]
-    start = stop - record.POWERDOWN["periods"] * record.TS
-    supply_mean = mean_from_charge(plot.scale, plot["v(qvdd)"], start, stop)
-    pin_means = [mean_from_charge(plot.scale, plot["v(qpins)"], start, stop)]
-    supply, inputs, total = powerdown_current(supply_mean, pin_means)
+    (supply, inputs, total), earlier = leakage(plot, "the power-down current")
     figure("ivdd_ua", supply * 1e6)
     figure("iin_ua", inputs * 1e6)
     figure("ipd_ua", total * 1e6)
+    figure("ipd_window_before_ua", earlier * 1e6)
+    stop = record.POWERDOWN["stop"]
+    start = stop - record.POWERDOWN["periods"] * record.TS
     figure("iref_ua", mean_current(plot.scale, plot["i(vairef)"], start, stop) * 1e6)
+    (supply, inputs, total), earlier = leakage(stopped, "the power-down current with LO and CLK stopped")
+    figure("ipd_static_ua", total * 1e6)
+    figure("ipd_static_window_before_ua", earlier * 1e6)
     figure("ck_park_ns", park_time(parking.scale, parking["v(pd)"], parking["v(ck)"], vdd()) * 1e9)
 
 
