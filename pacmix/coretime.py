@@ -7,6 +7,7 @@ from pathlib import Path
 NOT_COUNTED = ("the builds before signoff (make test, netlists, stimuli, fixtures, layout, extracted) "
                "and signoff's own work between tool runs")
 WRAPPERS = {"stdbuf", "env", "nice", "timeout"}
+SHELLS = {"bash", "sh"}
 
 
 class CoreTimeError(ValueError):
@@ -14,11 +15,14 @@ class CoreTimeError(ValueError):
 
 
 def tool_of(command_line):
-    """The program a signoff .cmd file ran: the first word after the `cd ... &&`, past any wrapper."""
+    """The program a signoff .cmd file ran: the first word after the `cd ... &&`, past any wrapper, and
+    inside a shell's -c string."""
     _, _, argv = command_line.partition("&&")
     words = shlex.split(argv)
     while words and (Path(words[0]).name in WRAPPERS or words[0].startswith("-")):
         words.pop(0)
+    if words and Path(words[0]).name in SHELLS and "-c" in words[:-1]:
+        return tool_of("&& " + words[words.index("-c") + 1])
     if not words:
         raise CoreTimeError(f"no program in {command_line.strip()!r}")
     return Path(words[0]).name
@@ -34,8 +38,9 @@ def row_of(parts, tool):
             return None                   # the fault's own signoff run: its tools are counted one by one
         if inner == ("build.log",):
             return f"build (fault {fault})"
-    if "spec" in parts and tool == "ngspice":
-        row = parts[parts.index("spec") + 1]
+    if "spec" in parts:
+        bench = parts[parts.index("spec") + 1]
+        row = bench if tool == "ngspice" else f"{bench} post" if parts[-1].startswith("post") else f"{bench} ({tool})"
     else:
         row = tool
     return f"{row} (fault {fault})" if fault else row

@@ -25,6 +25,7 @@ def test_rows_for_benches_faults_and_tools(tmp_path):
     tool_run(channel, "faults/pd_gate_tied_low/run.log", "cd /c && /opt/signoff/bin/signoff run x.toml\n", 2000, 9.0)
     tool_run(channel, "faults/pd_gate_tied_low/run/spec/powerdown/ff_hot/run.log", NGSPICE, 2000, 4.0)
     tool_run(array, "spec/array/ss_hot/run.log", NGSPICE, 3000, 3.0)
+    tool_run(array, "spec/array/ss_hot/post.log", "cd /a && bash -e -o pipefail -c 'python3 -m pacmix.post.array'\n", 3000, 0.1)
     tool_run(array, "cells/pacmix_unary_array/extract.log", "cd /a && magic -dnull -noconsole x.tcl\n", 3000, 0.25)
     tool_run(array, "faults/lo_crossed_cell/build.log", "cd /c && bash -c 'magic x.tcl'\n", 4000, 0.75)
     tool_run(array, "faults/lo_crossed_cell/run/cells/pacmix_unary_array/netgen.log", "cd /c && netgen -batch x\n", 4000, 0.5)
@@ -36,12 +37,13 @@ def test_rows_for_benches_faults_and_tools(tmp_path):
     assert not any("signoff" in row for row in rows)       # the fault's wrapper run is not counted twice
     rows = coretime.core_minutes(array)
     assert rows["array"] == (1, pytest.approx(3.0, abs=1e-6))
+    assert rows["array post"] == (1, pytest.approx(0.1, abs=1e-6))
     assert rows["magic"] == (1, pytest.approx(0.25, abs=1e-6))
     assert rows["build (fault lo_crossed_cell)"] == (1, pytest.approx(0.75, abs=1e-6))
     assert rows["netgen (fault lo_crossed_cell)"] == (1, pytest.approx(0.5, abs=1e-6))
 
     text = coretime.table([channel, array])
-    assert "| all | | 8 | 10.5 |" in text
+    assert "| all | | 9 | 10.6 |" in text
     assert "| unary_array | array | 1 | 3.0 |" in text
     assert text.endswith(f"Not counted: {coretime.NOT_COUNTED}.")
 
@@ -64,5 +66,6 @@ def test_an_empty_or_missing_folder_fails(tmp_path):
 def test_tool_of_a_command_line():
     assert coretime.tool_of(NGSPICE) == "ngspice"
     assert coretime.tool_of("cd '/a b' && /usr/bin/klayout -b -r x.drc\n") == "klayout"
+    assert coretime.tool_of("cd /c && bash -eo pipefail -c 'magic -dnull x.tcl > log'\n") == "magic"
     with pytest.raises(coretime.CoreTimeError):
         coretime.tool_of("cd /x && \n")
