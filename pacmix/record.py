@@ -105,13 +105,14 @@ TWOTONE = {"settle": 16, "record": 64, "dbfs": -6.0, "bins": (11, 12), "phases":
 # reached the cells (mid-scale -47.13 against -47.10 dBm; full scale -0.985 against -0.978 dBm).
 FEEDTHROUGH = {"settle": 1, "record": 2, "codes": (128, 255)}
 CELLEDGE = {"settle": 3, "record": 4, "codes": (112, 143)}      # unary cell 7 toggles every sample
-# Static staircase: codes 0 to 255 in order, each held "hold" with the LO static and CLK low; code 0
-# from the operating point until the first D edge (source mid-ramp) at "first". Hold 16 ns: a cell's
-# quad source node on the side it leaves charges from the output through the quad device whose gate
-# is high, in subthreshold, and the tails of successive codes add up. At 2 ns the levels lagged the
-# .dc sweep's by up to 215 uV (INL 0.124 against 0.103 LSB); at 16 ns by at most 28 uV (tt, nominal).
-# D source ramp 1 ns, not D_EDGE's 60 ps: 11% fewer iterations over 40 codes, levels as close.
-STATIC = {"hold": 16e-9, "first": 16e-9, "ramp": 1e-9}
+# Static levels: codes 0 to 255 in order, each held "hold" with the LO static and CLK low, the D
+# sources ramping over "ramp" centred on each edge; code 0 from the operating point until the
+# first edge at "first". The deck steps by backward Euler with its truncation-error control off, so
+# each hold is a pseudo-transient that converges on the code's operating point, and the level at
+# its end is the settled one: at tt within 1 uV of holds of 1 ms. A level must agree within
+# "settled_lsb" with the level "check" before it, or the record is refused. Holds of 100 ns lagged
+# by up to 13 uV.
+STATIC = {"hold": 1e-6, "first": 1e-6, "ramp": 0.5e-6, "check": 0.1e-6, "settled_lsb": 0.002}
 # The reference (PD low throughout) is periodic at code 255 once its network has settled, so a short
 # run gives it: its level is its mean envelope from settle to reference_stop.
 WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,

@@ -79,6 +79,23 @@ def test_linearity_refuses_a_flat_transfer():
         static.linearity(np.ones(256))
 
 
+
+def test_settled_levels_pass_and_a_moving_one_is_refused():
+    lsb = -0.0051
+    levels = 0.65 + lsb * np.arange(256)
+    earlier = levels.copy()
+    earlier[17] -= 0.0015 * lsb               # moved 0.0015 LSB: settled within 0.002
+    static.require_settled(levels, earlier, 0.002)
+    for moved in (0.003, -0.003):
+        late = earlier.copy()
+        late[200] += moved * lsb
+        with pytest.raises(ValueError, match="code 200 had not settled"):
+            static.require_settled(levels, late, 0.002)
+    with pytest.raises(ValueError, match="code 3 had not settled"):
+        static.require_settled(levels, np.where(np.arange(256) == 3, np.nan, earlier), 0.002)
+    with pytest.raises(ValueError, match="flat"):
+        static.require_settled(np.ones(256), np.ones(256), 0.002)
+
 def static_case():
     case = json.loads((CASES / "static_holds.json").read_text())
     timing = (case["first_ns"] * 1e-9, case["hold_ns"] * 1e-9, len(case["levels"]), case["lead_ns"] * 1e-9)

@@ -26,6 +26,19 @@ def hold_levels(t, wave, first, hold, count, lead):
     return np.interp(ends, t, wave)
 
 
+def require_settled(levels, earlier, tolerance_lsb):
+    """Refuse levels that still moved by more than tolerance_lsb of the transfer's LSB since `earlier`."""
+    levels, earlier = np.asarray(levels, float), np.asarray(earlier, float)
+    lsb = abs(levels[-1] - levels[0]) / (len(levels) - 1)
+    if not lsb > 0:
+        raise ValueError("the transfer is flat")
+    moved = np.nan_to_num(np.abs(levels - earlier) / lsb, nan=np.inf)
+    worst = int(np.argmax(moved))
+    if moved[worst] > tolerance_lsb:
+        raise ValueError(f"code {worst} had not settled: it moved {moved[worst]:.3g} LSB over the end of its hold "
+                         f"(at most {tolerance_lsb} LSB)")
+
+
 def decoder_words():
     """D0..D18 for codes 0 to 255: T_i = CODE[7:4] > i, B_j = CODE[j]."""
     codes = np.arange(stimulus.FULL_RANGE)
@@ -34,8 +47,12 @@ def decoder_words():
 
 def main():
     plot = transient("static", "static")
-    timing = (record.STATIC["first"], record.STATIC["hold"], stimulus.FULL_RANGE, record.STATIC["ramp"] / 2)
-    levels = hold_levels(plot.scale, plot["v(outp)"] - plot["v(outn)"], *timing)
+    first, hold, lead = record.STATIC["first"], record.STATIC["hold"], record.STATIC["ramp"] / 2
+    timing = (first, hold, stimulus.FULL_RANGE, lead)
+    output = plot["v(outp)"] - plot["v(outn)"]
+    levels = hold_levels(plot.scale, output, *timing)
+    earlier = hold_levels(plot.scale, output, first - record.STATIC["check"], hold, stimulus.FULL_RANGE, lead)
+    require_settled(levels, earlier, record.STATIC["settled_lsb"])
     pins = np.array([hold_levels(plot.scale, plot[f"v(d{bit})"], *timing) > vdd() / 2
                      for bit in range(stimulus.BITS)], dtype=int).T
     wrong = np.nonzero(np.any(pins != decoder_words(), axis=1))[0]
