@@ -10,7 +10,7 @@
 * each D edge up to a few hundred ns, where every capacitor's current has died out, so each hold ends
 * on its code's operating point (a .dc sweep fell back to gmin stepping at most codes). bypass skips
 * each device whose terminals have not moved, most of them at every step: half the time at tt, with
-* the same levels within 1 uV.
+* the same levels within 2 uV (tt, and a mismatch sample).
 .options klu method=gear maxord=1 trtol=1e6 bypass=1
 .tran 1n {tstop} 0 {thold}
 .control

@@ -2,8 +2,8 @@ Pacmix design review table
 ==========================
 
 We keep one table of the review findings on Pacmix: R1 to R11 on the plan, D1 to D15 on the
-first cut of the channel, P1 to P5 on the plan that followed, and C1 from the channel's runs at
-crossed corners. Each row gives the failing case,
+first cut of the channel, P1 to P5 on the plan that followed, E4 and E5 on the channel with its
+array drawn, and C1 from the channel's runs at crossed corners. Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
@@ -218,6 +218,23 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        edges and as transistors only in powerdown
      - the README's core-time table
      - not met: 248.2 core-minutes of CPU against 220 (KLU in every transient deck, a static staircase, shorter settling, a 14-device latch and one clkinv_8 on CLK, an exact merged array netlist; the README's core-time table); the d_cosim decoder waits for the flow
+   * - E4
+     - CI will not fit a two-core machine: static took 2.4 core-minutes a sample, and the array's row
+       ran on the finger-level extraction
+     - medium
+     - static settles each code by a pseudo-transient (backward Euler, truncation-error control off,
+       device bypass, 1 us holds); the array's configuration on the merged extraction
+     - static at tt and at sample 20 against the staircase; ``signoff run signoff/unary_array.toml``
+       in a clean clone; the README's core-time table
+     - static 0.69 run-minutes a sample at tt, INL and DNL within 0.01 LSB of the staircase; array
+       11.2 core-minutes for its whole configuration; CI not rerun
+   * - E5
+     - The power-down figure was still falling when the run ended
+     - medium
+     - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
+       analysis with LO and CLK stopped (ipd_static_ua)
+     - powerdown at ff_hot; unit tests of the refusal and the acceptance
+     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped
    * - C1
      - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
        source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet

@@ -7,7 +7,7 @@ bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
 bursts, so it must wake within 300 ns (104 ns at worst in the run below) and
-draw under 5 uA in power-down (1.13 uA at ff_hot). All figures are untrimmed.
+draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
@@ -43,7 +43,8 @@ SystemVerilog (`rtl/`, bench in `tb/`). Benches are plain ngspice decks (`benche
 (`benches/channel.sp`), one set of pin drivers (`benches/drivers.sp`, with D0..D18's in
 `benches/datadrivers.sp`; `benches/held.sp` holds LO, CLK and PD without edges in static and noise, and
 `benches/heldcode.sp` noise's D levels) and one bench network (`benches/network.sp`, in every deck but
-static, whose staircase its 100 pF coupling would slow); their data come from the decoder
+static, which settles each code to its operating point, where the network's coupling carries no
+current); their data come from the decoder
 RTL's simulation (`make stimuli`), and their figures from the post scripts in `pacmix/post/` (Python,
 numpy). The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
 
@@ -60,9 +61,15 @@ channel table and the same planted-fault results, in 39.2 minutes and 254.0 core
 added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold
 (the locked limits); mismatch rows: 30 fixed seeds at tt.
 
+Three changes came after those runs, and CI has not run on them yet: the static bench settles each
+code to its operating point instead of stepping a 16 ns staircase (see CI core time), the power-down
+figure is taken only once it has settled and a second one with LO and CLK stopped, and the array's
+own configuration simulates the merged extraction. Their figures below come from single runs by
+hand, each named where it is given; the tables are still those of the CI run.
+
 Every channel row runs with the unary array from its extraction (capacitance only, fingers merged)
 and the other blocks from their schematics; signoff marks such a row "on the schematic" because
-some blocks of its bench are not drawn. The array's own row runs on the finger-level extraction alone.
+some blocks of its bench are not drawn. The array's own row runs on the same merged extraction.
 
 The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, every failure on `signoff/pending` (the
 model and the decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss).
@@ -96,14 +103,21 @@ ck_parked_low not caught, as listed (doc/design_review.rst, R2).
 | Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.98 | mV | ff_hot | 4.6209 | 5.98 | met on the schematic | 4.02 |
 | Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.25 | ps | ss_hot | 246.25 | 269.31 | met on the schematic | 96.2 |
 
-The power-down current is the mean of VDD's current over 20 CLK periods while LO and CLK keep
-running, a small remainder of much larger edge currents that is still falling when the run ends. With
-the earlier clock path the same deck read 1.13 uA at ff_hot under KLU (the CI run of 8aa5208) and
-0.19 uA under ngspice's default solver (a single run of 8aa5208), so the figure is good to about 1 uA, well inside the 5 uA
-limit.
+The power-down current is the mean current of VDD and the input pins over the last 20 CLK periods
+while LO and CLK keep running, a small remainder of much larger edge currents. With the earlier clock
+path it was still falling when the run ended, and read 1.13 uA at ff_hot under KLU and 0.19 uA under
+ngspice's default solver (8aa5208). The post now refuses the record unless the 20 periods before
+the last 20 agree with them within 10% or 0.1 uA. At ff_hot the two windows read 0.1861 and 0.1854 uA, and the same deck with LO
+and CLK stopped, a third analysis that CI runs with the row, reads 0.1854 uA (ipd_static_ua), so the
+clocks' charge adds nothing measurable (`signoff sim ... powerdown --corner ff_hot`, a single run of
+60e9f98 by hand).
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
-Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2.
+Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2. The table is the CI
+run's, on signoff's finger-level extraction. On the merged extraction, which the configuration now
+simulates, `signoff run signoff/unary_array.toml -j 2` in a clean clone of 60e9f98 after `make all`
+also passed, with the same DRC, LVS and fault results and array_inl 0.0662, 0.0772, 0.3075, 0.0844
+and 0.0552 LSB at tt, ss_cold, ss_hot, ff_hot and fs_cold (11.2 core-minutes of CPU in all).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -114,7 +128,10 @@ into one instance of one finger's width and m = N (`make extracted`). Merged as 
 it had read 0.153 LSB at ss_hot against 0.307 here and a 0.7% larger span: the kit scales each
 corner's threshold shift by the instance's width (doc/failures.md). Merged as now, the array bench
 read the finger-level figures at all five corners, inl_lsb within 1e-4 LSB and the span within
-0.01 mV (single runs at each corner of both netlists, by hand, not in CI).
+0.01 mV (single runs at each corner of both netlists, by hand, not in CI). `make extracted` makes the
+merged netlist through the array's configuration itself, with its netlist key emptied
+(`-D array_netlist=`): with the key in place, signoff refuses to extract on a clean tree, since the
+merged netlist it names is not there yet.
 
 ### Crossed corners
 
@@ -166,9 +183,11 @@ everything, as CI does (`.ci/run`).
 Measured in the CI run of 1e1964f named above: `.ci/run` took 39.0 minutes from start to end on 8
 cores, and its processes used 248.2 core-minutes of CPU (bash's `time` of the whole `.ci/run`: user
 246.4 plus system 1.8 minutes, every tool included). The table gives each bench's ngspice runs and
-the sum of their times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix`, from
-each run's log times). That sum is above the CPU time because the array's configuration runs beside
-the channel's, so at the start up to 13 runs share the 8 cores.
+the sum of their times from start to end, from each run's log times. That sum is above the CPU time
+because the array's configuration runs beside the channel's, so at the start up to 13 runs share the
+8 cores. `python3 -m pacmix.coretime build/signoff/pacmix build/signoff/unary_array` now gives a row
+for every tool run of both configurations (each bench and its posts, DRC, LVS and extraction, and each
+fault's patch, build and runs), and names what a run folder cannot show: the builds before signoff.
 
 | Bench | ngspice runs | run-minutes |
 |---|---|---|
@@ -201,6 +220,30 @@ against 2 without that mode); a 30 or 40 ps largest step in sideband (10157 and 
 against 11096, with more Newton iterations: the truncation error sets the step, not the limit);
 Gear integration in static (58143 iterations against 32228); the static staircase in a Gray order,
 one cell switching a code (16% fewer iterations, but levels up to 128 uV from the binary order's).
+
+The static bench now settles each code instead of stepping a 16 ns staircase. Each code is held 1 us
+with the D sources ramping over 0.5 us, and the deck steps by backward Euler with the
+truncation-error control off and ngspice's device bypass on: after each edge the steps double to a
+few hundred ns, every capacitor's current dies out, and the level at the hold's end is the code's
+operating point. The post refuses a level that moved by more than 0.002 LSB over the last 0.1 us.
+The attempts on the way, with their figures, are in the failure notes (Core time).
+
+| Static, tt | Staircase (d8200a0) | Settled (dfdc354) |
+|---|---|---|
+| ngspice time points, iterations | 7942, 32129 | 2312, 15950 |
+| ngspice CPU, no mismatch, alone | 117 s | 27 s |
+| ngspice CPU, sample 20 | 118 s | 33 s |
+| run-minutes in `signoff sim`, no mismatch | 2.4 (CI) | 0.42 (0.69 beside two other runs) |
+| INL, DNL, no mismatch (LSB) | 0.10536, 0.11918 | 0.10337, 0.10979 |
+| INL, DNL, sample 20 (LSB) | 0.37140, 0.20273 | 0.37061, 0.20867 |
+
+Both figures lie within 0.01 LSB of the staircase's. Level by level the two differ by up to 86 uV
+(0.017 LSB) at codes 16 and 32, where the staircase rang (failure notes). Sample 20, the worst INL of
+CI's 30, was run by hand as signoff runs it (the kit's tt_mm section, `.option seed=20`), and the
+staircase read the CI run's 0.3714 LSB there. Without device bypass the settled deck read the same
+INL and DNL at that sample within 1e-5 LSB (levels within 1.8 uV) in 55 s. At 30 samples the row
+should take about 20 run-minutes against 72.6, if CI's runs slow down as the staircase's did (145 s
+a sample in CI against 117 s alone).
 
 It is still over the plan's 220 core-minutes (P5 in the review table): 248.2 of CPU. On a 2-core
 machine the same work would take somewhere between 75 and 125 minutes (248 core-minutes here, runs

@@ -207,12 +207,16 @@ moves nothing. Fix at first: wakeup kept ngspice's default solver. Fix: in the r
 default solver's at all five corners (87.5297, 95.26, 104.121, 84.2211, 71.9632 ns) in 0.75 of the
 time (single runs by hand of the deck as committed after 6f121f4, five at once).
 
-**pd_current depends on the solver at the 1 uA level (powerdown, open).** At ff_hot the same deck read
+**pd_current depends on the solver at the 1 uA level (powerdown).** At ff_hot the same deck read
 0.191 uA with ngspice's default solver and 1.129 uA with KLU (single runs of 8aa5208 and the CI run of
 a5662c4), and 1.85 uA with the run cut from 300 to 200 ns. The figure is the mean of VDD's current
 over 20 CLK periods while LO and CLK run: a small remainder of much larger edge currents, still
 falling at the end of the run, so it sits near ngspice's tolerance. Both solvers leave it well under
-5 uA; the deck keeps KLU and its 300 ns, and the README quotes the higher reading.
+5 uA; the deck keeps KLU and its 300 ns, and the README quotes the higher reading. Fix: the
+figure is now the last of two successive 20-period windows, and the post refuses the record unless
+they agree within 10% or 0.1 uA. With the present clock path the windows read 0.18608 and 0.18538 uA
+at ff_hot under KLU in the 300 ns run, which was not lengthened, and 0.18535 uA with LO and CLK
+stopped (a single run by hand of the deck as committed, signoff sim at ff_hot).
 
 **The merged array netlist read the array unlike its fingers (array bench).** Merged into one
 instance of W summed and nf=N a device, the extraction read array_inl 0.153 LSB and a 1173.1 mV span
@@ -258,3 +262,36 @@ shift than one finger would, while the extracted array now takes its fingers'. A
 mismatch rows are judged, there is no shift. How far it moves the corner rows is not measured. Mend
 (not made): each multi-finger device as one finger's width with m = N, then every corner again;
 listed on signoff/pending (schematic_finger_width).
+
+## Core time
+
+**The 16 ns static staircase rang where five cells switch (static).** Against the settled levels of
+the pseudo-transient below, the staircase read codes 16 and 32 86 and 84 uV off at tt with no
+mismatch (0.017 LSB), every other code within 31 uV. In those holds its last time points alternate by
+up to 145 uV from one to the next (568.827, 568.946, 568.800, 568.921 mV at code 16): trapezoidal
+integration ringing on 4 ns steps, sampled at the hold's end. It read INL 0.1054 and DNL 0.1192 LSB
+against the settled 0.1034 and 0.1098, and the unary steps' spread 0.049% against 0.0013%. Fix: the
+static bench settles each code by backward Euler with the truncation-error control off.
+
+**Cheaper static levels that did not serve (static).** Each a single run by hand at tt with no
+mismatch, ngspice alone on one core of the shared machine, against the staircase's 7942 time points,
+32129 iterations and 117 s:
+- The truncation-error control off (trtol 1e6) on the 16 ns staircase with trapezoidal integration:
+  3080 points, 16855 iterations, 62 s, but levels up to 5.6 mV off (INL 1.10 LSB), since steps of a
+  whole hold ring.
+- Backward Euler with the control off and 1 ms holds (0.5 ms ramps): settled (INL 0.10335, DNL
+  0.10978 LSB) but 21112 iterations in 2377 points, 81 s. With steps of hundreds of us the capacitors
+  no longer damp Newton's steps, and each point takes about 9 iterations.
+- The same in an order with one D bit switching a code (a Gray order of the low nibble, reversed at
+  each step of the high one): the same levels, so the order no longer matters, and 19412 iterations.
+- 1 us holds with 0.5 us ramps: 13935 iterations, 50 s, within 0.8 uV of the 1 ms holds. 100 ns
+  holds took 13408 iterations with the levels up to 13 uV behind, and 30 ns holds 13546 with them up to
+  108 uV behind.
+- Ramps as long as the holds, so one breakpoint a code: 1164 points but 11189 iterations, and the
+  levels up to 33 uV behind.
+- abstol 1e-10 A: 13883 iterations, no fewer.
+
+**Device bypass in powerdown (powerdown, dropped).** The option that halves static's time saved
+little here (5.0 against 5.5 minutes at ff_hot), and the power-down current's two windows read 0.405
+and then 0.045 uA, which the post refused: skipping devices whose terminals barely moved misplaces
+the small remainder of the edge currents. powerdown keeps full evaluation.
