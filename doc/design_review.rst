@@ -234,7 +234,8 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
        analysis with LO and CLK stopped (ipd_static_ua)
      - powerdown at ff_hot; unit tests of the refusal and the acceptance
-     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped
+     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped,
+       the same under either solver; pd_gate_tied_low still caught (416.9 uA, settled)
    * - C1
      - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
        source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet

@@ -109,8 +109,10 @@ path it was still falling when the run ended, and read 1.13 uA at ff_hot under K
 ngspice's default solver (8aa5208). The post now refuses the record unless the 20 periods before
 the last 20 agree with them within 10% or 0.1 uA. At ff_hot the two windows read 0.1861 and 0.1854 uA, and the same deck with LO
 and CLK stopped, a third analysis that CI runs with the row, reads 0.1854 uA (ipd_static_ua), so the
-clocks' charge adds nothing measurable (`signoff sim ... powerdown --corner ff_hot`, a single run of
-60e9f98 by hand).
+clocks' charge adds nothing measurable. ngspice's default solver gives the same three figures to
+five digits, so the solver no longer matters (`signoff sim ... powerdown --corner ff_hot`, single
+runs of 60e9f98 by hand). With the planted fault pd_gate_tied_low the windows read 416.92 and
+416.91 uA, and the fault is still caught.
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
 Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2. The table is the CI

@@ -216,7 +216,9 @@ falling at the end of the run, so it sits near ngspice's tolerance. Both solvers
 figure is now the last of two successive 20-period windows, and the post refuses the record unless
 they agree within 10% or 0.1 uA. With the present clock path the windows read 0.18608 and 0.18538 uA
 at ff_hot under KLU in the 300 ns run, which was not lengthened, and 0.18535 uA with LO and CLK
-stopped (a single run by hand of the deck as committed, signoff sim at ff_hot).
+stopped; ngspice's default solver read the same three figures to five digits (single runs by hand
+of the deck as committed, signoff sim at ff_hot). With the patch pd_gate_tied_low the windows read
+416.92 and 416.91 uA, so the fault is still caught and not refused.
 
 **The merged array netlist read the array unlike its fingers (array bench).** Merged into one
 instance of W summed and nf=N a device, the extraction read array_inl 0.153 LSB and a 1173.1 mV span
