@@ -226,8 +226,9 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        device bypass, 1 us holds); the array's configuration on the merged extraction
      - static at tt and at sample 20 against the staircase; ``signoff run signoff/unary_array.toml``
        in a clean clone; the README's core-time table
-     - static 0.69 run-minutes a sample at tt, INL and DNL within 0.01 LSB of the staircase; array
-       11.2 core-minutes for its whole configuration; CI not rerun
+     - static 0.42 run-minutes at tt alone and 0.72 a sample over 30 samples two at a time, INL and
+       DNL within 0.01 LSB of the staircase; array 11.2 core-minutes for its whole configuration; CI
+       not rerun
    * - E5
      - The power-down figure was still falling when the run ended
      - medium

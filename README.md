@@ -243,9 +243,14 @@ Both figures lie within 0.01 LSB of the staircase's. Level by level the two diff
 (0.017 LSB) at codes 16 and 32, where the staircase rang (failure notes). Sample 20, the worst INL of
 CI's 30, was run by hand as signoff runs it (the kit's tt_mm section, `.option seed=20`), and the
 staircase read the CI run's 0.3714 LSB there. Without device bypass the settled deck read the same
-INL and DNL at that sample within 1e-5 LSB (levels within 1.8 uV) in 55 s. At 30 samples the row
-should take about 20 run-minutes against 72.6, if CI's runs slow down as the staircase's did (145 s
-a sample in CI against 117 s alone).
+INL and DNL at that sample within 1e-5 LSB (levels within 1.8 uV) in 55 s.
+
+All 30 samples ran once through `signoff sim signoff/pacmix.toml static --samples 30 -j 2` (dfdc354's
+deck, two at a time beside other work): every level passed the settling check, the inl row read
+0.1333 to 0.3706 LSB, worst at sample 20 (CI's staircase: 0.1344 to 0.3714, sample 20), and the dnl
+row 0.1030 to 0.3220 LSB, worst at sample 25 (0.1108 to 0.3167, sample 25). The 30 runs took 21.5
+run-minutes (0.72 a sample) and the whole command 21.1 core-minutes of CPU, against the row's 72.6
+run-minutes in CI.
 
 It is still over the plan's 220 core-minutes (P5 in the review table): 248.2 of CPU. On a 2-core
 machine the same work would take somewhere between 75 and 125 minutes (248 core-minutes here, runs
