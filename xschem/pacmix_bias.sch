@@ -13,31 +13,31 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 T {pacmix_bias: cascode bias of the 19 cells from IREF = 50 uA (sunk), turned round in MR, a diode of its own that PD never grounds.} -400 -500 0 0 0.2 0.2 {}
 T {PD = 1: MS0 and MS0B cut every pfet copy from VDD, VBN and VBC grounded; IREF keeps flowing in MR, so the copies conduct within a nanosecond of release.} -400 -480 0 0 0.2 0.2 {}
 T {Four replicas of one k=16 cell /15 at 200 uA: 750 uA per unary cell. Self-timed 4x boost copy, fed from a pfet mirror of its own, for ~45 ns after PD falls.} -400 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IREF}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {MR 16/2: the reference's own diode, never grounded (P2); L=2 so MM copies it within 1% at its lower drain} 50 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MM L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MM L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l5 lab=PG}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l7 lab=IREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 T {MM 16/2 = MR: copies IREF into the pfet diode} 50 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MS0 L=0.5 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MS0 L=0.5 W=5 nf=1 mult=20 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=VDDS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=PDS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VDD}
 T {MS0 100/0.5: PD cuts the reference mirror from VDD; L=0.5 for PD leakage; 5 mV at its 250 uA} 50 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=1 W=4 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l13 lab=VDDS}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l14 lab=PG}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l15 lab=PG}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l16 lab=VDD}
 T {MPD 32/1: pfet diode, 4 um fingers, the unit of every copy below; vdsat 0.15 V (8 um left MPC in triode at ss_hot)} 50 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=133.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=4.1625 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l17 lab=VDDS}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l18 lab=VBC}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l19 lab=PG}
@@ -48,49 +48,49 @@ C {devices/lab_pin.sym} 0 720 0 0 {name=l21 lab=VBC}
 C {devices/lab_pin.sym} 0 780 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l23 lab=VSS}
 T {RC n+ diffusion 4/57.4: 2.0 k, 0.40 V at ss_hot; n+ diffusion falls 14% from ss_hot to ff_hot, high_po poly 24%, p+ diffusion 26% (see below)} 30 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M2R L=0.5 W=17.0667 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M2R L=0.5 W="'64/15'" nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l25 lab=XR}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l26 lab=VBC}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l27 lab=VSS}
 T {M2R 17.07/0.5: 4 x cell M2 at k=16 /15 (64/15); drain = VBN (wide-swing diode)} 50 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M1R L=0.75 W=17.0667 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M1R L=0.75 W="'64/15'" nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1020 0 0 {name=l28 lab=XR}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l30 lab=VBN}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=l31 lab=VSS}
 T {M1R 17.07/0.75: 4 x cell M1 at k=16 /15, 4 um fingers; 200 uA sets 750 uA per unary cell; XR sits at the cells' node S} 50 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MMB L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MMB L=2 W=4 nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -480 0 0 {name=l32 lab=SB}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l35 lab=VSS}
 T {MMB 64/2 = 4 MM: 200 uA into the boost's pfet diode, only while BOOST} 850 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MSB L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MSB L=0.15 W=5 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l36 lab=PGB}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l38 lab=BOOSTD}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l39 lab=VSS}
 T {MSB 10/0.15: the boost mirror's switch, at the drain so MMB keeps its gate drive; on BOOSTD, so the copy keeps its current until the TGs are open} 850 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -750 0 0 {name=MS0B L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -750 0 0 {name=MS0B L=0.5 W=5 nf=1 mult=80 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -780 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 820 -720 0 0 {name=l41 lab=VDDB}
 C {devices/lab_pin.sym} 780 -750 0 0 {name=l42 lab=PDS}
 C {devices/lab_pin.sym} 820 -750 0 0 {name=l43 lab=VDD}
 T {MS0B 400/0.5: the boost's own PD switch, so its 1 mA sag (30 mV) stays off the main mirror} 850 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPDB L=1 W=133.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPDB L=1 W=4.1625 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l44 lab=VDDB}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l45 lab=PGB}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l46 lab=PGB}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l47 lab=VDD}
 T {MPDB 133.2/1 = MPC: the boost's pfet diode} 850 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=1 W=560 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=1 W=4.375 nf=1 mult=128 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l48 lab=VDDB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l49 lab=PB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l50 lab=PGB}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l51 lab=VDD}
 T {MPB 560/1 = 4.2 MPDB: 800 uA at its 0.4 V drain (the diode sits at 1.1 V), on within a nanosecond of BOOST (D3); its own gate line, so its channel charge at hand-over leaves PG alone} 850 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MPU L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MPU L=2 W=0.42 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l52 lab=VDDB}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l53 lab=PGB}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l54 lab=BOOST}
@@ -101,64 +101,64 @@ C {devices/lab_pin.sym} 800 270 0 0 {name=l56 lab=PB}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l57 lab=QB}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l58 lab=VSS}
 T {RB2 16/57.4 = RC/4} 830 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M2B L=0.5 W=68.2667 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M2B L=0.5 W="'64/15'" nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l59 lab=QB}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l60 lab=XB}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l61 lab=PB}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l62 lab=VSS}
 T {M2B 68.3/0.5 = 4 x M2R} 850 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M1B L=0.75 W=68.2667 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M1B L=0.75 W="'64/15'" nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l63 lab=XB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=QB}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l66 lab=VSS}
 T {M1B 68.3/0.75 = 4 x M1R: same density, so it hands over near the final VBN, VBC} 850 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT1P L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT1P L=0.15 W=5 nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l67 lab=PB}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l68 lab=VBC}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l69 lab=BOOSTB}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l70 lab=VDD}
 T {MT1 TG 80/40: copy to VBC while BOOST; 4/2 dropped 0.3 V and left VBC 0.25 V short at hand-over} 1650 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MT1N L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MT1N L=0.15 W=5 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 120 0 0 {name=l71 lab=PB}
 C {devices/lab_pin.sym} 1620 180 0 0 {name=l72 lab=VBC}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l73 lab=BOOST}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MT2P L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MT2P L=0.15 W=5 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l75 lab=QB}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l76 lab=VBN}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 lab=BOOSTB}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l78 lab=VDD}
 T {MT2 TG 40/20: copy to VBN while BOOST} 1650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 450 0 0 {name=MT2N L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 450 0 0 {name=MT2N L=0.15 W=5 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l79 lab=QB}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l80 lab=VBN}
 C {devices/lab_pin.sym} 1580 450 0 0 {name=l81 lab=BOOST}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l83 lab=VBC}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l85 lab=PD}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l86 lab=VSS}
 T {MP1 2/0.15: grounds VBC in PD} 2450 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l87 lab=VBN}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l89 lab=PD}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l90 lab=VSS}
 T {MP2 2/0.15: grounds VBN in PD (cells off)} 2450 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l91 lab=PB}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l93 lab=PD}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l94 lab=VSS}
 T {MP3, MP4 1/0.15: reset the boost copy in PD} 2450 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=MP4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=MP4 L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 420 0 0 {name=l95 lab=QB}
 C {devices/lab_pin.sym} 2420 480 0 0 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 2380 450 0 0 {name=l97 lab=PD}
 C {devices/lab_pin.sym} 2420 450 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MDP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MDP L=0.15 W=2 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l100 lab=BOOSTD}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l101 lab=BR}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 3200 120 0 0 {name=l103 lab=BOOST}
 C {devices/lab_pin.sym} 3200 180 0 0 {name=l104 lab=BOOSTD}
 C {devices/lab_pin.sym} 3180 150 0 0 {name=l105 lab=VSS}
 T {RDLY high_po 0.35/55: 50 k; with MDC, BOOSTD falls about 6 ns after BOOST} 3230 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MDC L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MDC L=4 W=4 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 270 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 3220 330 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l108 lab=BOOSTD}
@@ -177,18 +177,18 @@ C {devices/lab_pin.sym} 3220 300 0 0 {name=l109 lab=VSS}
 T {MDC 4/4: 0.13 pF on BOOSTD} 3250 290 0 0 0.2 0.2 {}
 T {VBC = VBN + 200 uA x RC, set for node C at the LO crossing. A replica of the stack top (quad gate high, drain at a copy of the lowest output) moved VBC one to one with node C,} 0 1200 0 0 0.2 0.2 {}
 T {0.25 V across the corners, where both margins want half of it: an offset above VBN holds S within the window of both margins at every corner (n+ diffusion: least spread between ss_hot and ff_hot).} 0 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l77 lab=PD}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l78 lab=VDD}
 T {MI1 1/0.5, 0.5/0.15: PDB; long p for PD leakage} 50 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1620 0 0 {name=l79 lab=PDB}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l81 lab=PD}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=D}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l85 lab=PDB}
@@ -199,75 +199,75 @@ C {devices/lab_pin.sym} 820 1620 0 0 {name=l87 lab=D}
 C {devices/lab_pin.sym} 820 1680 0 0 {name=l88 lab=DR}
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l89 lab=VSS}
 T {RD high_po 0.35/165: ~150 k (910 ohm/um; not xhigh_po, which loses its tempco) x CD ~0.3 pF: D falls to the NAND threshold ~40 ns after PD falls} 850 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MD2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MD2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l90 lab=DR}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l92 lab=PDB}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1950 0 0 {name=MCD L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1950 0 0 {name=MCD L=6 W=6 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1920 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 820 1980 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 780 1950 0 0 {name=l96 lab=D}
 C {devices/lab_pin.sym} 820 1950 0 0 {name=l97 lab=VSS}
 T {MCD 6/6: gate cap ~0.3 pF} 850 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MN1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MN1P L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l98 lab=BR}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l100 lab=PDB}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l101 lab=VDD}
 T {MN: BR = NAND(PDB, D), low while boosting} 1650 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=MN2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=MN2P L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1680 0 0 {name=l102 lab=BR}
 C {devices/lab_pin.sym} 1620 1620 0 0 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 1580 1650 0 0 {name=l104 lab=D}
 C {devices/lab_pin.sym} 1620 1650 0 0 {name=l105 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MN1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MN1N L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l106 lab=BR}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l107 lab=N1}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l108 lab=PDB}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1950 0 0 {name=MN2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1950 0 0 {name=MN2N L=0.15 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1920 0 0 {name=l110 lab=N1}
 C {devices/lab_pin.sym} 1620 1980 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1580 1950 0 0 {name=l112 lab=D}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=MI2P L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=MI2P L=0.5 W=4 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1530 0 0 {name=l114 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l116 lab=BR}
 C {devices/lab_pin.sym} 2420 1500 0 0 {name=l117 lab=VDD}
 T {MI2 8/0.5, 4/0.15 and MI3 16, 8: square up BOOST, BOOSTB and switch the 120 um TGs within 0.3 ns (1 um took 4 ns)} 2450 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1650 0 0 {name=MI2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1650 0 0 {name=MI2N L=0.15 W=4 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1620 0 0 {name=l118 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1680 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 2380 1650 0 0 {name=l120 lab=BR}
 C {devices/lab_pin.sym} 2420 1650 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=MI3P L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=MI3P L=0.15 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1830 0 0 {name=l122 lab=BOOSTB}
 C {devices/lab_pin.sym} 2420 1770 0 0 {name=l123 lab=VDD}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l124 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1800 0 0 {name=l125 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1950 0 0 {name=MI3N L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1950 0 0 {name=MI3N L=0.15 W=4 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1920 0 0 {name=l126 lab=BOOSTB}
 C {devices/lab_pin.sym} 2420 1980 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2380 1950 0 0 {name=l128 lab=BOOST}
 C {devices/lab_pin.sym} 2420 1950 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1500 0 0 {name=MQ1P L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1500 0 0 {name=MQ1P L=0.5 W=4 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 1470 0 0 {name=lq1a lab=VDD}
 C {devices/lab_pin.sym} 4420 1530 0 0 {name=lq1b lab=PDN}
 C {devices/lab_pin.sym} 4380 1500 0 0 {name=lq1c lab=PD}
 C {devices/lab_pin.sym} 4420 1500 0 0 {name=lq1d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1650 0 0 {name=MQ1N L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1650 0 0 {name=MQ1N L=0.15 W=3 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 1620 0 0 {name=lq2a lab=PDN}
 C {devices/lab_pin.sym} 4420 1680 0 0 {name=lq2b lab=VSS}
 C {devices/lab_pin.sym} 4380 1650 0 0 {name=lq2c lab=PD}
 C {devices/lab_pin.sym} 4420 1650 0 0 {name=lq2d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 1500 0 0 {name=MQ2P L=0.18 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1500 0 0 {name=MQ2P L=0.18 W=5 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1470 0 0 {name=lq3a lab=VDD}
 C {devices/lab_pin.sym} 4820 1530 0 0 {name=lq3b lab=PDS}
 C {devices/lab_pin.sym} 4780 1500 0 0 {name=lq3c lab=PDN}
 C {devices/lab_pin.sym} 4820 1500 0 0 {name=lq3d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1650 0 0 {name=MQ2N L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1650 0 0 {name=MQ2N L=0.5 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1620 0 0 {name=lq4a lab=PDS}
 C {devices/lab_pin.sym} 4820 1680 0 0 {name=lq4b lab=VSS}
 C {devices/lab_pin.sym} 4780 1650 0 0 {name=lq4c lab=PDN}
