@@ -13,106 +13,97 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 T {pacmix_bias: cascode bias of the 19 cells from IREF = 50 uA (sunk), turned round in MR, a diode of its own that PD never grounds.} -400 -500 0 0 0.2 0.2 {}
 T {PD = 1: MS0 and MS0B cut every pfet copy from VDD, VBN and VBC grounded; IREF keeps flowing in MR, so the copies conduct within a nanosecond of release.} -400 -480 0 0 0.2 0.2 {}
 T {Four replicas of one k=16 cell /15 at 200 uA: 750 uA per unary cell. Self-timed 4x boost copy, fed from a pfet mirror of its own, for ~45 ns after PD falls.} -400 -460 0 0 0.2 0.2 {}
+T {One finger's W with m = N fingers a device, ad, as, pd, ps each finger's share of the N-finger totals: the kit scales a corner's Vth shift by the instance's W.} -400 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IREF}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MR 16/2: the reference's own diode, never grounded (P2); L=2 so MM copies it within 1% at its lower drain} 50 -10 0 0 0.2 0.2 {}
+T {MR W=4 L=2 m=4: the reference's own diode, never grounded (P2); L=2 so MM copies it within 1% at its lower drain} 50 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MM L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l5 lab=PG}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l7 lab=IREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
-T {MM 16/2 = MR: copies IREF into the pfet diode} 50 140 0 0 0.2 0.2 {}
+T {MM W=4 L=2 m=4 = MR: copies IREF into the pfet diode} 50 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MS0 L=0.5 W=5 nf=1 mult=20 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=VDDS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=PDS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VDD}
-T {MS0 100/0.5: PD cuts the reference mirror from VDD; L=0.5 for PD leakage; 5 mV at its 250 uA} 50 290 0 0 0.2 0.2 {}
+T {MS0 W=5 L=0.5 m=20: PD cuts the reference mirror from VDD; L=0.5 for PD leakage; about 9 mV at its 450 uA} 50 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=1 W=4 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l13 lab=VDDS}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l14 lab=PG}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l15 lab=PG}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l16 lab=VDD}
-T {MPD 32/1: pfet diode, 4 um fingers, the unit of every copy below; vdsat 0.15 V (8 um left MPC in triode at ss_hot)} 50 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=4.1625 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPD W=4 L=1 m=8: pfet diode, the unit of every copy below; vdsat 0.15 V (8 um left MPC in triode at ss_hot)} 50 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=4.14 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l17 lab=VDDS}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l18 lab=VBC}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l18 lab=VBN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l19 lab=PG}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l20 lab=VDD}
-T {MPC 133.2/1 = 4 MPD + 4% for its 0.6 V lower drain: 200 uA through RC into the VBN diode; 4x so that RC x 7 pF on VBC settles in 14 ns, not 55} 50 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 0 750 0 0 {name=RC W=4 L=57.4 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 720 0 0 {name=l21 lab=VBC}
-C {devices/lab_pin.sym} 0 780 0 0 {name=l22 lab=VBN}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l23 lab=VSS}
-T {RC n+ diffusion 4/57.4: 2.0 k, 0.40 V at ss_hot; n+ diffusion falls 14% from ss_hot to ff_hot, high_po poly 24%, p+ diffusion 26% (see below)} 30 740 0 0 0.2 0.2 {}
+T {MPC W=4.14 L=1 m=32 = 4 MPD + 3.5% for its lower drain: 200 uA into the wide-swing replica on VBN, 751 uA a unary cell at tt (op)} 50 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M2R L=0.5 W="'64/15'" nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l25 lab=XR}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l26 lab=VBC}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l27 lab=VSS}
-T {M2R 17.07/0.5: 4 x cell M2 at k=16 /15 (64/15); drain = VBN (wide-swing diode)} 50 890 0 0 0.2 0.2 {}
+T {M2R W=64/15 L=0.5 m=4: 4 x cell M2 at k=16 /15; drain = VBN (wide-swing diode)} 50 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M1R L=0.75 W="'64/15'" nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1020 0 0 {name=l28 lab=XR}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l30 lab=VBN}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=l31 lab=VSS}
-T {M1R 17.07/0.75: 4 x cell M1 at k=16 /15, 4 um fingers; 200 uA sets 750 uA per unary cell; XR sits at the cells' node S} 50 1040 0 0 0.2 0.2 {}
+T {M1R W=64/15 L=0.75 m=4: 4 x cell M1 at k=16 /15; 200 uA sets 750 uA per unary cell; XR sits at the cells' node S} 50 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MMB L=2 W=4 nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -480 0 0 {name=l32 lab=SB}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l35 lab=VSS}
-T {MMB 64/2 = 4 MM: 200 uA into the boost's pfet diode, only while BOOST} 850 -460 0 0 0.2 0.2 {}
+T {MMB W=4 L=2 m=16 = 4 MM: 200 uA into the boost's pfet diode, only while BOOST} 850 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MSB L=0.15 W=5 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l36 lab=PGB}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l38 lab=BOOSTD}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l39 lab=VSS}
-T {MSB 10/0.15: the boost mirror's switch, at the drain so MMB keeps its gate drive; on BOOSTD, so the copy keeps its current until the TGs are open} 850 -310 0 0 0.2 0.2 {}
+T {MSB W=5 L=0.15 m=2: the boost mirror's switch, at the drain so MMB keeps its gate drive; on BOOSTD, so the copy keeps its current until the TGs are open} 850 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -750 0 0 {name=MS0B L=0.5 W=5 nf=1 mult=80 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -780 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 820 -720 0 0 {name=l41 lab=VDDB}
 C {devices/lab_pin.sym} 780 -750 0 0 {name=l42 lab=PDS}
 C {devices/lab_pin.sym} 820 -750 0 0 {name=l43 lab=VDD}
-T {MS0B 400/0.5: the boost's own PD switch, so its 1 mA sag (30 mV) stays off the main mirror} 850 -760 0 0 0.2 0.2 {}
+T {MS0B W=5 L=0.5 m=80: the boost's own PD switch, so the sag of its 1.8 mA stays off the main mirror} 850 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPDB L=1 W=4.1625 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l44 lab=VDDB}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l45 lab=PGB}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l46 lab=PGB}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l47 lab=VDD}
-T {MPDB 133.2/1 = MPC: the boost's pfet diode} 850 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=1 W=4.375 nf=1 mult=128 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPDB W=4.1625 L=1 m=32: the boost's pfet diode at 200 uA} 850 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=1 W=4.3125 nf=1 mult=128 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l48 lab=VDDB}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l49 lab=PB}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l49 lab=QB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l50 lab=PGB}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l51 lab=VDD}
-T {MPB 560/1 = 4.2 MPDB: 800 uA at its 0.4 V drain (the diode sits at 1.1 V), on within a nanosecond of BOOST (D3); its own gate line, so its channel charge at hand-over leaves PG alone} 850 -10 0 0 0.2 0.2 {}
+T {MPB W=4.3125 L=1 m=128 = 4 MPC: 800 uA into QB, on within a nanosecond of BOOST (D3); its own gate line, so its channel charge at hand-over leaves PG alone} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MPU L=2 W=0.42 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l52 lab=VDDB}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l53 lab=PGB}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l54 lab=BOOST}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l55 lab=VDD}
-T {MPU 0.42/2: weak pull-up that turns MPB off over ~10 ns after BOOST, once the TGs are open (a drain switch cut the copy before the TGs opened and pulled VBC down)} 850 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 800 300 0 0 {name=RB2 W=16 L=57.4 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l56 lab=PB}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l57 lab=QB}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l58 lab=VSS}
-T {RB2 16/57.4 = RC/4} 830 290 0 0 0.2 0.2 {}
+T {MPU 0.42/2: weak pull-up that turns MPB and MPBC off over ~10 ns after BOOST, once the TGs are open (a drain switch cut the copy before the TGs opened and pulled VBC down)} 850 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M2B L=0.5 W="'64/15'" nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l59 lab=QB}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l60 lab=XB}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l61 lab=PB}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l62 lab=VSS}
-T {M2B 68.3/0.5 = 4 x M2R} 850 440 0 0 0.2 0.2 {}
+T {M2B W=64/15 L=0.5 m=16 = 4 M2R} 850 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M1B L=0.75 W="'64/15'" nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l63 lab=XB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=QB}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l66 lab=VSS}
-T {M1B 68.3/0.75 = 4 x M1R: same density, so it hands over near the final VBN, VBC} 850 590 0 0 0.2 0.2 {}
+T {M1B W=64/15 L=0.75 m=16 = 4 M1R: same density, so it hands over near the final VBN, VBC} 850 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT1P L=0.15 W=5 nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l67 lab=PB}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l68 lab=VBC}
@@ -175,8 +166,44 @@ C {devices/lab_pin.sym} 3220 330 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l108 lab=BOOSTD}
 C {devices/lab_pin.sym} 3220 300 0 0 {name=l109 lab=VSS}
 T {MDC 4/4: 0.13 pF on BOOSTD} 3250 290 0 0 0.2 0.2 {}
-T {VBC = VBN + 200 uA x RC, set for node C at the LO crossing. A replica of the stack top (quad gate high, drain at a copy of the lowest output) moved VBC one to one with node C,} 0 1200 0 0 0.2 0.2 {}
-T {0.25 V across the corners, where both margins want half of it: an offset above VBN holds S within the window of both margins at every corner (n+ diffusion: least spread between ss_hot and ff_hot).} 0 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=MPCC L=1 W=4.14 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -30 0 0 {name=lcc0 lab=VDDS}
+C {devices/lab_pin.sym} 5620 30 0 0 {name=lcc1 lab=VBC}
+C {devices/lab_pin.sym} 5580 0 0 0 {name=lcc2 lab=PG}
+C {devices/lab_pin.sym} 5620 0 0 0 {name=lcc3 lab=VDD}
+T {MPCC W=4.14 L=1 m=32 = MPC: 200 uA into the VBC diode} 5650 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 150 0 0 {name=MBC L=0.5 W='64/15' nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 120 0 0 {name=lbc0 lab=VBC}
+C {devices/lab_pin.sym} 5620 180 0 0 {name=lbc1 lab=YC}
+C {devices/lab_pin.sym} 5580 150 0 0 {name=lbc2 lab=VBC}
+C {devices/lab_pin.sym} 5620 150 0 0 {name=lbc3 lab=VSS}
+T {MBC W=64/15 L=0.5: one finger of M2R at 4x its current density, so VBC sits a cascode's vgs, plus one overdrive (sqrt 4 - 1), above YC} 5650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MBT L=0.75 W='64/15' nf=1 mult=6 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 270 0 0 {name=lbt0 lab=YC}
+C {devices/lab_pin.sym} 5620 330 0 0 {name=lbt1 lab=VSS}
+C {devices/lab_pin.sym} 5580 300 0 0 {name=lbt2 lab=VBN}
+C {devices/lab_pin.sym} 5620 300 0 0 {name=lbt3 lab=VSS}
+T {MBT W=64/15 L=0.75 m=6: M1R's finger on VBN at 1.5x M1R's width for the same current, so in triode at about 0.4 of M1's overdrive (op: m=8 gave 40 mV less M1 margin, m=4 0.12 to 0.24 V more)} 5650 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 600 0 0 {name=MPBC L=1 W=4.3125 nf=1 mult=128 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 570 0 0 {name=lpbc0 lab=VDDB}
+C {devices/lab_pin.sym} 5620 630 0 0 {name=lpbc1 lab=PB}
+C {devices/lab_pin.sym} 5580 600 0 0 {name=lpbc2 lab=PGB}
+C {devices/lab_pin.sym} 5620 600 0 0 {name=lpbc3 lab=VDD}
+T {MPBC = MPB: the boost's 800 uA into its VBC diode} 5650 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 750 0 0 {name=MBCB L=0.5 W='64/15' nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 720 0 0 {name=lbcb0 lab=PB}
+C {devices/lab_pin.sym} 5620 780 0 0 {name=lbcb1 lab=YB}
+C {devices/lab_pin.sym} 5580 750 0 0 {name=lbcb2 lab=PB}
+C {devices/lab_pin.sym} 5620 750 0 0 {name=lbcb3 lab=VSS}
+T {MBCB = 4 MBC} 5650 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 900 0 0 {name=MBTB L=0.75 W='64/15' nf=1 mult=24 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 870 0 0 {name=lbtb0 lab=YB}
+C {devices/lab_pin.sym} 5620 930 0 0 {name=lbtb1 lab=VSS}
+C {devices/lab_pin.sym} 5580 900 0 0 {name=lbtb2 lab=QB}
+C {devices/lab_pin.sym} 5620 900 0 0 {name=lbtb3 lab=VSS}
+T {MBTB = 4 MBT, on the boost's VBN copy QB} 5650 890 0 0 0.2 0.2 {}
+T {VBC from a branch of its own (MPCC, MBC, MBT): node S = VBC - vgs(M2) is then a sum of nfet overdrives on VBN, about 1.3 vdsat of M1, so both margins follow M1's corner and temperature, not a resistor's (E2).} 0 1200 0 0 0.2 0.2 {}
+T {VBN + 200 uA x RC (n+ diffusion) left M1 0.036 V at ss, 1.71 V, 85 C with res low. At the op, S - vdsat1 is 0.073 to 0.088 V at the twelve corners; node C at the LO crossing leaves M2 the rest.} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l76 lab=VDD}
