@@ -2,8 +2,9 @@ Pacmix design review table
 ==========================
 
 We keep one table of the review findings on Pacmix: R1 to R11 on the plan, D1 to D15 on the
-first cut of the channel, P1 to P5 on the plan that followed, and C1 from the channel's runs at
-crossed corners. Each row gives the failing case,
+first cut of the channel, P1 to P5 on the plan that followed, C1 from the channel's runs at
+crossed corners, and E1 to E3 and U5 from the reviews of the channel with its array drawn and of
+the plan after them. Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
@@ -222,11 +223,45 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
        source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet
      - medium
-     - none yet: the mend is an offset that tracks M1 (a device, not a resistor); listed on
-       signoff/pending as crossed_ss_hot_rlow
+     - VBC's offset from devices that track M1 (E2); crossed_ss_hot_rlow removed from
+       signoff/pending
      - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
        doc/crossed_corners.md)
-     - open: M1 margin 0.036 V against 0.05 V at x_ss_hot_rlow; every other row of those benches met there
+     - fixed by E2: M1 margin 0.0775 V and M2 margin 0.0729 V at x_ss_hot_rlow (celledge, a single run of 726bf58; The channel at crossed corners, The runs), against 0.036 V before
+   * - E1
+     - The loads were 54.4 ohm at tt with their contact heads, not 50: a 108.8 ohm differential
+       back-termination, and a sideband about 0.3 dB high
+     - medium
+     - the body shortened to 24/22.64: 50.0 ohm terminal to terminal at tt with its heads, the same
+       width for 12 mA
+     - ``sideband`` at every corner (the locked five in CI, tt and fs_cold and the seven crossed ones by
+       hand); the model bench's load_ohm once the model is built
+     - met by hand: -7.549 dBm at tt, -8.967 dBm at fs_cold, -8.873 dBm at the weakest crossed corner (x_ss_cold_rlow), single sideband runs of 726bf58 (The channel at crossed corners, The runs); not yet through CI; load_ohm waits for the model
+   * - E2
+     - M1's margin followed the resistor corner: VBC sat 200 uA x RC (n+ diffusion) above VBN, and
+       M1 kept 0.036 V at ss, 1.71 V, 85 C with res low
+     - high
+     - VBC from a branch of its own: a cascode finger at four times its density, diode-connected, on
+       six fingers of M1's replica in triode on VBN (the boost likewise), so node S follows M1's
+       vdsat; RC and RB2 removed
+     - ``celledge`` (rows ``cell_source_margin``, ``cell_cascode_margin``) at the five locked corners
+       in CI and the seven crossed ones by hand; ``wakeup``, ``cascode_gate_ripple``, ``pd_current``
+     - met by hand at all twelve corners: M1 margin 0.068 to 0.082 V, M2 margin at least 0.073 V (ss_hot), ripple at most 6.6 mV, wake-up 56 to 84 ns (seven corners), pd_current 0.190 uA at ff_hot (single runs of 726bf58; The channel at crossed corners, The runs); not yet through CI
+   * - E3
+     - Multi-finger schematic devices took their summed width's corner shift (the kit scales a
+       corner's Vth shift by the instance's w), unlike the drawn array's fingers
+     - medium
+     - every multi-finger device of the six leaves as one finger's width with m = mult = N (N with
+       k in pacmix_cell)
+     - every corner again; the array's LVS against the cell
+     - done: a k=16 cell at ss, 85 C draws 16 times the k=1 cell's current (596.4 uA, 601.3 as W summed), the same at tt (operating points); the array's LVS matches (``signoff run signoff/unary_array.toml --only lvs``); the corner runs of E2 are on it
+   * - U5
+     - One finger with m = N doubles the schematics' junctions unless the areas are shared
+     - medium
+     - each finger's ad, as, pd, ps as its share of the N-finger totals, one expression for every
+       device
+     - at tt, one LO driver phase written both ways into 1 pF (a scratch deck, by hand)
+     - met: 64.3/55.9 ps rise and fall as fingers against 64.8/56.3 ps as W summed, mid-rail crossings within 0.4 ps (whole-drain areas a finger: 67.4 ps and 8 ps late)
 
 Notes on the findings
 ---------------------

@@ -49,6 +49,10 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 ## Results
 
+The load, bias and finger repairs (E1, E2, E3 and U5 in the review table) came after both CI runs
+below and have not been through CI yet; their runs by hand at the locked and crossed corners are in
+The channel at crossed corners, section The runs.
+
 Both configurations' figures are from `.ci/run` on a clean clone of commit 1e1964f (2026-12-21, HOME
 empty, 39.0 minutes), run on this machine before submission; the commits since change only the
 README, the review table, the failure notes, `doc/layout.md`, `signoff/pending` (one listed row
@@ -120,10 +124,12 @@ read the finger-level figures at all five corners, inl_lsb within 1e-4 LSB and t
 
 Outside CI, celledge and sideband ran once at seven corners that cross the locked pairings within
 the specification's ranges (fast and hot at low supply, slow and cold, passives against
-transistors; `signoff/crossed.toml`, run by hand), and wakeup at two. One row missed: the current
-source's margin at ss, 1.71 V, 85 C with res and cap low, 0.036 V against 0.05 V, because VBC's
-offset above VBN comes from a resistor and M1's vdsat from the nfet. It is listed on
-`signoff/pending` (crossed_ss_hot_rlow); the figures and the mechanism are in `doc/crossed_corners.md`.
+transistors; `signoff/crossed.toml`, run by hand), and wakeup at two. With VBC's offset above VBN
+from a resistor, one row missed there: the current source's margin at ss, 1.71 V, 85 C with res and
+cap low, 0.036 V against 0.05 V. VBC now comes from devices that track M1's vdsat (pacmix_bias), and
+on that commit every row of those benches is met at all seven crossed corners and at the five locked
+ones: M1's margin 0.068 to 0.082 V and M2's at least 0.073 V (single runs by hand of 726bf58, with
+the 50 ohm loads and the schematics' fingers written as m = N; The channel at crossed corners).
 
 ## Set-up and use
 

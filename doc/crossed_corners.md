@@ -20,91 +20,96 @@ together). They are listed in `signoff/crossed.toml`, which includes `signoff/pa
 ## The runs
 
 Each figure below is from one `signoff sim signoff/crossed.toml BENCH --corner NAME --samples 0` run
-of commit ca88b3c (the sources of 371dafd and this configuration), on 2026-12-20: no mismatch, the
-unary array from its extraction (capacitance only, fingers merged, `make extracted`) and every other
+(`signoff/pacmix.toml` for the locked corners) of commit 726bf58, on 2026-12-21: the loads at 50 ohm
+terminal to terminal (E1), VBC from a branch of its own that tracks M1 (E2), and every multi-finger
+schematic device as one finger's width with m = N (E3). There is no mismatch; the unary array is
+simulated from its extraction (capacitance only, fingers merged, `make extracted`) and every other
 block from its schematic, so signoff reports each row "on the schematic". Margin is the figure's
-distance from its limit, negative where missed. Only celledge, sideband and wakeup ran at these
-corners; twotone, static, feedthrough, powerdown and noise did not, and nothing here says more of
-them or of mismatch.
+distance from its limit. At the crossed corners celledge and sideband ran at all seven and wakeup at
+two; at the locked corners celledge and wakeup ran at all five, sideband at tt and fs_cold, and
+powerdown at ff_hot. Twotone, static, feedthrough, noise and the array's own bench were not run on
+this commit, and nothing here says more of them or of mismatch. None of these runs is from CI.
+celledge at ss_hot and x_ss_hot_rlow and wakeup at ss_hot ran just before that commit, on netlists
+equal to its own (it added only comments to the bias's schematic).
 
-### celledge (unary cell 7 across LO and data edges)
+### celledge at the crossed corners (unary cell 7 across LO and data edges)
 
 | Row (figure) | Limit | x_ff_hot_lv | x_ff_cold_lv | x_ss_cold_rlow | x_ss_hot_rlow | x_ss_cold_hv | x_sf_hot | x_sf_cold |
 |---|---|---|---|---|---|---|---|---|
-| cell_node_a (va_min_v) | at least 0.5 V | 0.7507 (+0.251) | 0.7267 (+0.227) | 0.6526 (+0.153) | 0.6919 (+0.192) | 0.7984 (+0.298) | 0.7458 (+0.246) | 0.7043 (+0.204) |
-| cell_node_c (vc_min_v) | at least 0.5 V | 0.7121 (+0.212) | 0.7056 (+0.206) | 0.6187 (+0.119) | 0.6464 (+0.146) | 0.7725 (+0.272) | 0.7096 (+0.210) | 0.6785 (+0.179) |
-| cell_tail_dip (tail_dip_pct) | at most 2 % | 0.2237 (+1.78) | 0.3120 (+1.69) | 0.3972 (+1.60) | 0.3449 (+1.66) | 0.2534 (+1.75) | 0.2523 (+1.75) | 0.5636 (+1.44) |
-| cell_source_margin (m1_margin_v) | at least 0.05 V | 0.1103 (+0.060) | 0.1216 (+0.072) | 0.0612 (+0.011) | **0.0362 (-0.014), missed** | 0.1174 (+0.067) | 0.1028 (+0.053) | 0.0657 (+0.016) |
-| cell_cascode_margin (m2_margin_v) | at least 0.05 V | 0.1208 (+0.071) | 0.2636 (+0.214) | 0.2296 (+0.180) | 0.1170 (+0.067) | 0.3258 (+0.276) | 0.1190 (+0.069) | 0.2863 (+0.236) |
-| cascode_gate_ripple (vbc_ripple_mv) | at most 10 mV | 4.915 (+5.08) | 4.817 (+5.18) | 5.708 (+4.29) | 6.119 (+3.88) | 4.701 (+5.30) | 5.625 (+4.37) | 6.918 (+3.08) |
-| cell_edge_gap (edge_gap_ps) | at least 150 ps | 261.8 (+112) | 262.6 (+113) | 275.3 (+125) | 272.9 (+123) | 271.2 (+121) | 255.2 (+105) | 254.5 (+104) |
+| cell_node_a (va_min_v) | at least 0.5 V | 0.751 (+0.251) | 0.7271 (+0.227) | 0.6546 (+0.155) | 0.6934 (+0.193) | 0.7961 (+0.296) | 0.7478 (+0.248) | 0.7076 (+0.208) |
+| cell_node_c (vc_min_v) | at least 0.5 V | 0.7118 (+0.212) | 0.7059 (+0.206) | 0.6192 (+0.119) | 0.6463 (+0.146) | 0.7704 (+0.27) | 0.7108 (+0.211) | 0.681 (+0.181) |
+| cell_tail_dip (tail_dip_pct) | at most 2 % | 0.2529 (+1.75) | 0.4332 (+1.57) | 0.3841 (+1.62) | 0.2976 (+1.7) | 0.3411 (+1.66) | 0.2751 (+1.72) | 0.5641 (+1.44) |
+| cell_source_margin (m1_margin_v) | at least 0.05 V | 0.07604 (+0.026) | 0.06772 (+0.0177) | 0.07027 (+0.0203) | 0.0775 (+0.0275) | 0.07491 (+0.0249) | 0.07813 (+0.0281) | 0.06791 (+0.0179) |
+| cell_cascode_margin (m2_margin_v) | at least 0.05 V | 0.1535 (+0.103) | 0.3176 (+0.268) | 0.2197 (+0.17) | 0.07288 (+0.0229) | 0.3638 (+0.314) | 0.1453 (+0.0953) | 0.289 (+0.239) |
+| cascode_gate_ripple (vbc_ripple_mv) | at most 10 mV | 4.655 (+5.34) | 4.744 (+5.26) | 5.825 (+4.17) | 6.604 (+3.4) | 4.604 (+5.4) | 5.303 (+4.7) | 6.87 (+3.13) |
+| cell_edge_gap (edge_gap_ps) | at least 150 ps | 264.7 (+115) | 256.2 (+106) | 246.9 (+96.9) | 246.2 (+96.2) | 274.9 (+125) | 265.3 (+115) | 259.6 (+110) |
+
+### celledge at the locked corners
+
+| Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| cell_node_a (va_min_v) | at least 0.5 V | 0.7809 (+0.281) | 0.6549 (+0.155) | 0.6914 (+0.191) | 0.9058 (+0.406) | 0.6714 (+0.171) |
+| cell_node_c (vc_min_v) | at least 0.5 V | 0.7481 (+0.248) | 0.6216 (+0.122) | 0.6478 (+0.148) | 0.8693 (+0.369) | 0.636 (+0.136) |
+| cell_tail_dip (tail_dip_pct) | at most 2 % | 0.3013 (+1.7) | 0.2942 (+1.71) | 0.2348 (+1.77) | 0.3481 (+1.65) | 0.3197 (+1.68) |
+| cell_source_margin (m1_margin_v) | at least 0.05 V | 0.07763 (+0.0276) | 0.07079 (+0.0208) | 0.07796 (+0.028) | 0.08195 (+0.0319) | 0.0694 (+0.0194) |
+| cell_cascode_margin (m2_margin_v) | at least 0.05 V | 0.2565 (+0.206) | 0.2214 (+0.171) | 0.07365 (+0.0237) | 0.3034 (+0.253) | 0.241 (+0.191) |
+| cascode_gate_ripple (vbc_ripple_mv) | at most 10 mV | 5.229 (+4.77) | 4.485 (+5.52) | 5.168 (+4.83) | 6.016 (+3.98) | 4.789 (+5.21) |
+| cell_edge_gap (edge_gap_ps) | at least 150 ps | 269.5 (+119) | 246.9 (+96.9) | 246.1 (+96.1) | 251.1 (+101) | 253.6 (+104) |
+
+Across the twelve corners M1's margin lies between 0.068 V (x_ff_cold_lv) and 0.082 V (ff_hot), and
+M2's least is 0.073 V at both slow, hot corners, where node C is lowest against the two overdrives.
 
 ### sideband (full-scale sine, 900 MHz LO, into 100 ohm through the bench network)
 
-| Row (figure) | Limit | x_ff_hot_lv | x_ff_cold_lv | x_ss_cold_rlow | x_ss_hot_rlow | x_ss_cold_hv | x_sf_hot | x_sf_cold |
-|---|---|---|---|---|---|---|---|---|
-| sideband (sideband_dbm, weaker of the two) | at least -10 dBm | -6.484 (+3.52) | -7.024 (+2.98) | -8.478 (+1.52) | -7.833 (+2.17) | -6.769 (+3.23) | -6.442 (+3.56) | -8.429 (+1.57) |
-| upper sideband (usb_dbm) | | -6.266 | -6.792 | -8.272 | -7.635 | -6.554 | -6.212 | -8.197 |
-| LO at the output (lo_dbm) | | -54.55 | -54.06 | -56.11 | -55.64 | -53.08 | -53.83 | -55.83 |
-| active power (active_mw) | 68 mW at tt | 34.19 | 33.34 | 33.02 | 33.70 | 38.68 | 33.74 | 33.01 |
+| Row (figure) | Limit | tt | fs_cold | x_ff_hot_lv | x_ff_cold_lv | x_ss_cold_rlow | x_ss_hot_rlow | x_ss_cold_hv | x_sf_hot | x_sf_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sideband (sideband_dbm, weaker of the two) | at least -10 dBm | -7.549 (+2.45) | -8.967 (+1.03) | -6.67 (+3.33) | -7.28 (+2.72) | -8.873 (+1.13) | -8.145 (+1.86) | -7.093 (+2.91) | -6.627 (+3.37) | -8.818 (+1.18) |
+| upper sideband (usb_dbm) | | -7.346 | -8.7958 | -6.4647 | -7.0609 | -8.7134 | -8.0023 | -6.8851 | -6.4127 | -8.5992 |
+| LO at the output (lo_dbm) | | -53.785 | -55.63 | -53.768 | -54.483 | -55.27 | -54.961 | -53.178 | -53.878 | -55.347 |
+| active power (active_mw) | | 36.615 | 33.402 | 34.558 | 33.593 | 33.097 | 33.913 | 38.761 | 34.074 | 33.166 |
 
-The specification sets active power at tt alone (row `active_power`), so 68 mW is no limit at these
-corners; signoff sim printed the row as met at each of them, as it did `sideband_typical`, a tt row.
-The sideband bench prints no headroom figure of its own: the load's headroom shows in the sideband
-power and in celledge's node A (least 0.653 V, x_ss_cold_rlow).
+The specification sets active power at tt alone (row `active_power`), so 68 mW is no limit at the
+other corners; signoff sim printed the row as met at each of them, as it did `sideband_typical`, a
+tt row. With 50 ohm loads the weakest sideband is fs_cold's, -8.967 dBm, 1.03 dB above the limit;
+with the 54.4 ohm loads before, it had read -8.704 dBm there (the README's CI run).
 
 ### wakeup (power-down release to within 1% of the full-scale carrier)
 
-| Row (figure) | Limit | x_sf_hot | x_ff_hot_lv |
-|---|---|---|---|
-| wakeup (wake_ns) | at most 300 ns | 108.62 (+191) | 104.20 (+196) |
-| carrier_v (reference level) | | 0.4608 V | 0.4581 V |
+| Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | x_sf_hot | x_ff_hot_lv |
+|---|---|---|---|---|---|---|---|---|
+| wakeup (wake_ns) | at most 300 ns | 70.94 (+229) | 75.34 (+225) | 78.67 (+221) | 68.74 (+231) | 56.49 (+244) | 84.26 (+216) | 79.83 (+220) |
+| carrier_v (reference level) | | 0.4044 V | 0.4135 V | 0.4450 V | 0.3889 V | 0.3428 V | 0.4499 V | 0.4477 V |
 
-Wakeup ran at the two crossed corners judged slowest to wake: the two at 85 C with res and cap high,
-the pairing of ss_hot, the slowest of the locked corners (104 ns in the README's run). The wake-up
-time is set after the boost, not by it: in the x_ff_hot_lv run the demodulated carrier is within 1%
-about 30 ns after release, falls by up to 5.3% from about 52 ns (the schematic's boost timer
-hands over about 45 ns after PD falls) and is back within 1% at 104 ns. That dip and its recovery run through the bias's
-resistors (RD and its gate capacitance time the boost; RC into the VBC capacitance sets the
-recovery), which res and cap high lengthen; of the locked corners the hot one with res and cap high,
-ss_hot, woke last. x_ss_cold_hv also has res and cap high but is at -40 C. x_sf_hot (108.6 ns) is the
-slowest wake-up in these and the README's runs, 4.5 ns past ss_hot's 104 ns, with 191 ns to spare.
+Wakeup ran at the five locked corners and at the two crossed corners judged slowest to wake, the
+two at 85 C with res and cap high. The slowest is x_sf_hot, 84.3 ns (104 and 108.6 ns at ss_hot and
+x_sf_hot before the bias changed).
 
-## The miss
+### powerdown (ff_hot, its only corner)
 
-**cell_source_margin at x_ss_hot_rlow: 0.0362 V against at least 0.05 V.** The current source M1
-loses it, not the cascode, and it loses it in DC, not on the edges: its vds - vdsat is 0.0389 V at
-the median over the record and 0.0362 V at the least, a dip of under 3 mV across the LO and data edges.
-The same bench at the locked ss_hot (the same process, supply and temperature with res and cap high,
-a control run of the same commit) gives an M1 margin of 0.0933 V and an M2 margin of 0.0629 V.
-From the two runs (the probe copies of M1 and M2 at cell 7's nodes, and the operating point):
+At ff_hot, powerdown printed ipd_ua 0.190 uA (pd_current, at most 5 uA; VDD 0.190 uA, the input pins'
+drivers -0.0005 uA), ck_park_ns 0.098 ns, IREF 49.96 uA still flowing in the reference's own
+diode. The README's CI run read 0.185 uA with the RC bias.
 
-| | VBN (V) | VBC (V) | VBC - VBN (V) | node S = M1 vds, median (V) | M1 vdsat (V) | M1 margin, least (V) | M2 margin, least (V) |
-|---|---|---|---|---|---|---|---|
-| ss_hot (res, cap high) | 0.882 | 1.281 | 0.399 | 0.359 | 0.263 | 0.093 | 0.063 |
-| x_ss_hot_rlow (res, cap low) | 0.887 | 1.216 | 0.328 | 0.306 | 0.267 | 0.036 | 0.117 |
+## The earlier miss and its mend
 
-The bias sets VBC as VBN plus 200 uA through RC, an n+ diffusion resistor, and node S sits a
-cascode's gate-source voltage below VBC. With res low, RC drops the offset by 71 mV, and S falls
-by 54 mV, while M1's vdsat, set by the slow, hot nfet at its fixed 46 uA a finger, stays near 0.265 V.
-The margin moves from M1 to M2: the offset that gives the cascode room at ss_hot (res high) takes it
-from the source at the same transistors with the passives low. The locked corners never pair slow,
-hot nfets with low resistors; the tightest locked M1 margin is ff_hot's 0.057 V (res low with fast
-nfets, the README's run). The two other res-low corners here have the next least M1 margins, and
-meet the row: x_ss_cold_rlow 0.061 V and x_sf_cold 0.066 V (node S 0.244 and 0.249 V at the
-operating point; M1 vdsat 0.179 V in the x_sf_cold record).
+Before E2, celledge at x_ss_hot_rlow missed cell_source_margin: M1 kept 0.036 V against at least
+0.05 V, in DC rather than on the edges. The bias set VBC as VBN plus 200 uA through RC, an n+
+diffusion resistor, and node S sits a cascode's gate-source voltage below VBC, so with res low the
+offset fell by 71 mV and S by 54 mV, while M1's vdsat, set by the slow, hot nfet, stayed near
+0.265 V. The margin moved between M1 and M2 with the resistor corner.
 
-No circuit was changed.
+VBC now comes from a branch of its own: 200 uA into one finger of the cascode replica at four times
+its current density, diode-connected, on six fingers of M1's replica, gate on VBN, in triode. Every
+term of node S is then an nfet overdrive on VBN, and the resistor corner no longer enters. An
+operating point of the bias and one k=16 cell at DC (a scratch deck, by hand) shows it:
 
-## Run times
+| | VBC - VBN (V) | node S (V) | M1 vdsat (V) | S - vdsat1 (V) | M1 margin, celledge (V) | M2 margin, celledge (V) |
+|---|---|---|---|---|---|---|
+| ss_hot, RC offset | 0.400 | 0.361 | 0.264 | 0.098 | 0.092 | 0.064 |
+| x_ss_hot_rlow, RC offset | 0.329 | 0.307 | 0.267 | 0.040 | 0.036 | 0.117 |
+| ss_hot, device offset | 0.383 | 0.348 | 0.266 | 0.083 | 0.078 | 0.074 |
+| x_ss_hot_rlow, device offset | 0.383 | 0.348 | 0.266 | 0.083 | 0.078 | 0.073 |
 
-Wall time of each `signoff sim` run, three at a time on 8 cores that other runs shared (one ngspice
-thread each):
-
-| Bench | x_ff_hot_lv | x_ff_cold_lv | x_ss_cold_rlow | x_ss_hot_rlow | x_ss_cold_hv | x_sf_hot | x_sf_cold |
-|---|---|---|---|---|---|---|---|
-| celledge (s) | 168 | 187 | 167 | 197 | 196 | 196 | 216 |
-| sideband (s) | 309 | 343 | 362 | 354 | 376 | 307 | 285 |
-| wakeup (s) | 651 | | | | | 610 | |
-
-The control runs of celledge took 193 s (x_ss_hot_rlow again, the same figures) and 184 s (ss_hot).
+The celledge figures with the RC offset are from the earlier runs (ss_hot on 34816ec, x_ss_hot_rlow
+on ca88b3c); the operating points are the same deck with either bias. Over the twelve corners the
+same deck gives S - vdsat1 from 0.073 to 0.088 V with the devices, against 0.040 to 0.128 V with RC.

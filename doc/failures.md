@@ -186,12 +186,12 @@ did not notice. The crossing is set by the first stage (a NOR whose two series p
 sizing that stage as a balanced gate brings it to 0.83 V in a block deck into 1 pF. The fault was
 written that way.
 
-**M1 margin 0.036 V at a crossed corner, ss, 1.71 V, 85 C with res and cap low (pacmix_bias, open).**
+**M1 margin 0.036 V at a crossed corner, ss, 1.71 V, 85 C with res and cap low (pacmix_bias).**
 celledge at x_ss_hot_rlow (signoff/crossed.toml, run by hand) missed cell_source_margin. Cause: VBC is
 VBN plus 200 uA through the n+ diffusion RC, chosen for the least spread between ss_hot and ff_hot;
 with res low the offset is 71 mV smaller than at ss_hot and node S 54 mV lower, while the slow, hot
 M1 keeps its 0.267 V vdsat. The locked corners never pair slow, hot nfets with low resistors.
-Not fixed yet (doc/crossed_corners.md).
+Fixed later by an offset from devices (the bias entry under the repairs below).
 
 **ngspice refuses .noise under the KLU solver (noise).** With KLU set for every simulation of the
 configuration (`[spice] options`), the noise deck's four .noise analyses stopped with "Noise simulation
@@ -249,7 +249,7 @@ write nfet lifts X nearest VDD, and node C sat 19 mV lower at the data edges (bl
 M1's margin had 9 mV to spare. Fix: 7 um pull-downs and 2 um keepers: 0.84 VDD at ff_hot and 0.91
 to 0.97 at the other corners, node C and M1's margin as before at every corner (celledge).
 
-**The schematics' multi-finger devices take the corner shift of their summed width (open).** Found
+**The schematics' multi-finger devices take the corner shift of their summed width.** Found
 with the merged-netlist cause above: the kit's fet wrapper scales each corner's threshold shift by
 (0.245/w + 0.965)(0.056/(w l) + 0.999) of the instance's w, and the xschem schematics write a device
 as W summed with nf fingers (the bias's replica XM1R and XM2R at 17.07 um in 4 fingers, every device
@@ -257,4 +257,45 @@ of pacmix_cell). At ss, ff and fs the replica and the four binary cells therefor
 shift than one finger would, while the extracted array now takes its fingers'. At tt, where the
 mismatch rows are judged, there is no shift. How far it moves the corner rows is not measured. Mend
 (not made): each multi-finger device as one finger's width with m = N, then every corner again;
-listed on signoff/pending (schematic_finger_width).
+listed on signoff/pending (schematic_finger_width). Fixed later (the finger entry under the repairs below).
+
+## The load, bias and finger repairs
+
+**Loads 54.4 ohm at tt, not 50 (pacmix_load).** The bodies were 50.0 ohm and the contact heads added
+2.2 ohm an end, so the back-termination was 108.8 ohm differential against the 100 ohm that the
+balun is designed for, and the sideband read about 0.3 dB high. Cause: the heads were added to a body
+that kept its length, because shortening it had cost 0.45 dB at fs_cold; that loss was the true
+figure. Fix: the body at 24/22.64, 50.0 ohm terminal to terminal at tt with its heads (62.4 at
+ss_hot, 43.9 at ff_hot, 39.2 at fs_cold; an operating point of the load alone), at the same 24 um
+for 12 mA. The sideband then read -9.006 dBm at fs_cold against -8.704 with the long body (a single
+run of 34816ec against the README's CI run), and with the new bias below -7.549 dBm at tt and
+-8.967 dBm at fs_cold (single runs of 726bf58).
+
+**M1's margin followed the resistor corner (pacmix_bias).** VBC sat 200 uA through RC, an n+
+diffusion resistor, above VBN, so node S followed the resistor's corner while M1's vdsat followed the
+nfet's: 0.036 V at x_ss_hot_rlow, and 0.057 V at ff_hot among the locked corners. Fix: VBC from a
+branch of its own. MPCC's 200 uA flows into MBC, one finger of the cascode replica at four times its
+current density, sitting on MBT, six fingers of M1's replica on VBN, which at 1.5 times M1R's width
+for the same current runs in triode. Node S, a cascode's vgs below VBC, then sits at MBT's drop plus
+MBC's extra overdrive, both nfet overdrives on VBN, so it follows M1's vdsat over process, supply and
+temperature: S - vdsat1 is 0.073 to 0.088 V at the twelve corners at the operating point, against
+0.040 to 0.128 V with RC (a scratch deck of the bias and one k=16 cell at DC). MBT's finger count sets
+that level steeply: 8 fingers gave 40 mV less, 4 fingers 0.12 to 0.24 V more. The boost's RB2 went
+the same way (MPBC, MBCB and MBTB, each four times), and MPC, whose drain now sits at VBN, not VBC,
+went from 133.2 to 132.5 um for 751 uA a unary cell at tt. On 726bf58 celledge read M1's margin
+0.068 to 0.082 V and M2's at least 0.073 V at the five locked and seven crossed corners, wake-up 56
+to 84 ns at seven corners and pd_current 0.190 uA at ff_hot (single runs by hand).
+
+**Multi-finger schematic devices (every leaf but the load).** Fix of the open entry above: each
+device is one finger's width with m = mult = N. The kit's xschem symbol writes its mult into both the
+netlist's mult (the mismatch term's sqrt(l w mult)) and m (the multiplier), and every device's ad,
+as, pd and ps are written once, as each finger's share of the N-finger totals in terms of W and mult,
+since one finger with m = N and the symbol's own areas carries a whole drain a finger. pacmix_cell
+keeps its k: N = k for M1 and M2, max(1, k/4) for the data pair and the quad. At tt a cell of each
+k from 1 to 16 draws the same current in either form; at ss and 85 C, with VBN and VBC held at 0.85
+and 1.25 V, a k=16 cell drew 601.3 uA as W summed and 596.4 uA as fingers, 16 times the k=1 cell's
+37.27 uA (operating points of the cell alone). The drawn array's LVS still matches the cell.
+One LO driver phase into 1 pF at tt, driven by clkinv_4, rose and fell in 64.3 and 55.9 ps as
+fingers against 64.8 and 56.3 ps as W summed, its mid-rail crossings within 0.4 ps and the LOP/LON
+crossing at 1.470 V against 1.469 V; with the symbol's whole-drain areas a finger it rose in 67.4 ps
+and crossed mid-rail 8 ps late (a scratch deck with both netlists side by side, one run each).
