@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 20 480 0 0 {name=l14 lab=PG}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l15 lab=PG}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l16 lab=VDD}
 T {MPD W=4 L=1 m=8: pfet diode, the unit of every copy below; vdsat 0.15 V (8 um left MPC in triode at ss_hot)} 50 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=4.14 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC L=1 W=4.19 nf=1 mult=32 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l17 lab=VDDS}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l18 lab=VBN}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l18 lab=VBNF}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l19 lab=PG}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l20 lab=VDD}
-T {MPC W=4.14 L=1 m=32 = 4 MPD + 3.5% for its lower drain: 200 uA into the wide-swing replica on VBN, 751 uA a unary cell at tt (op)} 50 590 0 0 0.2 0.2 {}
+T {MPC W=4.1625 L=1 m=32 = 4 MPD + 4% for its 0.6 V lower drain: 200 uA through RF into the wide-swing replica on VBN, 748 uA a unary cell at tt (op)} 50 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M2R L=0.5 W="'64/15'" nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l25 lab=XR}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 5620 -30 0 0 {name=lcc0 lab=VDDS}
 C {devices/lab_pin.sym} 5620 30 0 0 {name=lcc1 lab=VBC}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=lcc2 lab=PG}
 C {devices/lab_pin.sym} 5620 0 0 0 {name=lcc3 lab=VDD}
-T {MPCC W=4.14 L=1 m=32 = MPC: 200 uA into the VBC diode} 5650 -10 0 0 0.2 0.2 {}
+T {MPCC W=4.14 L=1 m=32: 200 uA into the VBC diode} 5650 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 150 0 0 {name=MBC L=0.5 W='64/15' nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 120 0 0 {name=lbc0 lab=VBC}
 C {devices/lab_pin.sym} 5620 180 0 0 {name=lbc1 lab=YC}
@@ -202,8 +202,17 @@ C {devices/lab_pin.sym} 5620 930 0 0 {name=lbtb1 lab=VSS}
 C {devices/lab_pin.sym} 5580 900 0 0 {name=lbtb2 lab=QB}
 C {devices/lab_pin.sym} 5620 900 0 0 {name=lbtb3 lab=VSS}
 T {MBTB = 4 MBT, on the boost's VBN copy QB} 5650 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 6400 0 0 0 {name=RF W=4 L=57.4 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 6400 -30 0 0 {name=lrf0 lab=VBNF}
+C {devices/lab_pin.sym} 6400 30 0 0 {name=lrf1 lab=VBN}
+C {devices/lab_pin.sym} 6380 0 0 0 {name=lrf2 lab=VSS}
+T {RF n+ diffusion 4/57.4, 2 k, with CF: MPC's current noise low-passed (about 16 MHz) before VBN, where it moves every cell at once; straight into VBN it raised the output noise 2.7 dB (noise, tt). No DC role: MPC's drain sits 0.4 V up} 6430 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 150 0 0 {name=CF W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 6400 120 0 0 {name=lcf0 lab=VBNF}
+C {devices/lab_pin.sym} 6400 180 0 0 {name=lcf1 lab=VSS}
+T {CF MIM 50 x 50 um, 5 pF: noise -162.1 dBm/Hz at tt (70 x 70: -163.0; none: -160.0)} 6430 140 0 0 0.2 0.2 {}
 T {VBC from a branch of its own (MPCC, MBC, MBT): node S = VBC - vgs(M2) is then a sum of nfet overdrives on VBN, about 1.3 vdsat of M1, so both margins follow M1's corner and temperature, not a resistor's (E2).} 0 1200 0 0 0.2 0.2 {}
-T {VBN + 200 uA x RC (n+ diffusion) left M1 0.036 V at ss, 1.71 V, 85 C with res low. At the op, S - vdsat1 is 0.073 to 0.088 V at the twelve corners; node C at the LO crossing leaves M2 the rest.} 0 1220 0 0 0.2 0.2 {}
+T {VBN + 200 uA x RC (n+ diffusion) left M1 0.036 V at ss, 1.71 V, 85 C with res low. At the op, S - vdsat1 is 0.074 to 0.088 V at the twelve corners; node C at the LO crossing leaves M2 the rest.} 0 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l76 lab=VDD}
