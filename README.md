@@ -129,7 +129,9 @@ from a resistor, one row missed there: the current source's margin at ss, 1.71 V
 cap low, 0.036 V against 0.05 V. VBC now comes from devices that track M1's vdsat (pacmix_bias), and
 on that commit every row of those benches is met at all seven crossed corners and at the five locked
 ones: M1's margin 0.068 to 0.082 V and M2's at least 0.073 V (single runs by hand of 726bf58, with
-the 50 ohm loads and the schematics' fingers written as m = N; The channel at crossed corners).
+the 50 ohm loads and the schematics' fingers written as m = N; The channel at crossed corners). A
+filter on the bias's VBN feed (cdb0c08) then brought the noise estimate back to -162.1 dBm/Hz at tt
+at the cost of wake-up, 122 ns at ss_hot; its reruns are listed in the same notes.
 
 ## Set-up and use
 

@@ -90,6 +90,35 @@ At ff_hot, powerdown printed ipd_ua 0.190 uA (pd_current, at most 5 uA; VDD 0.19
 drivers -0.0005 uA), ck_park_ns 0.098 ns, IREF 49.96 uA still flowing in the reference's own
 diode. The README's CI run read 0.185 uA with the RC bias.
 
+### After the noise filter (cdb0c08)
+
+726bf58 fed MPC's 200 uA straight into VBN, which raised the output noise estimate to -159.96 dBm/Hz
+at tt, past the stretch row's -160. Commit cdb0c08 puts RF (2 k) and CF (5 pF) at MPC's drain, which
+moves MPC's drain and trims its width, so the bias's operating point moves by a few millivolts. On
+that commit these runs were made again, one each: noise at tt, celledge at the two corners of each
+margin's least (ss_hot and x_ss_hot_rlow for M2, fs_cold and x_ff_cold_lv for M1), wakeup at ss_hot
+and x_sf_hot, and powerdown at ff_hot. The tables above stand for 726bf58; nothing else was rerun.
+
+| Figure | Limit | 726bf58 | cdb0c08 |
+|---|---|---|---|
+| noise_dbm_hz, tt | at most -160 dBm/Hz (stretch) | -159.96 | -162.07 |
+| m1_margin_v, ss_hot | at least 0.05 V | 0.0780 | 0.0830 |
+| m2_margin_v, ss_hot | at least 0.05 V | 0.0737 | 0.0736 |
+| m1_margin_v, x_ss_hot_rlow | at least 0.05 V | 0.0775 | 0.0800 |
+| m2_margin_v, x_ss_hot_rlow | at least 0.05 V | 0.0729 | 0.0728 |
+| m1_margin_v, fs_cold | at least 0.05 V | 0.0694 | 0.0703 |
+| m1_margin_v, x_ff_cold_lv | at least 0.05 V | 0.0677 | 0.0694 |
+| vbc_ripple_mv, x_ss_hot_rlow | at most 10 mV | 6.60 | 6.59 |
+| wake_ns, ss_hot | at most 300 ns | 78.67 | 122.00 |
+| wake_ns, x_sf_hot | at most 300 ns | 84.26 | 117.59 |
+| ipd_ua, ff_hot | at most 5 uA | 0.190 | 0.190 |
+
+In those celledge runs nodes A and C rose by up to 2.1 mV, the tail dip and the ripple moved by at
+most 0.01 % and 0.03 mV, and the edge gap by under 0.1 ps. Wake-up is slower
+with CF: it starts empty after power-down (RF ties it to VBN, which PD grounds) and takes MPC's
+current for its first tens of nanoseconds, so VBN leans on the boost alone until then and creeps
+after the hand-over. It stays within the plan's 200 ns budget.
+
 ## The earlier miss and its mend
 
 Before E2, celledge at x_ss_hot_rlow missed cell_source_margin: M1 kept 0.036 V against at least

@@ -299,3 +299,16 @@ One LO driver phase into 1 pF at tt, driven by clkinv_4, rose and fell in 64.3 a
 fingers against 64.8 and 56.3 ps as W summed, its mid-rail crossings within 0.4 ps and the LOP/LON
 crossing at 1.470 V against 1.469 V; with the symbol's whole-drain areas a finger it rose in 67.4 ps
 and crossed mid-rail 8 ps late (a scratch deck with both netlists side by side, one run each).
+
+**Output noise 1.4 dB worse once VBN was fed straight from MPC (pacmix_bias).** On 726bf58 the noise
+estimate read -159.96 dBm/Hz at tt against -161.38 before, its translated baseband part -161.06
+against -163.78, just past the stretch row's -160 dBm/Hz. Cause: with RC gone MPC's 200 uA went
+straight into VBN, which moves every cell at once, where before it had passed the VBC capacitor and
+RC, a low-pass filter on its current noise. Found with 1 nF added on VBN in a scratch copy
+(translated part -167.5 dBm/Hz) against 1 nF on VBC (-161.4). Fix: RF, 2 k of n+ diffusion, between
+MPC's drain and VBN, with CF, a 5 pF MIM, at the drain: -162.07 dBm/Hz at tt (noise, a single run
+of cdb0c08; 9.8 pF gave -163.0). RF carries no bias role, since MPC is a current source, but lifts
+its drain 0.4 V, so MPC went back to 134.1 um (4.19 x 32) for 748 uA a unary cell at tt. The price
+is wake-up: CF starts empty after power-down and takes MPC's current for its first tens of
+nanoseconds, so wakeup read 122.0 ns at ss_hot against 78.7 ns without it, and 117.6 against 84.3 at
+x_sf_hot (single runs of cdb0c08 and 726bf58), inside the 200 ns budget.
