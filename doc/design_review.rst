@@ -219,34 +219,6 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        edges and as transistors only in powerdown
      - the README's core-time table
      - not met: 248.2 core-minutes of CPU against 220 (KLU in every transient deck, a static staircase, shorter settling, a 14-device latch and one clkinv_8 on CLK, an exact merged array netlist; the README's core-time table); the d_cosim decoder waits for the flow
-   * - E4
-     - CI will not fit a two-core machine: static took 2.4 core-minutes a sample, and the array's row
-       ran on the finger-level extraction
-     - medium
-     - static settles each code by a pseudo-transient (backward Euler, truncation-error control off,
-       device bypass, 1 us holds); the array's configuration on the merged extraction
-     - static at tt and at sample 20 against the staircase; ``signoff run signoff/unary_array.toml``
-       in a clean clone; the README's core-time table
-     - static 0.42 run-minutes at tt alone and 0.72 a sample over 30 samples two at a time, INL and
-       DNL within 0.01 LSB of the staircase; array 11.2 core-minutes for its whole configuration; CI
-       not rerun
-   * - E5
-     - The power-down figure was still falling when the run ended
-     - medium
-     - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
-       analysis with LO and CLK stopped (ipd_static_ua)
-     - powerdown at ff_hot; unit tests of the refusal and the acceptance
-     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped,
-       the same under either solver; pd_gate_tied_low still caught (416.9 uA, settled)
-   * - C1
-     - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
-       source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet
-     - medium
-     - VBC's offset from devices that track M1 (E2); crossed_ss_hot_rlow removed from
-       signoff/pending
-     - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
-       doc/crossed_corners.md)
-     - fixed by E2: M1 margin 0.0775 V and M2 margin 0.0729 V at x_ss_hot_rlow (celledge, a single run of 726bf58; The channel at crossed corners, The runs), against 0.036 V before
    * - E1
      - The loads were 54.4 ohm at tt with their contact heads, not 50: a 108.8 ohm differential
        back-termination, and a sideband about 0.3 dB high
@@ -275,6 +247,66 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        k in pacmix_cell)
      - every corner again; the array's LVS against the cell
      - done: a k=16 cell at ss, 85 C draws 16 times the k=1 cell's current (596.4 uA, 601.3 as W summed), the same at tt (operating points); the array's LVS matches (``signoff run signoff/unary_array.toml --only lvs``); the corner runs of E2 are on it
+   * - E4
+     - CI will not fit a two-core machine: static took 2.4 core-minutes a sample, and the array's row
+       ran on the finger-level extraction
+     - medium
+     - static settles each code by a pseudo-transient (backward Euler, truncation-error control off,
+       device bypass, 1 us holds); the array's configuration on the merged extraction
+     - static at tt and at sample 20 against the staircase; ``signoff run signoff/unary_array.toml``
+       in a clean clone; the README's core-time table
+     - static 0.42 run-minutes at tt alone and 0.72 a sample over 30 samples two at a time, INL and
+       DNL within 0.01 LSB of the staircase; array 11.2 core-minutes for its whole configuration; CI
+       not rerun
+   * - E5
+     - The power-down figure was still falling when the run ended
+     - medium
+     - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
+       analysis with LO and CLK stopped (ipd_static_ua)
+     - powerdown at ff_hot; unit tests of the refusal and the acceptance
+     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped,
+       the same under either solver; pd_gate_tied_low still caught (416.9 uA, settled)
+   * - E6
+     - Active power will leave out the decoder once it acts as a d_cosim instance, whose supply
+       current reaches no VDD source
+     - medium
+     - decoder_flow prints the decoder's power at tt and 225 MHz with the sideband's activity
+       (decoder_power_mw); the README and the datasheet give the IP's active power as the row's
+       figure plus that one
+     - ``decoder_flow``
+     - planned with the decoder's flow (pending ``decoder_flow``); today the decoder is not in the
+       decks, and active_power is the core's alone
+   * - U1
+     - The CI split did not hold: its lines added to 228, and the decoder's transistors in powerdown
+       would double each of its three runs
+     - medium
+     - the decoder's transistors in an analysis of their own in powerdown, with no LO; every bench,
+       fault and build a line of the split, summing to at most 220 core-minutes
+     - the README's core-time table, a row a bench and a fault, from the CI run
+     - the split measured for what is built (the README's core-time table); the decoder's analysis in
+       powerdown and codelimits are planned with the decoder (pending ``decoder_in_decks``,
+       ``codelimits``)
+   * - U2
+     - The d_cosim decoder has no timing, so a CODE-timing deck on it cannot fail
+     - high
+     - codelimits on the decoder's transistor netlist at ss_hot and ff_hot, stepping the CODE edge
+       past each pin limit; the bridges' delays from the flow's clock-to-output; the R6 check
+       two-sided
+     - ``codelimits``; a unit test that rejects a D edge 30 ps after CK rise
+     - planned with the decoder (pending ``codelimits``, ``decoder_in_decks``)
+   * - U3
+     - A second analysis in one ngspice process would re-run a spent Icarus
+     - medium
+     - one d_cosim analysis per ngspice process; wakeup's reference holds D at code 255's word
+     - ``wakeup`` at every corner, its post refusing a reference whose D word is not code 255's
+     - planned with the decoder (pending ``decoder_in_decks``); today no deck has a d_cosim instance
+   * - U4
+     - CLK's duty cycle sets the data edges, and nothing specified it
+     - medium
+     - CLK's duty at the pins specified (50 +- 2%); the flow times the half-cycle path at the least
+       high time
+     - ``celledge`` at ss_hot and fs_cold with CLK's high time at both limits, by hand
+     - planned with the decoder's flow and the datasheet (pending ``clk_duty``)
    * - U5
      - One finger with m = N doubles the schematics' junctions unless the areas are shared
      - medium
@@ -282,6 +314,15 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        device
      - at tt, one LO driver phase written both ways into 1 pF (a scratch deck, by hand)
      - met: 64.3/55.9 ps rise and fall as fingers against 64.8/56.3 ps as W summed, mid-rail crossings within 0.4 ps (whole-drain areas a finger: 67.4 ps and 8 ps late)
+   * - C1
+     - At a crossed corner outside the locked five (ss, 1.71 V, 85 C, res and cap low) the current
+       source M1 loses its margin: VBC's offset above VBN follows the resistor corner, M1's vdsat the nfet
+     - medium
+     - VBC's offset from devices that track M1 (E2); crossed_ss_hot_rlow removed from
+       signoff/pending
+     - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
+       doc/crossed_corners.md)
+     - fixed by E2: M1 margin 0.0775 V and M2 margin 0.0729 V at x_ss_hot_rlow (celledge, a single run of 726bf58; The channel at crossed corners, The runs), against 0.036 V before
 
 Notes on the findings
 ---------------------
