@@ -247,7 +247,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        low-pass its noise
      - ``celledge`` (rows ``cell_source_margin``, ``cell_cascode_margin``) at the five locked corners
        in CI and the seven crossed ones by hand; ``wakeup``, ``cascode_gate_ripple``, ``pd_current``
-     - met by hand at all twelve corners: M1 margin 0.068 to 0.082 V, M2 margin at least 0.073 V (ss_hot), ripple at most 6.6 mV, wake-up 56 to 84 ns (seven corners), pd_current 0.190 uA at ff_hot (single runs of 726bf58; The channel at crossed corners, The runs); with RF and CF (cdb0c08) the same margins within 5 mV at the four tightest corners, wake-up 122.0 ns at ss_hot and 117.6 ns at x_sf_hot, noise -162.07 dBm/Hz at tt (After the noise filter); not yet through CI
+     - met by hand at all twelve corners: M1 margin 0.068 to 0.082 V, M2 margin at least 0.073 V (ss_hot), ripple at most 6.6 mV, wake-up 56 to 84 ns (seven corners), pd_current 0.190 uA at ff_hot (single runs of 726bf58; The channel at crossed corners, The runs); with RF and CF (cdb0c08) celledge again at all twelve corners, M1 margin 0.068 to 0.083 V and M2 margin at least 0.073 V, wake-up 101 to 122 ns at tt, ss_cold, ss_hot and x_sf_hot, pd_current 0.190 uA, noise -162.07 dBm/Hz at tt (After the noise filter); not yet through CI
    * - E3
      - Multi-finger schematic devices took their summed width's corner shift (the kit scales a
        corner's Vth shift by the instance's w), unlike the drawn array's fingers

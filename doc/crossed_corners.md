@@ -95,9 +95,9 @@ diode. The README's CI run read 0.185 uA with the RC bias.
 726bf58 fed MPC's 200 uA straight into VBN, which raised the output noise estimate to -159.96 dBm/Hz
 at tt, past the stretch row's -160. Commit cdb0c08 puts RF (2 k) and CF (5 pF) at MPC's drain, which
 moves MPC's drain and trims its width, so the bias's operating point moves by a few millivolts. On
-that commit these runs were made again, one each: noise at tt, celledge at the two corners of each
-margin's least (ss_hot and x_ss_hot_rlow for M2, fs_cold and x_ff_cold_lv for M1), wakeup at ss_hot
-and x_sf_hot, and powerdown at ff_hot. The tables above stand for 726bf58; nothing else was rerun.
+that commit these runs were made again, one each: noise at tt, celledge at all twelve corners,
+wakeup at tt, ss_cold, ss_hot and x_sf_hot, and powerdown at ff_hot. The tables above stand for
+726bf58; sideband and the other wakeup corners were not rerun on cdb0c08.
 
 | Figure | Limit | 726bf58 | cdb0c08 |
 |---|---|---|---|
@@ -110,11 +110,23 @@ and x_sf_hot, and powerdown at ff_hot. The tables above stand for 726bf58; nothi
 | m1_margin_v, x_ff_cold_lv | at least 0.05 V | 0.0677 | 0.0694 |
 | vbc_ripple_mv, x_ss_hot_rlow | at most 10 mV | 6.60 | 6.59 |
 | wake_ns, ss_hot | at most 300 ns | 78.67 | 122.00 |
+| wake_ns, tt | at most 300 ns | 70.94 | 100.94 |
+| wake_ns, ss_cold | at most 300 ns | 75.34 | 110.90 |
 | wake_ns, x_sf_hot | at most 300 ns | 84.26 | 117.59 |
 | ipd_ua, ff_hot | at most 5 uA | 0.190 | 0.190 |
 
-In those celledge runs nodes A and C rose by up to 2.1 mV, the tail dip and the ripple moved by at
-most 0.01 % and 0.03 mV, and the edge gap by under 0.1 ps. Wake-up is slower
+celledge on cdb0c08 at all twelve corners (the other rows: node A at least 0.6547 V, node C at least
+0.6196 V, tail dip at most 0.560 %, edge gap at least 246.1 ps, all met):
+
+| Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | x_ff_hot_lv | x_ff_cold_lv | x_ss_cold_rlow | x_ss_hot_rlow | x_ss_cold_hv | x_sf_hot | x_sf_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell_source_margin (m1_margin_v) | at least 0.05 V | 0.07889 | 0.07249 | 0.08297 | 0.08267 | 0.07031 | 0.0805 | 0.06939 | 0.07095 | 0.07996 | 0.07556 | 0.08211 | 0.0684 |
+| cell_cascode_margin (m2_margin_v) | at least 0.05 V | 0.2562 | 0.2213 | 0.07358 | 0.3035 | 0.241 | 0.1541 | 0.3178 | 0.2197 | 0.07281 | 0.3639 | 0.1454 | 0.289 |
+| cascode_gate_ripple (vbc_ripple_mv) | at most 10 mV | 5.237 | 4.464 | 5.141 | 6.007 | 4.799 | 4.586 | 4.756 | 5.82 | 6.586 | 4.596 | 5.275 | 6.864 |
+
+Against 726bf58, M1's margin rose by up to 5 mV and M2's moved by under 0.2 mV, nodes A and C rose
+by up to 2.7 mV, the tail dip and the ripple moved by at most 0.012 % and 0.07 mV, and the edge gap
+by under 0.2 ps. Wake-up is slower
 with CF: it starts empty after power-down (RF ties it to VBN, which PD grounds) and takes MPC's
 current for its first tens of nanoseconds, so VBN leans on the boost alone until then and creeps
 after the hand-over. It stays within the plan's 200 ns budget.
