@@ -96,8 +96,9 @@ diode. The README's CI run read 0.185 uA with the RC bias.
 at tt, past the stretch row's -160. Commit cdb0c08 puts RF (2 k) and CF (5 pF) at MPC's drain, which
 moves MPC's drain and trims its width, so the bias's operating point moves by a few millivolts. On
 that commit these runs were made again, one each: noise at tt, celledge at all twelve corners,
-wakeup at tt, ss_cold, ss_hot and x_sf_hot, and powerdown at ff_hot. The tables above stand for
-726bf58; sideband and the other wakeup corners were not rerun on cdb0c08.
+wakeup at tt, ss_cold, ss_hot and x_sf_hot, sideband at fs_cold, and powerdown at ff_hot. The
+tables above stand for 726bf58; sideband at tt and at the crossed corners, and wakeup at ff_hot,
+fs_cold and x_ff_hot_lv, were not rerun on cdb0c08.
 
 | Figure | Limit | 726bf58 | cdb0c08 |
 |---|---|---|---|
@@ -114,6 +115,7 @@ wakeup at tt, ss_cold, ss_hot and x_sf_hot, and powerdown at ff_hot. The tables 
 | wake_ns, ss_cold | at most 300 ns | 75.34 | 110.90 |
 | wake_ns, x_sf_hot | at most 300 ns | 84.26 | 117.59 |
 | ipd_ua, ff_hot | at most 5 uA | 0.190 | 0.190 |
+| sideband_dbm, fs_cold (weaker) | at least -10 dBm | -8.967 | -8.995 |
 
 celledge on cdb0c08 at all twelve corners (the other rows: node A at least 0.6547 V, node C at least
 0.6196 V, tail dip at most 0.560 %, edge gap at least 246.1 ps, all met):
