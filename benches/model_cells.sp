@@ -1,16 +1,7 @@
 * model_cells: the model's cell parameters at the corner: each cell's current and output conductance at two
 * output levels (the extracted unary array and the four binary cells, from the bias), and the loads'
 * resistance at half the full-scale current. The model bench (pacmix/model.py) sets v_high, v_low and i_half.
-VDD vdd 0 {vdd}
-VPD pd 0 0
-
-* REFERENCE
-* The 50 uA reference as in the channel: a pfet mirror on its own supply.
-VREF vref 0 {vdd}
-IREFSET refdiode 0 50u
-XMREFD refdiode refdiode vref vref sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMREFO iref refdiode vref vref sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XBIAS iref pd vbn vbc vdd 0 pacmix_bias
+.include $ROOT/benches/model_bias.sp
 
 * CELLS
 * Every cell on, LOP high: each one's current leaves through its OUTP, held at vout.

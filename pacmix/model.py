@@ -400,9 +400,10 @@ def main():
         typical(folder, scalars, cells, table, (frequency, transfer))
 
 
-def mismatch_run(folder, count=12):
-    """sigma(I)/I of each weight, from separate cells with the kit's mismatch on. Twelve a weight: 24 took
-    34 s against 12 s (tt), most of it in setting up each instance's own draw."""
+def mismatch_run(folder, count=32):
+    """sigma(I)/I of each weight, from separate cells with the kit's mismatch on. 32 a weight, so that each
+    sigma is good to about 13%: with twelve the unary sigma read 0.435% and 0.289% on two netlists of the
+    same cell (different draws), and the long IMD3's worst set -59.5 and -62.8 dBc."""
     vdd = float(environ("SIGNOFF_VDD"))
     control = [".control", "op", "write model_mismatch.raw", ".endc"]
     plots = simulate(folder, "model_mismatch", "benches/model_mismatch.sp", {"v_out": vdd - sum(LEVELS) / 2},
