@@ -8,7 +8,7 @@ Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (the local CI run of commit 1e1964f) unless another run is named.
+CI run named in the README's results table (the local CI run of commit 09781f2) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - high
      - LO driver and latches cross near 0.8 VDD; node voltages, not a crossing fraction, are the rule
      - ``celledge``: rows ``cell_node_a``, ``cell_node_c``, ``cell_tail_dip`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot)
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: node C 0.622 V at ss_cold, M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot)
    * - R2
      - A clock gate that parks CK low, or draws on CLK, breaks power-down current with the clocks
        running
@@ -34,7 +34,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - CK = CLK or PD in one static gate; decoder clocked from CK; mean over 20 CLK periods
      - ``powerdown`` (row ``pd_current`` at ff_hot, LO, CLK and CODE running); fault
        ``pd_gate_tied_low``; fault ``ck_parked_low``
-     - row met at ff_hot (0.185 uA; with the earlier clock path 1.13 uA with KLU in the CI run of 8aa5208 and 0.19 uA with ngspice's default solver in a single run of it: the figure is good to about 1 uA, the README's notes); ``pd_gate_tied_low`` caught (417 uA); ``ck_parked_low`` cannot be caught here (see below) and stays listed
+     - row met at ff_hot (0.190 uA, settled: E5); ``pd_gate_tied_low`` caught (417 uA); ``ck_parked_low`` cannot be caught here (see below) and stays listed
    * - R3
      - The loads' temperature coefficient was ignored, so the load extremes never ran
      - high
@@ -66,7 +66,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - wake_ns on the LO-demodulated output against a reference analysis; every post checks its stop
        time
      - ``wakeup`` at every corner; ``tests/test_raw.py`` (short and garbled files fail)
-     - met at all five corners on the extracted array: 72 to 104 ns (the README's table); the reference is now a short second analysis (D9)
+     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table); the reference is a short second analysis (D9)
    * - R8
      - The matching budget was loose
      - medium
@@ -78,7 +78,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - medium
      - shorter records; costs from device count and time points
      - the README's core-time table from the CI run
-     - not met: 248.2 core-minutes of CPU in the CI run (39.0 minutes on 8 cores), after 353.5 run-minutes in the run of 8aa5208 and 713 plus 70 before it (the README's core-time table)
+     - met: 191.9 core-minutes of CPU in the CI run of 09781f2 (29.8 minutes on 8 cores), after 248.2 in the run of 1e1964f, 353.5 run-minutes in the run of 8aa5208 and 713 plus 70 before it (the README's core-time table)
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
@@ -96,19 +96,19 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - high
      - M2 twice as wide; VBC from a replica of the stack set for node C at the LO crossing
      - ``celledge`` rows ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot); VBC is VBN plus an n+ diffusion offset, not a replica (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot); VBC comes from a branch that tracks M1 (E2), not a replica of the stack's top (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
    * - D2
      - VBC has no decoupling: 63 mV of switching ripple common to all cascodes at ss_hot
      - high
      - a MIM capacitor on VBC at the array
      - ``celledge`` row ``cascode_gate_ripple`` at every corner; ``wakeup``
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot); 3.2 pF of MIM on VBC
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; at most 6.0 mV, ff_hot); 3.2 pF of MIM on VBC
    * - D3
      - The wake-up boost hands over 25% short at ss_hot
      - medium
      - the boost fed from a scaled-up pfet mirror of the reference's own nfet diode
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the extracted array: 72 to 104 ns (the README's table)
+     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table; the VBN noise filter of E2 costs about 40 ns of it)
    * - D4
      - Every bench drove the pins from ideal sources; IREF ideal; CK unloaded
      - high
@@ -172,7 +172,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - caught in the CI run: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``lodrv_unskewed`` (cascode margin 0.0028 V at ss_hot), ``pd_gate_tied_low`` (417 uA); ``ck_parked_low`` listed; ``bias_replica_double`` caught by model_sideband_level in a single run by hand (doc/model.md)
+     - caught in the CI run of 09781f2: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2172 bench failures), ``bias_replica_double`` (the model's own sideband -13.65 dBm at tt), ``lodrv_unskewed`` (cascode margin 0.0114 V at ss_hot), ``pd_gate_tied_low`` (417 uA); ``ck_parked_low`` listed
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -192,33 +192,33 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - M2 twice as wide; the VBC replica set at the LO crossing with its quad drain at the lowest
        output level
      - ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.057 V at ff_hot, M2 margin 0.063 V at ss_hot), with the node C capacitor and an offset VBC in place of the crossing replica (D1)
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot), with the node C capacitor and VBC from a branch that tracks M1 (E2) in place of the crossing replica
    * - P2
      - The boost could not start until VBN was up
      - medium
      - the reference turned round in its own nfet diode; no capacitor on VBN
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the extracted array: 72 to 104 ns (the README's table)
+     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table)
    * - P3
      - A capacitance-only extraction made array_inl unable to fail
      - medium
      - array_inl with the LO running; VSS drop and LO branch lengths computed from the drawing;
        thermometer order alternating about the centre
      - ``array_inl`` at every corner; doc/layout.md
-     - met at every corner on the extraction (unary_array configuration); VSS drop 0.236 mV, LO branches equal (doc/layout.md)
+     - met at every corner on the merged extraction (unary_array configuration, 0.088 to 0.243 LSB in the CI run of 09781f2); VSS drop 0.236 mV, LO branches equal (doc/layout.md)
    * - P4
      - The model's fault could not be caught, and its IMD3 had no mismatch
      - medium
      - the fault halves the full scale through the bias replica; 30 sets of unit errors in the model
      - fault ``bias_replica_double``; ``imd3_long_dbc``
-     - built: the fault caught at tt (model_sideband_level -13.33 dBm against -10, model_sideband 0.16 dB), imd3_long_dbc -59.5 dBc worst of 30 sets, -84.7 nominal (single runs by hand; doc/model.md)
+     - met in the CI run of 09781f2: the fault caught at tt (model_sideband_level -13.65 dBm against -10); imd3_long_dbc -62.6 dBc worst of 30 sets, -84.7 nominal, with sigma(I)/I from 32 cells a weight (doc/model.md)
    * - P5
      - The CI budget was spent
      - medium
      - inv_1 drivers on D, resistors in decks without edges, the decoder as d_cosim in decks with
        edges and as transistors only in powerdown
      - the README's core-time table
-     - not met: 248.2 core-minutes of CPU against 220 (KLU in every transient deck, a static staircase, shorter settling, a 14-device latch and one clkinv_8 on CLK, an exact merged array netlist; the README's core-time table); the d_cosim decoder waits for the flow
+     - met: 191.9 core-minutes of CPU against 220 in the CI run of 09781f2, with the model bench and its fault in (the README's core-time table); the d_cosim decoder, codelimits and the decoder's transistors in powerdown wait for the flow
    * - E1
      - The loads were 54.4 ohm at tt with their contact heads, not 50: a 108.8 ohm differential
        back-termination, and a sideband about 0.3 dB high
@@ -227,7 +227,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        width for 12 mA
      - ``sideband`` at every corner (the locked five in CI, tt and fs_cold and the seven crossed ones by
        hand); the model bench's load_ohm once the model is built
-     - met by hand: -7.549 dBm at tt, -8.967 dBm at fs_cold, -8.873 dBm at the weakest crossed corner (x_ss_cold_rlow), single sideband runs of 726bf58 (The channel at crossed corners, The runs); not yet through CI; load_ohm waits for the model
+     - met in the CI run of 09781f2: load_ohm 50.00 at tt (39.2 to 62.5 over the corners), the weakest sideband -8.995 dBm at fs_cold; at the crossed corners -8.873 dBm at the weakest (x_ss_cold_rlow), single sideband runs of 726bf58 (The channel at crossed corners, The runs)
    * - E2
      - M1's margin followed the resistor corner: VBC sat 200 uA x RC (n+ diffusion) above VBN, and
        M1 kept 0.036 V at ss, 1.71 V, 85 C with res low
@@ -238,7 +238,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        low-pass its noise
      - ``celledge`` (rows ``cell_source_margin``, ``cell_cascode_margin``) at the five locked corners
        in CI and the seven crossed ones by hand; ``wakeup``, ``cascode_gate_ripple``, ``pd_current``
-     - met by hand at all twelve corners: M1 margin 0.068 to 0.082 V, M2 margin at least 0.073 V (ss_hot), ripple at most 6.6 mV, wake-up 56 to 84 ns (seven corners), pd_current 0.190 uA at ff_hot (single runs of 726bf58; The channel at crossed corners, The runs); with RF and CF (cdb0c08) celledge again at all twelve corners, M1 margin 0.068 to 0.083 V and M2 margin at least 0.073 V, wake-up 101 to 122 ns at tt, ss_cold, ss_hot and x_sf_hot, pd_current 0.190 uA, noise -162.07 dBm/Hz at tt (After the noise filter); not yet through CI
+     - met: M1 margin 0.070 to 0.083 V and M2 margin at least 0.074 V at the five locked corners in the CI run of 09781f2; 0.068 to 0.083 V and at least 0.073 V at all twelve corners in single celledge runs of cdb0c08 (The channel at crossed corners); ripple at most 6.0 mV, wake-up 88.7 to 122 ns, pd_current 0.190 uA (CI run); noise -162.07 dBm/Hz at tt with RF and CF (CI run)
    * - E3
      - Multi-finger schematic devices took their summed width's corner shift (the kit scales a
        corner's Vth shift by the instance's w), unlike the drawn array's fingers
@@ -246,7 +246,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
      - every multi-finger device of the six leaves as one finger's width with m = mult = N (N with
        k in pacmix_cell)
      - every corner again; the array's LVS against the cell
-     - done: a k=16 cell at ss, 85 C draws 16 times the k=1 cell's current (596.4 uA, 601.3 as W summed), the same at tt (operating points); the array's LVS matches (``signoff run signoff/unary_array.toml --only lvs``); the corner runs of E2 are on it
+     - done: a k=16 cell at ss, 85 C draws 16 times the k=1 cell's current (596.4 uA, 601.3 as W summed), the same at tt (operating points); the array's LVS matches; every corner again in the CI run of 09781f2, every row met
    * - E4
      - CI will not fit a two-core machine: static took 2.4 core-minutes a sample, and the array's row
        ran on the finger-level extraction
@@ -255,17 +255,14 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        device bypass, 1 us holds); the array's configuration on the merged extraction
      - static at tt and at sample 20 against the staircase; ``signoff run signoff/unary_array.toml``
        in a clean clone; the README's core-time table
-     - static 0.42 run-minutes at tt alone and 0.72 a sample over 30 samples two at a time, INL and
-       DNL within 0.01 LSB of the staircase; array 11.2 core-minutes for its whole configuration; CI
-       not rerun
+     - met: static 19.3 run-minutes for 30 samples in the CI run of 09781f2 (0.64 a sample), INL and DNL within 0.01 LSB of the staircase at tt and at sample 20 (single runs by hand); the array's configuration 17.8 run-minutes on the merged extraction; the whole CI 191.9 core-minutes of CPU (the README's core-time table)
    * - E5
      - The power-down figure was still falling when the run ended
      - medium
      - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
        analysis with LO and CLK stopped (ipd_static_ua)
      - powerdown at ff_hot; unit tests of the refusal and the acceptance
-     - met: 0.1861 then 0.1854 uA at ff_hot in the 300 ns run, 0.1854 uA with the clocks stopped,
-       the same under either solver; pd_gate_tied_low still caught (416.9 uA, settled)
+     - met in the CI run of 09781f2: 0.1904 then 0.1897 uA at ff_hot in the 300 ns run, 0.1897 uA with the clocks stopped; the same under either solver (single runs by hand); pd_gate_tied_low still caught (417 uA)
    * - E6
      - Active power will leave out the decoder once it acts as a d_cosim instance, whose supply
        current reaches no VDD source
@@ -322,7 +319,7 @@ CI run named in the README's results table (the local CI run of commit 1e1964f) 
        signoff/pending
      - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
        doc/crossed_corners.md)
-     - fixed by E2: M1 margin 0.0775 V and M2 margin 0.0729 V at x_ss_hot_rlow (celledge, a single run of 726bf58; The channel at crossed corners, The runs), against 0.036 V before
+     - fixed by E2: M1 margin 0.0800 V and M2 margin 0.0728 V at x_ss_hot_rlow (celledge, a single run of cdb0c08; The channel at crossed corners), against 0.036 V before
 
 Notes on the findings
 ---------------------

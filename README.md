@@ -6,7 +6,7 @@ on a 900 MHz carrier into 100 ohm differential. Each of its 19 unit cells (15 un
 bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8 current source, a
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
-bursts, so it must wake within 300 ns (104 ns at worst in the run below) and
+bursts, so it must wake within 300 ns (122 ns at worst in the run below) and
 draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
@@ -51,107 +51,130 @@ numpy). The record lengths, tone bins, phases and bench timing live in one heade
 
 ## Results
 
-The load, bias and finger repairs (E1, E2, E3 and U5 in the review table) came after both CI runs
-below and have not been through CI yet; their runs by hand at the locked and crossed corners are in
-The channel at crossed corners, section The runs.
-
-Both configurations' figures are from `.ci/run` on a clean clone of commit 1e1964f (2026-12-21, HOME
-empty, 39.0 minutes), run on this machine before submission; the commits since change only the
-README, the review table, the failure notes, `doc/layout.md`, `signoff/pending` (one listed row
-added), a comment in `layout/merge_fingers.py`, and the held pins' resistors in `benches/held.sp`
-(the clkinv_4, clkinv_8 and buf_8 output resistances, where clkinv_8's and a first reading stood; no
-current flows through them, and noise and static at tt read the same with either, in single runs).
-A second `.ci/run` on a clean clone of de1b21f, with those changes, gave the same verdicts, the same
-channel table and the same planted-fault results, in 39.2 minutes and 254.0 core-minutes of CPU. Both tables are signoff's `spec/table.md` of that run, with the margin
-added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold
-(the locked limits); mismatch rows: 30 fixed seeds at tt.
-
-Three changes came after those runs, and CI has not run on them yet: the static bench settles each
-code to its operating point instead of stepping a 16 ns staircase (see CI core time), the power-down
-figure is taken only once it has settled and a second one with LO and CLK stopped, and the array's
-own configuration simulates the merged extraction. Their figures below come from single runs by
-hand, each named where it is given; the tables are still those of the CI run.
+Both configurations' figures are from `.ci/run` on a clean clone of commit 09781f2 (2026-12-21,
+HOME empty), run on this machine before submission: 29.8 minutes on 8 cores and 191.9 core-minutes
+of CPU. The commits since change only the README, the review table, the model's notes, the
+crossed-corner notes and a reason on `signoff/pending`. The tables are signoff's `spec/table.md`
+of that run, with the margin added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the
+locked limits); mismatch rows: 30 fixed seeds at tt.
 
 Every channel row runs with the unary array from its extraction (capacitance only, fingers merged)
 and the other blocks from their schematics; signoff marks such a row "on the schematic" because
-some blocks of its bench are not drawn. The array's own row runs on the same merged extraction.
+some blocks of its bench are not drawn. The model's rows come from the model, its parameters from
+block runs of the same schematics and extraction at each corner. The array's own row runs on the
+same merged extraction.
 
 The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, every failure on `signoff/pending` (the
-model and the decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss).
-Planted faults: thermometer_off_by_one caught (decoder bench, 2172 failures), lodrv_unskewed caught
-(cascode margin 0.0028 V at ss_hot), pd_gate_tied_low caught (power-down current 417 uA at ff_hot);
-ck_parked_low not caught, as listed (doc/design_review.rst, R2).
+decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss). Planted faults:
+thermometer_off_by_one caught (decoder bench, 2172 failures), bias_replica_double caught (the
+model's own sideband -13.65 dBm at tt), lodrv_unskewed caught (cascode margin 0.0114 V at ss_hot),
+pd_gate_tied_low caught (power-down current 417 uA at ff_hot); ck_parked_low not caught, as listed
+(doc/design_review.rst, R2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.704 | dBm | fs_cold | -8.704 | -6.3912 | met on the schematic | 1.3 |
-| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.241 | dBm | tt | -7.241 | -7.0393 | met on the schematic | 2.76 |
-| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -64.078 | dBc | ss_hot | -66.444 | -64.078 | met on the schematic | 18.1 |
-| INL with the LO static, worst over the mismatch run | at most 1 | 0.3714 | LSB | tt sample 20 | 0.13441 | 0.3714 | met on the schematic | 0.629 |
-| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.3167 | LSB | tt sample 25 | 0.11083 | 0.3167 | met on the schematic | 0.183 |
-| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.912 | dBc | tt sample 26 | -43.633 | -37.912 | met on the schematic | 7.91 |
-| Power-down release to within 1% of full-scale current | at most 300 | 100.89 | ns | ss_hot | 72.043 | 100.89 | met on the schematic | 199 |
-| Power-down supply current, reference excluded | at most 5 | 0.18538 | uA | ff_hot | 0.18538 | 0.18538 | met on the schematic | 4.81 |
-| Active power, full-scale sine | at most 68 | 36.12 | mW | tt | 36.12 | 36.12 | met on the schematic | 31.9 |
-| The model's sideband power against the transistors', at each corner | at most 0.5 |  | dB |  |  |  | not built (pending) |  |
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.995 | dBm | fs_cold | -8.995 | -6.654 | met on the schematic | 1.01 |
+| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.5806 | dBm | tt | -7.5806 | -7.3775 | met on the schematic | 2.42 |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -62.763 | dBc | fs_cold | -65.366 | -62.763 | met on the schematic | 16.8 |
+| INL with the LO static, worst over the mismatch run | at most 1 | 0.36562 | LSB | tt sample 14 | 0.11799 | 0.36562 | met on the schematic | 0.634 |
+| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.3422 | LSB | tt sample 10 | 0.10825 | 0.3422 | met on the schematic | 0.158 |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.173 | dBc | tt sample 13 | -41.742 | -37.173 | met on the schematic | 7.17 |
+| Power-down release to within 1% of full-scale current | at most 300 | 122 | ns | ss_hot | 88.71 | 122 | met on the schematic | 178 |
+| Power-down supply current, reference excluded | at most 5 | 0.18968 | uA | ff_hot | 0.18968 | 0.18968 | met on the schematic | 4.81 |
+| Active power, full-scale sine | at most 68 | 36.532 | mW | tt | 36.532 | 36.532 | met on the schematic | 31.5 |
+| The model's sideband power against the transistors', at each corner | at most 0.5 | 0.14322 | dB | ff_hot | 0.08823 | 0.14322 | met on the schematic | 0.357 |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
-| Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not built (pending) |  |
-| Decoder hold slack, worst over the flow's corners | at least 0 |  | ns |  |  |  | not built (pending) |  |
-| Decoder layout DRC violations | at most 0 |  |  |  |  |  | not built (pending) |  |
-| IMD3 of the model over an 8192-sample record | at most -60 |  | dBc |  |  |  | not built (pending, stretch) |  |
-| Output noise density near the carrier, an estimate from .noise | at most -160 | -161.38 | dBm/Hz | tt | -161.38 | -161.38 | met on the schematic (stretch) | 1.38 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65471 | V | ss_cold | 0.65471 | 0.90262 | met on the schematic | 0.155 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62185 | V | ss_cold | 0.62185 | 0.86705 | met on the schematic | 0.122 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.39719 | % | ff_hot | 0.21973 | 0.39719 | met on the schematic | 1.6 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.057201 | V | ff_hot | 0.057201 | 0.10928 | met on the schematic | 0.0072 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.063905 | V | ss_hot | 0.063905 | 0.32524 | met on the schematic | 0.0139 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 5.98 | mV | ff_hot | 4.6209 | 5.98 | met on the schematic | 4.02 |
-| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.25 | ps | ss_hot | 246.25 | 269.31 | met on the schematic | 96.2 |
+| Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Decoder hold slack, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |  |
+| Decoder layout DRC violations | at most 0 |  |  |  |  |  | not measured |  |
+| IMD3 of the model over an 8192-sample record | at most -60 | -62.636 | dBc | tt | -62.636 | -62.636 | met on the schematic (stretch) | 2.64 |
+| Output noise density near the carrier, an estimate from .noise | at most -160 | -162.07 | dBm/Hz | tt | -162.07 | -162.07 | met on the schematic (stretch) | 2.07 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65548 | V | ss_cold | 0.65548 | 0.90605 | met on the schematic | 0.155 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62225 | V | ss_cold | 0.62225 | 0.86961 | met on the schematic | 0.122 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.34388 | % | ff_hot | 0.22502 | 0.34388 | met on the schematic | 1.66 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.070309 | V | fs_cold | 0.070309 | 0.082969 | met on the schematic | 0.0203 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.073582 | V | ss_hot | 0.073582 | 0.30346 | met on the schematic | 0.0236 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 6.007 | mV | ff_hot | 4.4637 | 6.007 | met on the schematic | 3.99 |
+| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.13 | ps | ss_hot | 246.13 | 269.38 | met on the schematic | 96.1 |
+| Each sideband of the model at the typical corner, its parameters from the block runs | at least -10 | -7.8401 | dBm | tt | -7.8401 | -7.5056 | met on the schematic | 2.16 |
+
+signoff prints the model's three rows (model_sideband, model_imd3_long, model_sideband_level) "on
+the schematic", since the model's block runs simulate the schematics; their figures are the model's.
+The decoder's three flow rows are not measured, since the flow is not built (signoff/pending).
+
+Against the CI run before these repairs (1e1964f, the loads at 54.4 ohm and VBC from a resistor),
+the weakest sideband fell from -8.70 to -9.00 dBm at fs_cold with the loads at 50 ohm, M1's least
+margin rose from 0.057 to 0.070 V and M2's from 0.064 to 0.074 V, wake-up rose from 101 to 122 ns
+at ss_hot (the bias's noise filter, below), and IMD3 at tt went from -66.4 to -63.6 dBc.
 
 The power-down current is the mean current of VDD and the input pins over the last 20 CLK periods
-while LO and CLK keep running, a small remainder of much larger edge currents. With the earlier clock
-path it was still falling when the run ended, and read 1.13 uA at ff_hot under KLU and 0.19 uA under
-ngspice's default solver (8aa5208). The post now refuses the record unless the 20 periods before
-the last 20 agree with them within 10% or 0.1 uA. At ff_hot the two windows read 0.1861 and 0.1854 uA, and the same deck with LO
-and CLK stopped, a third analysis that CI runs with the row, reads 0.1854 uA (ipd_static_ua), so the
-clocks' charge adds nothing measurable. ngspice's default solver gives the same three figures to
-five digits, so the solver no longer matters (`signoff sim ... powerdown --corner ff_hot`, single
-runs of 60e9f98 by hand). With the planted fault pd_gate_tied_low the windows read 416.92 and
-416.91 uA, and the fault is still caught.
+while LO and CLK keep running, taken only where it has settled: the post refuses the record unless
+the 20 periods before agree within 10% or 0.1 uA. At ff_hot the two windows read 0.1904 and 0.1897
+uA, and a third analysis with LO and CLK stopped reads 0.1897 uA (ipd_static_ua), so the clocks'
+charge adds nothing measurable. With the earlier clock path the figure had still been falling and
+read 1.13 uA under KLU against 0.19 uA under ngspice's default solver (8aa5208); now both solvers
+give the same figures to five digits (single runs of 60e9f98 by hand).
+
+### The model and the IMD3 budget
+
+The model (`model/pacmix_model.sv`, `doc/model.md`) sums the 19 cells' currents, each with its unit
+error and output conductance, commutated by the LO as a block run of one cell on the LO driver's own
+waveforms gives it, into the two loads, and takes the difference through the bench network's
+transfer from an .ac. Its sideband against a short full-channel transistor run on the same codes,
+from the CI run above:
+
+| Corner | Model USB / LSB (dBm) | Transistors USB / LSB (dBm) | sideband_error_db | load_ohm |
+|---|---|---|---|---|
+| tt | -7.506 / -7.840 | -7.448 / -7.720 | 0.120 | 50.00 |
+| ss_cold | -7.328 / -7.657 | -7.297 / -7.523 | 0.135 | 55.60 |
+| ss_hot | -6.752 / -7.079 | -6.730 / -6.937 | 0.142 | 62.49 |
+| ff_hot | -7.856 / -8.179 | -7.754 / -8.036 | 0.143 | 43.90 |
+| fs_cold | -8.893 / -9.216 | -8.898 / -9.128 | 0.088 | 39.24 |
+
+The IMD3 budget (`pacmix/budget.py`) runs the model on the twotone bench's own record at tt with the
+worst of the 30 sets of unit errors (sigma(I)/I 0.295% at k = 16 from 32 cells with the kit's
+mismatch on), one error source on at a time, each taken as the complex third-order bins less the
+model's with every source off, and adds them as phasors. Beside it, the transistors' twotone at tt
+of the same CI run, which has no mismatch:
+
+| Part | dBc |
+|---|---|
+| unit mismatch (model) | -61.7 |
+| output impedance (model) | -160.8 |
+| LO skew (model) | -154.9 |
+| phasor sum (model) | -61.7 |
+| all sources on (model) | -61.7 |
+| the model's IMD3, all sources on, nominal / worst set | -68.1 / -60.1 |
+| transistors' imd3_dbc / imd3_circuit_dbc (twotone, tt, no mismatch) | -63.6 / -62.4 |
+
+Mismatch is the only one of the three sources that reaches the products: the cascoded cells'
+output conductance (0.19 uS a unary cell at tt) and the driver's 0.5 ps of skew come out 90 dB
+down. The transistors' circuit part, -62.4 dBc without any mismatch, is therefore none of the
+budget's three sources. The model leaves out the data edges' own transient and any code dependence
+of the quad's charge at the LO crossings; which of these sets the transistors' figure is not split
+here.
 
 The unary array alone (`signoff/unary_array.toml`): **SIGNOFF PASS**, with DRC clean (KLayout and
-Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2. The table is the CI
-run's, on signoff's finger-level extraction. On the merged extraction, which the configuration now
-simulates, `signoff run signoff/unary_array.toml -j 2` in a clean clone of 60e9f98 after `make all`
-also passed, with the same DRC, LVS and fault results and array_inl 0.0662, 0.0772, 0.3075, 0.0844
-and 0.0552 LSB at tt, ss_cold, ss_hot, ff_hot and fs_cold (11.2 core-minutes of CPU in all).
+Magic), LVS matched, the planted fault lo_crossed_cell caught, and area 43,888 um2, on the merged
+extraction (fingers merged as one finger's width with m = N), which the channel's decks use too.
+`make extracted` makes the merged netlist through the array's configuration itself, with its netlist
+key emptied (`-D array_netlist=`), since signoff refuses to extract while the key names a netlist
+that is not there yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.3074 | LSB | ss_hot | 0.055201 | 0.3074 | met, extracted | 0.693 |
-
-The channel's decks simulate the array from the same extraction with each device's fingers merged
-into one instance of one finger's width and m = N (`make extracted`). Merged as W summed with nf = N
-it had read 0.153 LSB at ss_hot against 0.307 here and a 0.7% larger span: the kit scales each
-corner's threshold shift by the instance's width (doc/failures.md). Merged as now, the array bench
-read the finger-level figures at all five corners, inl_lsb within 1e-4 LSB and the span within
-0.01 mV (single runs at each corner of both netlists, by hand, not in CI). `make extracted` makes the
-merged netlist through the array's configuration itself, with its netlist key emptied
-(`-D array_netlist=`): with the key in place, signoff refuses to extract on a clean tree, since the
-merged netlist it names is not there yet.
+| INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.24324 | LSB | ff_hot | 0.088438 | 0.24324 | met | 0.757 |
 
 ### Crossed corners
 
-Outside CI, celledge and sideband ran once at seven corners that cross the locked pairings within
-the specification's ranges (fast and hot at low supply, slow and cold, passives against
-transistors; `signoff/crossed.toml`, run by hand), and wakeup at two. With VBC's offset above VBN
-from a resistor, one row missed there: the current source's margin at ss, 1.71 V, 85 C with res and
-cap low, 0.036 V against 0.05 V. VBC now comes from devices that track M1's vdsat (pacmix_bias), and
-on that commit every row of those benches is met at all seven crossed corners and at the five locked
-ones: M1's margin 0.068 to 0.082 V and M2's at least 0.073 V (single runs by hand of 726bf58, with
-the 50 ohm loads and the schematics' fingers written as m = N; The channel at crossed corners). A
-filter on the bias's VBN feed (cdb0c08) then brought the noise estimate back to -162.1 dBm/Hz at tt
-at the cost of wake-up, 122 ns at ss_hot; its reruns are listed in the same notes.
+Outside CI, celledge ran once at seven corners that cross the locked pairings within the
+specification's ranges (fast and hot at low supply, slow and cold, passives against transistors;
+`signoff/crossed.toml`, run by hand), sideband at the seven and wakeup at two. With VBC's offset
+above VBN from a resistor, one row had missed there: the current source's margin at ss, 1.71 V,
+85 C with res and cap low, 0.036 V against 0.05 V. VBC now comes from devices that track M1's
+vdsat, and celledge on 09781f2's circuits (cdb0c08) meets every row at all twelve corners: M1's
+margin 0.068 to 0.083 V, M2's at least 0.073 V. The runs, and the ones not repeated after the
+bias's noise filter, are in `doc/crossed_corners.md`.
 
 ## Set-up and use
 
@@ -160,13 +183,18 @@ kit under `$PDK_ROOT`, and **signoff**, the project's sign-off command: only a l
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`.
 Python 3 with numpy, scipy, matplotlib and pytest comes from a venv under `build/` that the Makefile
 makes from the machine's python3 (`.ci/run` installs Icarus and python3-venv with apt where missing).
+The model builds with the machine's Verilator (`make model`); its tests run it under Icarus.
 
 Run the channel's benches once each at the typical corner, with no mismatch samples (netlists,
-stimuli, the array's layout, then each bench, one after another, on the extracted array; about 37 minutes on one core, the sum of the eight decks' tt runs in the CI run of 1e1964f (powerdown's at ff_hot, its only corner there), where eight ran at a time, so a lone run is faster):
+stimuli, the array's layout, the model, then each bench one after another on the extracted array).
+It takes about 35 minutes on one core: the sum of the nine decks' tt runs in the CI run of 09781f2
+(powerdown's at ff_hot, its only corner there, and static's and feedthrough's first mismatch sample),
+where eight ran at a time, so a lone run is faster:
 
     make tt
 
-Run the tests (the measurement code: FFT, IMD3, raw reader, stimuli, each post script's arithmetic):
+Run the tests (the measurement code: FFT, IMD3, raw reader, stimuli, each post script's arithmetic,
+the model and the error budget):
 
     make test
 
@@ -191,86 +219,72 @@ everything, as CI does (`.ci/run`).
 
 ## CI core time
 
-Measured in the CI run of 1e1964f named above: `.ci/run` took 39.0 minutes from start to end on 8
-cores, and its processes used 248.2 core-minutes of CPU (bash's `time` of the whole `.ci/run`: user
-246.4 plus system 1.8 minutes, every tool included). The table gives each bench's ngspice runs and
-the sum of their times from start to end, from each run's log times. That sum is above the CPU time
-because the array's configuration runs beside the channel's, so at the start up to 13 runs share the
-8 cores. `python3 -m pacmix.coretime build/signoff/pacmix build/signoff/unary_array` now gives a row
-for every tool run of both configurations (each bench and its posts, DRC, LVS and extraction, and each
-fault's patch, build and runs), and names what a run folder cannot show: the builds before signoff.
+Measured in the CI run of 09781f2 named above: `.ci/run` took 29.8 minutes from start to end on 8
+cores, and its processes used 191.9 core-minutes of CPU (`/usr/bin/time -v` of the whole `.ci/run`:
+user 190.0 plus system 1.9 minutes, every tool and build included), against the plan's 220. On a
+2-core machine that is about 96 minutes of CPU a core, inside CI's 120 if the runs keep both cores
+busy; no 2-core run was made. The table gives each bench's and fault's runs and the sum of their
+times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix build/signoff/unary_array`,
+from each run's log times), beside the plan's split. That sum, 215.2 run-minutes, is above the CPU
+time because the array's configuration runs beside the channel's, so at the start up to 13 runs
+share the 8 cores; it leaves out the builds before signoff (`make test`, netlists, stimuli, layout,
+extraction, the model's Verilator build), which the CPU time includes.
 
-| Bench | ngspice runs | run-minutes |
-|---|---|---|
-| celledge | 5 | 4.9 |
-| celledge (fault lodrv_unskewed) | 5 | 4.3 |
-| feedthrough | 30 | 27.9 |
-| noise | 1 | 0.1 |
-| powerdown | 1 | 5.5 |
-| powerdown (fault ck_parked_low) | 1 | 5.4 |
-| powerdown (fault pd_gate_tied_low) | 1 | 5.5 |
-| sideband | 5 | 37.0 |
-| static | 30 | 72.6 |
-| twotone | 5 | 51.1 |
-| wakeup | 5 | 39.0 |
-| array (`signoff/unary_array.toml`, finger-level extraction) | 5 | 36.1 |
-| all | 94 | 289.6 |
+| Bench or fault | Runs | Run-minutes | Split |
+|---|---|---|---|
+| twotone | 5 | 44.1 | 45 |
+| wakeup | 5 | 39.6 | 30 |
+| sideband | 5 | 26.2 | 28 |
+| feedthrough | 30 | 23.9 | 24 |
+| static | 30 | 19.3 | 22 |
+| array (`signoff/unary_array.toml`, merged extraction; DRC, LVS, extraction, its fault) | 5 | 17.8 | 16 |
+| powerdown, and its faults ck_parked_low and pd_gate_tied_low | 3 | 16.9 | 16 |
+| model | 5 | 10.8 | 16 |
+| model, fault bias_replica_double (tt) | 1 | 2.9 | 4 |
+| celledge, and its fault lodrv_unskewed | 10 | 12.4 | 8 |
+| noise | 1 | 0.1 | |
+| decoder_sim and its fault; magic and netgen of each configuration | | 1.2 | 5 |
+| all | | 215.2 | 220 |
 
-The CI run before (8aa5208) took 52.6 minutes and 353.5 run-minutes (its CPU time was not
-recorded). What changed since: wakeup runs under KLU (its reference analysis had stopped at the
-breakpoints of a PD fall that moves nothing; the fall is now past its end, and wake_ns is the same
-at all five corners in 0.75 of the time); the clock path has fewer transistors (a 14-device latch
-written through nfets on CKB against 22, a smaller clock gate, one clkinv_8 on CLK against two
-clkinv_16: 593 transistors in the decks with the LO running against 803, sideband at tt 147 s
-against 225 s alone); and the merged array netlist is exact, so the channel's decks keep it.
+Wakeup and celledge are over their lines: wakeup by 9.6 run-minutes (its 340 ns record at every
+corner), celledge by 4.4 (its fault's post took 1.7); the model and static are under theirs. The
+codelimits line (2) and the decoder's flow and its transistors in powerdown are not built yet.
 
-Tried and dropped, each in single runs by hand at tt: a .dc sweep with D ramped over eighths of a
-code (in signoff's HSPICE-compatible mode ngspice solves every .dc point as a new operating point;
-537 points had fallen back to gmin stepping when it was stopped, and on a 33-point stretch 19 did,
-against 2 without that mode); a 30 or 40 ps largest step in sideband (10157 and 10115 time points
-against 11096, with more Newton iterations: the truncation error sets the step, not the limit);
-Gear integration in static (58143 iterations against 32228); the static staircase in a Gray order,
-one cell switching a code (16% fewer iterations, but levels up to 128 uV from the binary order's).
+What cut the time from the CI run of 1e1964f (248.2 core-minutes of CPU, 39.0 minutes): the static
+bench settles each code (below), 72.6 to 19.3 run-minutes; the array's configuration simulates the
+merged extraction, 36.1 to 17.8 in all. The model bench and its fault added 13.7.
 
-The static bench now settles each code instead of stepping a 16 ns staircase. Each code is held 1 us
+The static bench settles each code instead of stepping a 16 ns staircase. Each code is held 1 us
 with the D sources ramping over 0.5 us, and the deck steps by backward Euler with the
 truncation-error control off and ngspice's device bypass on: after each edge the steps double to a
 few hundred ns, every capacitor's current dies out, and the level at the hold's end is the code's
 operating point. The post refuses a level that moved by more than 0.002 LSB over the last 0.1 us.
-The attempts on the way, with their figures, are in the failure notes (Core time).
+Against the staircase, on the circuits before the load, bias and finger repairs (single runs by hand
+at tt; the attempts on the way, with their figures, are in the failure notes, Core time):
 
 | Static, tt | Staircase (d8200a0) | Settled (dfdc354) |
 |---|---|---|
 | ngspice time points, iterations | 7942, 32129 | 2312, 15950 |
 | ngspice CPU, no mismatch, alone | 117 s | 27 s |
 | ngspice CPU, sample 20 | 118 s | 33 s |
-| run-minutes in `signoff sim`, no mismatch | 2.4 (CI) | 0.42 (0.69 beside two other runs) |
 | INL, DNL, no mismatch (LSB) | 0.10536, 0.11918 | 0.10337, 0.10979 |
 | INL, DNL, sample 20 (LSB) | 0.37140, 0.20273 | 0.37061, 0.20867 |
 
 Both figures lie within 0.01 LSB of the staircase's. Level by level the two differ by up to 86 uV
 (0.017 LSB) at codes 16 and 32, where the staircase rang (failure notes). Sample 20, the worst INL of
-CI's 30, was run by hand as signoff runs it (the kit's tt_mm section, `.option seed=20`), and the
-staircase read the CI run's 0.3714 LSB there. Without device bypass the settled deck read the same
-INL and DNL at that sample within 1e-5 LSB (levels within 1.8 uV) in 55 s.
+the earlier CI run's 30, was run by hand as signoff runs it (the kit's tt_mm section, `.option
+seed=20`), and the staircase read that run's 0.3714 LSB there. In the CI run of 09781f2 the 30
+samples took 19.3 run-minutes, 0.64 a sample, against the plan's 0.8.
 
-All 30 samples ran once through `signoff sim signoff/pacmix.toml static --samples 30 -j 2` (dfdc354's
-deck, two at a time beside other work): every level passed the settling check, the inl row read
-0.1333 to 0.3706 LSB, worst at sample 20 (CI's staircase: 0.1344 to 0.3714, sample 20), and the dnl
-row 0.1030 to 0.3220 LSB, worst at sample 25 (0.1108 to 0.3167, sample 25). The 30 runs took 21.5
-run-minutes (0.72 a sample) and the whole command 21.1 core-minutes of CPU, against the row's 72.6
-run-minutes in CI.
-
-It is still over the plan's 220 core-minutes (P5 in the review table): 248.2 of CPU. On a 2-core
-machine the same work would take somewhere between 75 and 125 minutes (248 core-minutes here, runs
-about 1.7 times slower eight at a time than alone), near CI's 120 at the upper end. What remains is
-device evaluation, about 70% of ngspice's time, over some 600 transistors in 30-sample static and
-feedthrough rows and 80-sample two-tone records on the full channel.
+Tried and dropped before, each in single runs by hand at tt: a .dc sweep with D ramped over eighths
+of a code (in signoff's HSPICE-compatible mode ngspice solves every .dc point as a new operating
+point, and most fell back to gmin stepping); a 30 or 40 ps largest step in sideband (the truncation
+error sets the step, not the limit); Gear integration of the staircase; the staircase in a Gray order.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, R1 to R11, D1 to D15 and P1 to P5, each with its test or run and status.
+- `doc/design_review.rst`: the review table, R1 to R11, D1 to D15, P1 to P5, E1 to E6, U1 to U5 and C1, each with its test or run and status.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.
-- `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, and the one miss.
+- `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, the earlier miss and its mend.
 - `doc/model.md`: the real-number model, its block runs, its agreement with the transistors and the IMD3 budget.

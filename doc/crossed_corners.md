@@ -126,6 +126,9 @@ celledge on cdb0c08 at all twelve corners (the other rows: node A at least 0.654
 | cell_cascode_margin (m2_margin_v) | at least 0.05 V | 0.2562 | 0.2213 | 0.07358 | 0.3035 | 0.241 | 0.1541 | 0.3178 | 0.2197 | 0.07281 | 0.3639 | 0.1454 | 0.289 |
 | cascode_gate_ripple (vbc_ripple_mv) | at most 10 mV | 5.237 | 4.464 | 5.141 | 6.007 | 4.799 | 4.586 | 4.756 | 5.82 | 6.586 | 4.596 | 5.275 | 6.864 |
 
+The circuits of cdb0c08 are those of the CI run of 09781f2, whose celledge, sideband and wakeup
+rows at the five locked corners are in the README's results; they agree with the single runs above.
+
 Against 726bf58, M1's margin rose by up to 5 mV and M2's moved by under 0.2 mV, nodes A and C rose
 by up to 2.7 mV, the tail dip and the ripple moved by at most 0.012 % and 0.07 mV, and the edge gap
 by under 0.2 ps. Wake-up is slower
