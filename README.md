@@ -244,9 +244,10 @@ extraction, the model's Verilator build), which the CPU time includes.
 | celledge, and its fault lodrv_unskewed | 10 | 12.4 | 8 |
 | noise | 1 | 0.1 | |
 | decoder_sim and its fault; magic and netgen of each configuration | | 1.2 | 5 |
-| all | | 215.2 | 220 |
+| all signoff runs | | 215.2 | 216 |
+| builds before signoff: `make test` with its venv, netlists, stimuli, layout, extraction, the model's Verilator build (CPU, timed alone on a clean clone of 2c3209f) | | 1.4 | 4 |
 
-Wakeup and celledge are over their lines: wakeup by 9.6 run-minutes (its 340 ns record at every
+The split's 220 is the sum of its lines, builds included. Wakeup and celledge are over their lines: wakeup by 9.6 run-minutes (its 340 ns record at every
 corner), celledge by 4.4 (its fault's post took 1.7); the model and static are under theirs. The
 codelimits line (2) and the decoder's flow and its transistors in powerdown are not built yet.
 
