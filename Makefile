@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model
-all: netlists stimuli fixtures layout extracted model
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder
+all: netlists stimuli fixtures layout extracted model decoder
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -62,8 +62,18 @@ build/model/pacmix_model: $(MODEL_SRC)
 	verilator --binary --timing -O3 -Wall -Wno-UNUSEDSIGNAL --top-module pacmix_model_tb -Mdir build/model/obj \
 	  -o ../pacmix_model $(MODEL_SRC) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
 
+# The decoder's gate netlist on the kit's cells (Yosys, typical Liberty; no lpflow cells).
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+decoder: build/decoder/pacmix_decoder.v
+build/decoder/pacmix_decoder.v: rtl/pacmix_decoder.sv
+	@mkdir -p build/decoder
+	yosys -q -l build/decoder/yosys.log -p "read_verilog -sv $<; synth -top pacmix_decoder -flatten; \
+	  dfflibmap -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  abc -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean -purge; \
+	  write_verilog -noattr -noexpr $@"
+
 clean:
-	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)

@@ -13,13 +13,20 @@ module pacmix_decoder (
   // no node of the decoder (R11).
   assign code_gated = CODE & {8{~PD}};
 
-  // input register
-  always_ff @(posedge CK) code_q <= code_gated;
+  // input register, cleared by PD
+  always_ff @(posedge CK or posedge PD)
+    if (PD) code_q <= '0;
+    else    code_q <= code_gated;
 
-  // Output register: T and B come straight from flops and change once, just after CK rise; the
-  // cells' retiming latches release them at CK fall (R6).
-  always_ff @(posedge CK) begin
-    for (int i = 0; i < 15; i++) T[i] <= (code_q[7:4] > i);
-    B <= code_q[3:0];
-  end
+  // Output register, cleared by PD: every output is known in power-down. T and B come straight
+  // from flops and change once, just after CK rise; the cells' retiming latches release them at
+  // CK fall (R6).
+  always_ff @(posedge CK or posedge PD)
+    if (PD) begin
+      T <= '0;
+      B <= '0;
+    end else begin
+      for (int i = 0; i < 15; i++) T[i] <= (code_q[7:4] > i);
+      B <= code_q[3:0];
+    end
 endmodule
