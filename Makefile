@@ -64,7 +64,7 @@ build/model/pacmix_model: $(MODEL_SRC)
 
 # The decoder's gate netlist on the kit's cells (Yosys, typical Liberty; no lpflow cells).
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-decoder: build/decoder/pacmix_decoder.v
+decoder: build/decoder/pacmix_decoder.v build/decoder/pacmix_decoder_cosim.vvp
 build/decoder/pacmix_decoder.v: rtl/pacmix_decoder.sv
 	@mkdir -p build/decoder
 	yosys -q -l build/decoder/yosys.log -p "read_verilog -sv $<; synth -top pacmix_decoder -flatten; \
@@ -72,11 +72,18 @@ build/decoder/pacmix_decoder.v: rtl/pacmix_decoder.sv
 	  abc -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean -purge; \
 	  write_verilog -noattr -noexpr $@"
 
+# The gate netlist for d_cosim (Icarus) in the channel's decks, on the kit's functional cell models,
+# which have no delays: benches/decoder.sp gives the flow's clock-to-output.
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/decoder/pacmix_decoder_cosim.vvp: tb/pacmix_decoder_cosim.sv build/decoder/pacmix_decoder.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pacmix_decoder_cosim -o $@ $^ \
+	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
 clean:
 	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
-STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
+STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py) build/decoder/timing.sp
 stimuli: build/stimuli/.done
 build/stimuli/.done: $(STIM_SRC) $(VENV)/.done
 	$(PY) -m pacmix.stimulus build/stimuli

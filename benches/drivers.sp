@@ -21,8 +21,10 @@ VALON lo_n_out lo_n 0
 * CLK
 * clkinv_8: the clock gate's CLK input (pfet 40/0.15 into a series node, nfet 8/0.15) takes
 * about 0.1 pF, on which it gives 78/61 ps edges (10-90%, tt; clkinv_4 gave 162/120 ps).
-* Input inverted, first CLK rise at the pin (mid-rail) at tclk0.
-VCLKIN clk_in 0 pulse({vdd} 0 {tclk0-tedge_clk/2-tclk_drv+clocks_stopped} {tedge_clk} {tedge_clk} {ts/2-tedge_clk} {ts})
+* Input inverted, first CLK rise at the pin (mid-rail) at tclk0. clk_duty is CLK's high share of the
+* period at the source (0.48 to 0.52 at the pins, design review U4).
+.param clk_duty=0.5
+VCLKIN clk_in 0 pulse({vdd} 0 {tclk0-tedge_clk/2-tclk_drv+clocks_stopped} {tedge_clk} {tedge_clk} {clk_duty*ts-tedge_clk} {ts})
 XDRVCLK clk_in 0 0 vbench vbench clk_out sky130_fd_sc_hd__clkinv_8
 VACLK clk_out clk 0
 

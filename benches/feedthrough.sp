@@ -5,6 +5,7 @@
 XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/feedthrough.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/benches/decoder.sp
 VPD pd_in 0 0
 * Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
 IOUTAC outp outn dc 0 ac 1
@@ -15,7 +16,9 @@ IOUTAC outp outn dc 0 ac 1
 * -67.4 dBc), at 0.55 of the time
 .tran 2p {tstop} 0 20p
 .control
-save v(load) v(ck) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
+* trtol as without the decoder: ngspice drops it to 1 where there are A devices
+set xtrtol=7
+save v(load) v(ck) v(xdut.ckb) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run
 write feedthrough.raw
 ac lin 3 $&slope_start $&slope_stop

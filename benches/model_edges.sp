@@ -5,6 +5,7 @@
 XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/celledge.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/benches/decoder.sp
 VPD pd_in 0 0
 * Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
 IOUTAC outp outn dc 0 ac 1
@@ -13,6 +14,8 @@ IOUTAC outp outn dc 0 ac 1
 .options klu
 .tran 2p {tstop_edges} 0 20p
 .control
+* trtol as without the decoder: ngspice drops it to 1 where there are A devices
+set xtrtol=7
 save v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(ck) v(load) v(outp) v(outn)
 run
 write model_edges.raw

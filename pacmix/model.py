@@ -277,7 +277,9 @@ def sideband_error_db(model, transistors):
 
 def transistor_sideband(plot, vdd):
     raw.require_stop(plot, stimulus.stop_time("model"), "the model's transistor sideband")
-    stimulus.require_retiming(plot.scale, plot["v(ck)"], [plot[f"v(d{bit})"] for bit in range(stimulus.BITS)], vdd)
+    data = [plot[f"v(d{bit})"] for bit in range(stimulus.BITS)]
+    stimulus.require_retiming(plot.scale, plot["v(ck)"], plot["v(xdut.ckb)"], data, vdd)
+    stimulus.require_codes(plot.scale, plot["v(ck)"], data, vdd, stimulus.applied_codes("model")["codes_out"])
     start, stop = stimulus.record_window("model")
     samples = record.MODEL["record"]
     wave = spectrum.uniform(plot.scale, plot["v(load)"], start, stop, samples * record.POINTS_PER_SAMPLE)

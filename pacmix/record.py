@@ -20,8 +20,20 @@ PD_EDGE = 60e-12                 # PD source ramp into the buf_8: at 100 ps its 
 # Driver delays at tt, source mid-ramp to pin mid-rail, measured in the channel (sideband at tt):
 CLK_DRIVER = 0.058e-9            # clkinv_8 into CLK; the CLK source leads by it, so tclk0 is at the pin
 D_DRIVER = 0.070e-9              # inv_1 into a latch's D; the D sources lead by it
-T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise at the D pin, tt (a deck parameter)
+T_CQ = 0.35e-9                   # decoder clock-to-output after CK rise at the D pin, tt (the static and powerdown sources)
 T_GATE = 0.132e-9                # CLK pin rise to CK rise through pacmix_clkgate at tt, CK loaded
+
+# DECODER IN THE DECKS
+# The d_cosim decoder (benches/decoder.sp) has no delay of its own: its output delay is the flow's
+# clock-to-output less the CK bridge's and the inv_1 drivers' shares. inv_1's share at the slow and
+# fast Liberty picks is D_DRIVER scaled by a lone inv_1 into 25 fF (ss 1.71 V 85 C 1.47x, ff 1.89 V
+# 85 C 0.73x of tt).
+D_DRIVER_SS = 0.105e-9
+D_DRIVER_FF = 0.051e-9
+CK_BRIDGE = 1e-12                # adc bridge from v(ck); its input is sampled at the time steps (20 ps at most)
+# Retiming latch's setup before CK fall and hold after CKB fall: stand-ins until measured on transistors.
+LATCH_SETUP = 0.10e-9
+LATCH_HOLD = 0.10e-9
 
 # CLK PHASE
 # The cells' data edges (Q/QB crossings) must fall a quarter LO period from the nearest LOP/LON

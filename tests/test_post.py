@@ -206,15 +206,18 @@ def wakeup_run(stop, pd_fall, on_at, amplitude, points_per_lo=40):
     envelope_v = np.where(t < on_at, 0.0, amplitude)
     wave = envelope_v * np.sin(2 * np.pi * record.F_LO * t)
     pd = np.where(t < pd_fall, 1.8, 0.0)
-    return [("time", t), ("v(outp)", 1.2 + wave / 2), ("v(outn)", 1.2 - wave / 2), ("v(pd)", pd)]
+    held = [(f"v(d{bit})", np.full_like(t, 1.8)) for bit in range(19)]
+    return [("time", t), ("v(outp)", 1.2 + wave / 2), ("v(outn)", 1.2 - wave / 2), ("v(pd)", pd), ("v(ck)", np.zeros_like(t))] + held
 
 
 def run_wakeup(tmp_path, monkeypatch, capsys, woken, reference):
-    write_plots(tmp_path / "wakeup.raw", [("Transient Analysis", woken), ("Transient Analysis", reference)])
+    write_plots(tmp_path / "wakeup.raw", [("Transient Analysis", woken)])
+    write_plots(tmp_path / "wakeup_reference.raw", [("Transient Analysis", reference)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    plots = [raw.read(tmp_path / name)[0] for name in ("wakeup.raw", "wakeup_reference.raw")]
     try:
-        wakeup.run(wakeup.main)
+        wakeup.run(lambda: wakeup.report(*plots))
     except SystemExit as stop:
         return stop.code, capsys.readouterr().out
     return 0, capsys.readouterr().out
@@ -243,6 +246,23 @@ def test_wakeup_records_that_cannot_show_a_wake_time_fail(tmp_path, monkeypatch,
     code, out = run_wakeup(tmp_path, monkeypatch, capsys, woken, reference)
     assert code == 1, out
     assert "wake_ns" not in out
+
+
+def test_wakeup_refuses_a_reference_off_code_255(tmp_path, monkeypatch, capsys):
+    full = wakeup.NOMINAL_CARRIER_V
+    reference = wakeup_run(record.WAKEUP["reference_stop"] + 0.1e-9, -1, 0, full)
+    reference = [(key, np.zeros_like(values)) if key == "v(d15)" else (key, values) for key, values in reference]
+    code, out = run_wakeup(tmp_path, monkeypatch, capsys,
+                           wakeup_run(record.WAKEUP["stop"] + 0.1e-9, 20e-9, 80e-9, full), reference)
+    assert code == 1 and "code 254, not code 255" in out, out
+
+
+def test_held_word_must_hold_throughout():
+    data = np.full((19, 50), 1.8)
+    wakeup.require_held_word(data, 1.8, 255)
+    data[3, 40:] = 0.0
+    with pytest.raises(wakeup.WakeupError, match="code 239, 255"):
+        wakeup.require_held_word(data, 1.8, 255)
 
 
 # POWERDOWN

@@ -40,9 +40,13 @@ def transient(name, bench):
     return plot
 
 
-def retimed(plot):
+def retimed(plot, bench=None):
+    """R6 on the record's D edges, and with `bench` the decoder's codes against its RTL's."""
     data = [plot[f"v(d{bit})"] for bit in range(stimulus.BITS)]
-    stimulus.require_retiming(plot.scale, plot["v(ck)"], data, vdd())
+    ckb = plot["v(xdut.ckb)"] if "v(xdut.ckb)" in plot.names else None
+    stimulus.require_retiming(plot.scale, plot["v(ck)"], ckb, data, vdd())
+    if bench:
+        stimulus.require_codes(plot.scale, plot["v(ck)"], data, vdd(), stimulus.applied_codes(bench)["codes_out"])
 
 
 def record_spectrum(plot, vector, start, stop, samples):

@@ -51,7 +51,7 @@ def edge_gap_ps(t, data, lo, start, stop):
 
 def main():
     plot = transient("celledge", "celledge")
-    retimed(plot)
+    retimed(plot, "celledge")
     start, stop = stimulus.record_window("celledge")
     points = int((stop - start) / 1e-12)
 

@@ -51,7 +51,7 @@ def feedthrough_dbc(lo_mid_dbm, lo_full_dbm, hold_db, departure_db, slope_db):
 
 def main():
     plot = transient("feedthrough", "feedthrough")
-    retimed(plot)
+    retimed(plot, "feedthrough")
     samples = record.FEEDTHROUGH["record"]
     powers = []
     for start, stop in stimulus.feedthrough_windows():

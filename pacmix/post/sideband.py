@@ -4,7 +4,7 @@ from . import figure, mean_over, record_spectrum, retimed, run, transient, vdd
 
 def main():
     plot = transient("sideband", "sideband")
-    retimed(plot)
+    retimed(plot, "sideband")
     start, stop = stimulus.record_window("sideband")
     samples = record.SIDEBAND["record"]
     bins = record_spectrum(plot, "v(load)", start, stop, samples)

@@ -6,7 +6,7 @@ from . import fail, figure, record_spectrum, retimed, run, transient
 
 def main():
     plot = transient("twotone", "twotone")
-    retimed(plot)
+    retimed(plot, "twotone")
     start, stop = stimulus.record_window("twotone")
     samples = record.TWOTONE["record"]
     lo_bin = 4 * samples

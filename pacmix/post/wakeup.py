@@ -1,7 +1,7 @@
 import numpy as np
 
-from .. import raw, record, spectrum
-from . import fail, figure, folder, run, vdd
+from .. import model, raw, record, spectrum, stimulus
+from . import fail, figure, folder, retimed, run, vdd
 
 POINTS_PER_LO = 64
 # Nominal carrier at the pins at code 255, tt (wakeup run of the channel): the reference must reach
@@ -61,6 +61,14 @@ def wake_time(woken, starts, level, since, tolerance, off_fraction):
     return float(starts[last] + record.T_LO - since)
 
 
+def require_held_word(data, vdd, code):
+    """The reference holds D at `code`'s word at every point (no decoder in that run, U3)."""
+    words = np.unique((np.asarray(data, float) > vdd / 2).astype(int).T, axis=0)
+    found = sorted({stimulus.code_of(word) for word in words})
+    if found != [code]:
+        raise WakeupError(f"the reference's D carries code {', '.join(map(str, found))}, not code {code}'s word throughout")
+
+
 def falling_edge(t, wave, level):
     """First time `wave` falls through `level`."""
     wave = np.asarray(wave, float) - level
@@ -71,15 +79,30 @@ def falling_edge(t, wave, level):
     return float(t[i] - wave[i] * (t[i + 1] - t[i]) / (wave[i + 1] - wave[i]))
 
 
+def transient_run(name, deck):
+    """One deck in an ngspice process of its own, at the corner that signoff gives: the wake-up run
+    holds the d_cosim decoder, which Icarus allows once a process (U3)."""
+    try:
+        plots = model.simulate(folder(), name, deck, {})
+    except model.ModelError as error:
+        fail(str(error))
+    plots = [one for one in plots if one.name.lower().startswith("transient")]
+    if len(plots) != 1:
+        fail(f"{name}.raw holds {len(plots)} transient plots, not one")
+    return plots[0]
+
+
 def main():
-    plots = [one for one in raw.read(folder() / "wakeup.raw") if one.name.lower().startswith("transient")]
-    if len(plots) != 2:
-        fail(f"wakeup.raw holds {len(plots)} transient plots, not the wake-up run and its reference")
-    woken_plot, reference_plot = plots
+    report(transient_run("wakeup", "benches/wakeup.sp"), transient_run("wakeup_reference", "benches/wakeup_reference.sp"))
+
+
+def report(woken_plot, reference_plot):
     raw.require_stop(woken_plot, record.WAKEUP["stop"], "the wakeup run")
     raw.require_stop(reference_plot, record.WAKEUP["reference_stop"], "the reference run")
     tolerance = record.WAKEUP["tolerance"]
+    retimed(woken_plot)
     try:
+        require_held_word([reference_plot[f"v(d{bit})"] for bit in range(stimulus.BITS)], vdd(), record.WAKEUP["code"])
         since = falling_edge(woken_plot.scale, woken_plot["v(pd)"], vdd() / 2)
         woken, starts = envelope(woken_plot.scale, woken_plot["v(outp)"] - woken_plot["v(outn)"], record.WAKEUP["stop"])
         reference, reference_starts = envelope(reference_plot.scale, reference_plot["v(outp)"] - reference_plot["v(outn)"],
