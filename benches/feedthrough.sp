@@ -1,5 +1,6 @@
-* feedthrough: LO running, code 128 then code 255, each one settling sample (4.4 ns) and 8 LO periods, then the network's slope by .ac;
-* post prints the LO bin at mid-scale against the weaker full-scale sideband inferred from code 255 (lo_ft_dbc). D12.
+* feedthrough: LO running, code 128 then code 255, each one settling sample (4.4 ns) and 8 LO periods; pacmix/post/feedthrough.py
+* runs it and the network's slope (network_ac.sp) and prints the LO bin at mid-scale against the weaker full-scale sideband
+* inferred from code 255 (lo_ft_dbc). D12.
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
 XNET outp outn load 0 pacmix_balun
@@ -7,9 +8,6 @@ XNET outp outn load 0 pacmix_balun
 .include $ROOT/benches/drivers.sp
 .include $ROOT/benches/decoder.sp
 VPD pd_in 0 0
-* Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
-IOUTAC outp outn dc 0 ac 1
-.csparam slope_start={f_lo-f_tone} slope_stop={f_lo+f_tone}
 * KLU solver: the same figures as ngspice's default Sparse 1.3 (feedthrough at tt, to six digits), 1.6x faster
 .options klu
 * 20 ps largest step: against 10 ps, sideband at tt moved 0.01 dB and IMD3 0.8 dB (-68.2 to
@@ -21,8 +19,5 @@ set xtrtol=7
 save v(load) v(ck) v(xdut.ckb) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run
 write feedthrough.raw
-ac lin 3 $&slope_start $&slope_stop
-set appendwrite
-write feedthrough.raw v(load)
 .endc
 .end

@@ -1,5 +1,5 @@
 * model_edges: the channel with unary cell 7 toggled every sample (codes 112/143): the LO driver's edges into
-* its load, the cells' data crossings against the LO, then the bench network's transfer by .ac.
+* its load and the cells' data crossings against the LO (the network's transfer is network_ac.sp's).
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
 XNET outp outn load 0 pacmix_balun
@@ -7,10 +7,6 @@ XNET outp outn load 0 pacmix_balun
 .include $ROOT/benches/drivers.sp
 .include $ROOT/benches/decoder.sp
 VPD pd_in 0 0
-* Test current for the .ac alone: zero in the transient, where an ideal current source is an open circuit.
-IOUTAC outp outn dc 0 ac 1
-.csparam ac_start={ac_start}
-.csparam ac_stop={ac_stop}
 .options klu
 .tran 2p {tstop_edges} 0 20p
 .control
@@ -19,7 +15,4 @@ set xtrtol=7
 save v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(ck) v(load) v(outp) v(outn)
 run
 write model_edges.raw
-ac lin 129 $&ac_start $&ac_stop
-set appendwrite
-write model_edges.raw v(load) v(outp) v(outn)
 .endc

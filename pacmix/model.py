@@ -329,12 +329,14 @@ def figure(name, value):
 def block_runs(folder, vdd):
     """The model's parameters at the corner, the network's transfer and the LO driver's figures, from the block runs."""
     tstop = record.T_CLK0 + record.MODEL["edges_stop"] * record.TS + 0.1e-9
-    plots = simulate(folder, "model_edges", "benches/model_edges.sp",
-                     {"tstop_edges": tstop, "ac_start": record.F_LO - 0.55 * record.FS, "ac_stop": record.F_LO + 0.55 * record.FS})
-    tran = [plot for plot in plots if plot.name.lower().startswith("transient")]
-    ac = [plot for plot in plots if plot.name.lower().startswith("ac")]
+    # two processes: the edges run holds the decoder, which Icarus allows once a process (U3)
+    tran = [plot for plot in simulate(folder, "model_edges", "benches/model_edges.sp", {"tstop_edges": tstop})
+            if plot.name.lower().startswith("transient")]
+    ac = [plot for plot in simulate(folder, "network_ac", "benches/network_ac.sp",
+                                    {"ac_points": 129, "ac_start": record.F_LO - 0.55 * record.FS, "ac_stop": record.F_LO + 0.55 * record.FS})
+          if plot.name.lower().startswith("ac")]
     if len(tran) != 1 or len(ac) != 1:
-        raise ModelError("the edges run holds no transient and .ac plot")
+        raise ModelError("the edges and network runs hold no transient and .ac plot")
     tran = tran[0]
     raw.require_stop(tran, tstop, "the edges run")
     keep = tran.scale > record.T_CLK0 + 1.5 * record.TS

@@ -25,11 +25,14 @@ T_GATE = 0.132e-9                # CLK pin rise to CK rise through pacmix_clkgat
 
 # DECODER IN THE DECKS
 # The d_cosim decoder (benches/decoder.sp) has no delay of its own: its output delay is the flow's
-# clock-to-output less the CK bridge's and the inv_1 drivers' shares. inv_1's share at the slow and
-# fast Liberty picks is D_DRIVER scaled by a lone inv_1 into 25 fF (ss 1.71 V 85 C 1.47x, ff 1.89 V
-# 85 C 0.73x of tt).
-D_DRIVER_SS = 0.105e-9
-D_DRIVER_FF = 0.051e-9
+# clock-to-output less the CK bridge's and the inv_1 drivers' shares, so that D crosses at CK rise plus
+# the clock-to-output on average. inv_1's share is the mean of its two delays in the channel at tt (D
+# rising 187 ps through its weak pull-up, falling 73 ps; celledge, CK rise to the D pin less the
+# bridges), scaled for the slow and fast Liberty picks by a lone inv_1 into 25 fF (ss 1.71 V 85 C
+# 1.47x, ff 1.89 V 85 C 0.73x of tt).
+INV1_SHARE = 0.130e-9
+INV1_SHARE_SS = 0.191e-9
+INV1_SHARE_FF = 0.095e-9
 CK_BRIDGE = 1e-12                # adc bridge from v(ck); its input is sampled at the time steps (20 ps at most)
 # Retiming latch's setup before CK fall and hold after CKB fall: stand-ins until measured on transistors.
 LATCH_SETUP = 0.10e-9

@@ -91,6 +91,9 @@ def retiming_violations(t, ck, ckb, data, vdd, setup=rec.LATCH_SETUP, hold=rec.L
         raise StimulusError("the record has D edges but no CKB to judge them against")
     ck_falls = rec.crossings(t, ck, vdd / 2, rising=False)
     ckb_falls = rec.crossings(t, ckb, vdd / 2, rising=False)
+    if np.asarray(ckb, float)[0] < vdd / 2:
+        # latches closed from the start (CK parked high by PD): no hold to keep
+        ckb_falls = np.concatenate([[t[0] - hold], ckb_falls])
     bad = []
     for when in edges:
         closed = ckb_falls[ckb_falls <= when]
@@ -188,8 +191,8 @@ def write(bench, out_dir):
         launch = code_launch(read_timing(DECODER_TIMING))
         code_file = out_dir / f"{bench}.code"
         code_file.write_text(code_source_text(codes, launch))
-        header.append(f".param tedge_d={rec.D_EDGE:.3e} tdrv_d={rec.D_DRIVER:.6e} tdrv_d_ss={rec.D_DRIVER_SS:.6e} "
-                      f"tdrv_d_ff={rec.D_DRIVER_FF:.6e} tck_bridge={rec.CK_BRIDGE:.3e}")
+        header.append(f".param tedge_d={rec.D_EDGE:.3e} tinv1={rec.INV1_SHARE:.6e} tinv1_ss={rec.INV1_SHARE_SS:.6e} "
+                      f"tinv1_ff={rec.INV1_SHARE_FF:.6e} tck_bridge={rec.CK_BRIDGE:.3e}")
         body = [f"* CODE from a user's register on CLK rise, {launch * 1e9:.3f} ns after each CLK rise at the pin",
                 f'.model code_source d_source(input_file="$ROOT/build/stimuli/{bench}.code")']
     (out_dir / f"{bench}.sp").write_text("\n".join(header + body) + "\n")

@@ -75,6 +75,14 @@ def test_edge_before_the_latches_close_is_refused():
         stimulus.require_retiming(T, ck_wave(T), ckb_wave(T), [bad], VDD)
 
 
+def test_latches_closed_from_the_start_take_an_early_edge():
+    parked_ck, parked_ckb = np.where(T < 5e-9, VDD, ck_wave(T)), np.where(T < 5e-9, 0.0, ckb_wave(T))
+    early = d_wave(T, 0.4e-9)
+    stimulus.require_retiming(T, parked_ck, parked_ckb, [early], VDD)
+    with pytest.raises(stimulus.StimulusError, match="first closed"):
+        stimulus.require_retiming(T, ck_wave(T), ckb_wave(T), [early], VDD)
+
+
 def test_edges_need_ckb_but_a_still_record_does_not():
     with pytest.raises(stimulus.StimulusError, match="no CKB"):
         stimulus.require_retiming(T, ck_wave(T), None, [d_wave(T, ck_rise(1) + 0.45e-9)], VDD)

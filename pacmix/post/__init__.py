@@ -40,6 +40,21 @@ def transient(name, bench):
     return plot
 
 
+def simulated(name, deck, params=None, kind="transient"):
+    """The one plot of `kind` from a deck run in an ngspice process of its own, at the corner that signoff
+    gives: a deck with the d_cosim decoder takes one analysis a process (U3)."""
+    from .. import model
+
+    try:
+        plots = model.simulate(folder(), name, deck, params or {})
+    except model.ModelError as error:
+        fail(str(error))
+    plots = [one for one in plots if one.name.lower().startswith(kind)]
+    if len(plots) != 1:
+        fail(f"{name}.raw holds {len(plots)} {kind} plots, not one")
+    return plots[0]
+
+
 def retimed(plot, bench=None):
     """R6 on the record's D edges, and with `bench` the decoder's codes against its RTL's."""
     data = [plot[f"v(d{bit})"] for bit in range(stimulus.BITS)]

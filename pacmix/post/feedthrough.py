@@ -1,7 +1,7 @@
 import numpy as np
 
 from .. import raw, record, spectrum, stimulus
-from . import fail, figure, folder, record_spectrum, retimed, run, transient
+from . import fail, figure, record_spectrum, retimed, run, simulated
 
 HALF_DB = 20 * np.log10(2)
 
@@ -50,7 +50,12 @@ def feedthrough_dbc(lo_mid_dbm, lo_full_dbm, hold_db, departure_db, slope_db):
 
 
 def main():
-    plot = transient("feedthrough", "feedthrough")
+    # the network's slope in a process of its own: the transient holds the decoder (U3)
+    plot = simulated("feedthrough", "benches/feedthrough.sp")
+    raw.require_stop(plot, stimulus.stop_time("feedthrough"), "the feedthrough run")
+    tone = record.SIDEBAND["bin"] / record.SIDEBAND["record"] * record.FS
+    network = simulated("network_ac", "benches/network_ac.sp",
+                        {"ac_points": 3, "ac_start": record.F_LO - tone, "ac_stop": record.F_LO + tone}, "ac")
     retimed(plot, "feedthrough")
     samples = record.FEEDTHROUGH["record"]
     powers = []
@@ -58,10 +63,7 @@ def main():
         bins = record_spectrum(plot, "v(load)", start, stop, samples)
         powers.append(float(spectrum.dbm(bins[4 * samples])))
     mid, full = powers
-    plots = [one for one in raw.read(folder() / "feedthrough.raw") if one.name.lower().startswith("ac")]
-    if len(plots) != 1:
-        fail(f"feedthrough.raw holds {len(plots)} AC plots, not the network's slope")
-    slope = network_slope_db(plots[0]["v(load)"])
+    slope = network_slope_db(network["v(load)"])
     hold_db = hold_loss_db(record.SIDEBAND["bin"], record.SIDEBAND["record"])
     departure = ideal_departure_db()
     figure("lo_mid_dbm", mid)

@@ -1,7 +1,7 @@
 import numpy as np
 
-from .. import model, raw, record, spectrum, stimulus
-from . import fail, figure, folder, retimed, run, vdd
+from .. import raw, record, spectrum, stimulus
+from . import fail, figure, retimed, run, simulated, vdd
 
 POINTS_PER_LO = 64
 # Nominal carrier at the pins at code 255, tt (wakeup run of the channel): the reference must reach
@@ -79,21 +79,9 @@ def falling_edge(t, wave, level):
     return float(t[i] - wave[i] * (t[i + 1] - t[i]) / (wave[i + 1] - wave[i]))
 
 
-def transient_run(name, deck):
-    """One deck in an ngspice process of its own, at the corner that signoff gives: the wake-up run
-    holds the d_cosim decoder, which Icarus allows once a process (U3)."""
-    try:
-        plots = model.simulate(folder(), name, deck, {})
-    except model.ModelError as error:
-        fail(str(error))
-    plots = [one for one in plots if one.name.lower().startswith("transient")]
-    if len(plots) != 1:
-        fail(f"{name}.raw holds {len(plots)} transient plots, not one")
-    return plots[0]
-
-
 def main():
-    report(transient_run("wakeup", "benches/wakeup.sp"), transient_run("wakeup_reference", "benches/wakeup_reference.sp"))
+    # two processes: the wake-up run holds the decoder, which Icarus allows once a process (U3)
+    report(simulated("wakeup", "benches/wakeup.sp"), simulated("wakeup_reference", "benches/wakeup_reference.sp"))
 
 
 def report(woken_plot, reference_plot):

@@ -45,9 +45,12 @@ SystemVerilog (`rtl/`, bench in `tb/`). Benches are plain ngspice decks (`benche
 `benches/datadrivers.sp`; `benches/held.sp` holds LO, CLK and PD without edges in static and noise, and
 `benches/heldcode.sp` noise's D levels) and one bench network (`benches/network.sp`, in every deck but
 static, which settles each code to its operating point, where the network's coupling carries no
-current); their data come from the decoder
-RTL's simulation (`make stimuli`), and their figures from the post scripts in `pacmix/post/` (Python,
-numpy). The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
+current). In every deck with data edges the decoder's gate netlist runs as a d_cosim instance under
+Icarus (`benches/decoder.sp`, built by `make decoder`), clocked from the IP's CK, with CODE from a
+d_source that `make stimuli` writes and its outputs delayed by the flow's clock-to-output
+(`build/decoder/timing.sp`); static and powerdown take D from the decoder RTL's simulation. The
+figures come from the post scripts in `pacmix/post/` (Python, numpy), which check every D edge
+against the latches' window and the decoder's codes against its RTL's. The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
 
 ## Results
 

@@ -367,3 +367,29 @@ its drain 0.4 V, so MPC went back to 134.1 um (4.19 x 32) for 748 uA a unary cel
 is wake-up: CF starts empty after power-down and takes MPC's current for its first tens of
 nanoseconds, so wakeup read 122.0 ns at ss_hot against 78.7 ns without it, and 117.6 against 84.3 at
 x_sf_hot (single runs of cdb0c08 and 726bf58), inside the 200 ns budget.
+
+## The decoder in the decks
+
+**A wake-up reference that was not settled (wakeup, tt).** Once PD cleared both of the decoder's
+registers, the reference's precomputed D held the cleared word for its first 20 ns (the RTL's run
+had PD high until then), and the post refused it: "the reference moves by 29.82% of its level" at tt
+on 9b404ec. Fix: the reference is a deck of its own (benches/wakeup_reference.sp) that holds D at
+code 255's word from the start, and the post refuses a reference whose D carries any other code.
+
+**A conditional netlist that broke the kit's resistor models (celledge, tt).** The first way to
+leave the d_cosim instance out of wakeup's reference was `.if (decoder_held == 0)` around it, with
+`alterparam` and `reset`. Any `.if` in the deck makes ngspice evaluate every `.model` line at
+parse time, and the kit's resistor models name parameters (rrdl, cp1f and others) that the typical
+rescap file does not define: "Undefined parameter [rrdl]" and a fatal error. Fix: no `.if`. The
+reference runs in an ngspice process of its own, through the wakeup command bench.
+
+**D edges with no ramp (d_cosim bench).** A dac_bridge with its levels reversed (out_low = VDD,
+out_high = 0), to undo the inv_1 drivers' inversion, stepped its output within one time point: its
+slope is computed from out_high - out_low, and a negative one fails its "still rising" test at once.
+Fix: the decoder's bench wrapper inverts the outputs, and the bridges keep 0 to VDD with 60 ps ramps.
+
+**Steps five times shorter with the decoder in (celledge, tt).** With any XSPICE A device in the
+circuit, ngspice lowers trtol from 7 to 1, and celledge took 126 s instead of 75 s. Fix: `set
+xtrtol=7` in each deck with the decoder, the tolerance the decks were settled with. Run time back to
+77 s; against the run at trtol 1, va_min moved 0.14 mV, edge_gap 0.8 ps and the VBC ripple 5.34 to
+5.18 mV.
