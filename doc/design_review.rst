@@ -289,21 +289,28 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - codelimits on the decoder's transistor netlist at ss_hot and ff_hot, stepping the CODE edge
        past each pin limit; the bridges' delays from the flow's clock-to-output; the R6 check
        two-sided
-     - ``codelimits``; a unit test that rejects a D edge 30 ps after CK rise
-     - planned with the decoder (pending ``codelimits``, ``decoder_in_decks``)
+     - ``codelimits``; unit tests that reject a D edge 30 ps after CK rise and one inside the latch's
+       setup before CK fall (``tests/test_stimulus.py``)
+     - in part: the d_cosim decks carry the clock-to-output of a stand-in timing file (OpenSTA on the
+       Yosys netlist) until the flow writes it, and every post checks both sides of the latches'
+       window with stand-in latch setup and hold of 0.10 ns; codelimits waits (pending ``codelimits``)
    * - U3
      - A second analysis in one ngspice process would re-run a spent Icarus
      - medium
      - one d_cosim analysis per ngspice process; wakeup's reference holds D at code 255's word
      - ``wakeup`` at every corner, its post refusing a reference whose D word is not code 255's
-     - planned with the decoder (pending ``decoder_in_decks``); today no deck has a d_cosim instance
+       (``tests/test_post.py``)
+     - in place: wakeup, feedthrough and the model run each deck with the decoder in an ngspice
+       process of its own, since a second analysis of any kind (.ac included) starts Icarus again;
+       wakeup 100.94 ns at tt (run by hand on 824226c); other corners not run
    * - U4
      - CLK's duty cycle sets the data edges, and nothing specified it
      - medium
      - CLK's duty at the pins specified (50 +- 2%); the flow times the half-cycle path at the least
        high time
      - ``celledge`` at ss_hot and fs_cold with CLK's high time at both limits, by hand
-     - planned with the decoder's flow and the datasheet (pending ``clk_duty``)
+     - met by hand on 824226c: cell_edge_gap 157.21 ps at ss_hot and 164.59 ps at fs_cold with 52%
+       (doc/clk_duty.md); the flow's timing at the least high time waits (pending ``decoder_flow``)
    * - U5
      - One finger with m = N doubles the schematics' junctions unless the areas are shared
      - medium

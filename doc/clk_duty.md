@@ -1,0 +1,31 @@
+# CLK duty and the cells' data edges
+
+The retiming latches release at CK fall, so every cell's data edge sits at CLK rise plus CLK's high
+time plus the clock gate and latch delays. CLK's duty at the pins is specified as 50 +- 2%, and the
+cells' edges must keep at least 150 ps from the nearest LO crossing (the project's row
+cell_edge_gap) at both limits. We ran celledge at the two corners where the gap is least, ss_hot and
+fs_cold, with CLK's high time at each limit of the duty.
+
+## Runs
+
+The decks take CLK's high share of the period as the parameter `clk_duty` (benches/drivers.sp,
+default 0.5), which `signoff sim ... --at clk_duty=0.48` sets. Each run is one celledge run on
+commit 824226c, with the decoder as a d_cosim instance, the unary array from its merged extraction
+and the other blocks from their schematics; no mismatch samples:
+
+    signoff sim signoff/pacmix.toml celledge --corner ss_hot --samples 0 --at clk_duty=0.48 --out build/signoff/duty.ss_hot.0.48
+
+## Results
+
+| Corner | CLK duty | edge_gap_ps | va_min_v | vc_min_v | m1_margin_v | m2_margin_v | vbc_ripple_mv |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 48% | 218.31 | 0.69327 | 0.64986 | 0.083178 | 0.073331 | 5.2971 |
+| ss_hot | 50% | 246.29 | 0.69305 | 0.64987 | 0.083193 | 0.073341 | 5.3299 |
+| ss_hot | 52% | 157.21 | 0.69087 | 0.64769 | 0.083112 | 0.071273 | 5.3941 |
+| fs_cold | 48% | 212.90 | 0.67191 | 0.63716 | 0.070395 | 0.24161 | 4.7823 |
+| fs_cold | 52% | 164.59 | 0.66923 | 0.63477 | 0.070393 | 0.23922 | 4.7978 |
+
+Every run meets the 150 ps row, and the node and margin rows move by at most 2.5 mV. The long
+high time is the tight side: at 52% the data edges move 89 ps later, towards the next LO crossing,
+and the gap at ss_hot falls to 157.2 ps, 7 ps above the row. A duty above about 52.2% would break
+it at ss_hot, so the 50 +- 2% limit has no room to widen without moving CLK's phase.
