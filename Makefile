@@ -8,7 +8,7 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow
 all: netlists stimuli fixtures layout extracted model decoder
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
@@ -62,18 +62,39 @@ build/model/pacmix_model: $(MODEL_SRC)
 	verilator --binary --timing -O3 -Wall -Wno-UNUSEDSIGNAL --top-module pacmix_model_tb -Mdir build/model/obj \
 	  -o ../pacmix_model $(MODEL_SRC) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
 
-# The decoder's gate netlist on the kit's cells (Yosys, typical Liberty; no lpflow cells).
-HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-decoder: build/decoder/pacmix_decoder.v
-build/decoder/pacmix_decoder.v: rtl/pacmix_decoder.sv
+# THE DECODER THROUGH THE FLOW
+# ORFS on sky130hd in build/flow (flow/flow.sh), from the start whenever the RTL or the flow's files
+# change: about 2.5 core-minutes. Then its final netlist without physical-only cells, the STA of the
+# final design at tt and the flow's two corners (flow/report.tcl), and the decks' include of the pin
+# limits and clock-to-output (build/decoder/timing.sp).
+FLOW_SRC := rtl/pacmix_decoder.sv flow/flow.sh flow/config.mk flow/pacmix_decoder.sdc flow/post_cts.tcl flow/read_sdc.tcl
+FLOW_RESULTS := build/flow/results/sky130hd/pacmix_decoder/base
+decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp
+build/flow/.done: $(FLOW_SRC)
+	rm -rf build/flow
+	@mkdir -p build/flow
+	flow/flow.sh > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; echo "the decoder's flow failed (build/flow/flow.log)"; exit 1; }
+	@touch $@
+build/decoder/pacmix_decoder.v: build/flow/.done pacmix/flow.py $(VENV)/.done
 	@mkdir -p build/decoder
-	yosys -q -l build/decoder/yosys.log -p "read_verilog -sv $<; synth -top pacmix_decoder -flatten; \
-	  dfflibmap -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib; \
-	  abc -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean -purge; \
-	  write_verilog -noattr -noexpr $@"
+	$(PY) -m pacmix.flow netlist $(FLOW_RESULTS)/6_final.v $@
+build/decoder/activity.tcl: pacmix/flow.py pacmix/record.py $(VENV)/.done
+	@mkdir -p build/decoder
+	$(PY) -m pacmix.flow activity $@
+build/decoder/sta.rpt: build/flow/.done flow/report.tcl build/decoder/activity.tcl
+	RESULTS=$(FLOW_RESULTS) ACTIVITY=build/decoder/activity.tcl REPORT=$@.part \
+	  openroad -no_init -exit -threads 1 flow/report.tcl > build/decoder/sta.log 2>&1 \
+	  || { tail -20 build/decoder/sta.log; echo "the decoder's STA failed (build/decoder/sta.log)"; exit 1; }
+	mv $@.part $@
+build/decoder/timing.sp: build/decoder/sta.rpt pacmix/flow.py
+	$(PY) -m pacmix.flow timing $< $@
+
+# The flow's figures for signoff's decoder_flow bench: slack, DRC and power, from its reports.
+decoder-flow: decoder
+	@$(PY) -m pacmix.flow figures
 
 clean:
-	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder
+	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder build/flow
 
 # Data for the channel's decks, from the decoder RTL's simulation (pacmix/stimulus.py).
 STIM_SRC := rtl/pacmix_decoder.sv tb/pacmix_decoder_stim.sv $(wildcard pacmix/*.py)
