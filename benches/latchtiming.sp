@@ -12,8 +12,9 @@ VPD pd 0 0
 VCLKIN clk_in 0 pwl(0 {vdd} {tclk-tdrv_clk-tedge/2} {vdd} {tclk-tdrv_clk+tedge/2} 0)
 XDRVCLK clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__clkinv_8
 XGATE clk pd ck ckb vdd 0 pacmix_clkgate
-* decoder's CK pin and the CK and CKB wires of pacmix_core
-CCKLOAD ck 0 120f
+* the decoder's CK pin (one clkbuf_8 and its wire, 10 fF in the flow's final design) and the CK and
+* CKB wires of pacmix_core
+CCKLOAD ck 0 10f
 CWCK ck 0 100f
 CWCKB ckb 0 100f
 

@@ -2,13 +2,13 @@ current_design pacmix_decoder
 
 # MEASURED ON TRANSISTORS (latchtiming bench at tt, ss_hot and ff_hot; doc/decoder.md)
 # CLK pin rise to CK rise through pacmix_clkgate: ff_hot, ss_hot
-set gate_delay_min 0.113
-set gate_delay_max 0.164
+set gate_delay_min 0.103
+set gate_delay_max 0.151
 # CK's rise at ss_hot, 10-90% (the Liberty's slews are 20-80%)
-set ck_transition 0.116
+set ck_transition 0.089
 # a latch's setup (ss_hot) and hold (ff_hot) against CK rise, worst of both D edges
 set latch_setup 0.227
-set latch_hold -0.085
+set latch_hold -0.086
 # a latch's D input (22 fF at ff_hot), plus 300 um of metal 2 at 0.2 fF/um to the farthest latch
 set output_load 0.082
 # CK at the latches against CK at the decoder's pin, either way: the 300 um spine's RC
