@@ -8,7 +8,7 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow datasheet
 all: netlists stimuli fixtures layout extracted model decoder
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
@@ -119,6 +119,15 @@ BENCH ?= sideband
 CORNER ?= tt
 sim: netlists stimuli fixtures layout extracted model
 	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# The datasheet's plots (doc/*.png) from a signoff run's folders, each titled with the run's name:
+# make datasheet RUN="CI run of 1234abc" [FOLDERS="build/signoff/pacmix"]; signoff sim folders serve
+# too (build/signoff/pacmix.sim.BENCH), searched in order for each bench at tt.
+RUN ?=
+FOLDERS ?= build/signoff/pacmix
+datasheet: $(VENV)/.done layout
+	@test -n "$(RUN)" || { echo "name the run the plots come from: make datasheet RUN='...'"; exit 1; }
+	$(PY) -m pacmix.plots --run "$(RUN)" --out doc -- $(FOLDERS)
 
 # The unit tests of the measurement code (the README's test command is `make test`).
 test: $(VENV)/.done

@@ -25,5 +25,5 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PACMIX_ROOT)/flow/post_cts.tcl
 export POST_GLOBAL_ROUTE_TCL = $(PACMIX_ROOT)/flow/read_sdc.tcl
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100

@@ -131,8 +131,9 @@ def plot_twotone(run_name, folders, out):
     df = 1 / (record.TWOTONE["record"] * record.TS)
     f1, f2 = sorted(record.TWOTONE["bins"])
     for side in (1, -1):
-        for tone, text in ((f1, "f1"), (f2, "f2"), (2 * f1 - f2, "2f1-f2"), (2 * f2 - f1, "2f2-f1")):
-            mark(axes, *peak_near(frequency, power, record.F_LO + side * tone * df), text)
+        mark(axes, *pair_peak(frequency, power, record.F_LO + side * (f1 + f2) / 2 * df, (f2 - f1) / 2 * df), "f1, f2")
+        mark(axes, *peak_near(frequency, power, record.F_LO + side * (2 * f1 - f2) * df), "2f1-f2", -side)
+        mark(axes, *peak_near(frequency, power, record.F_LO + side * (2 * f2 - f1) * df), "2f2-f1", side)
     axes.set(xlim=(0.8, 1.0), ylim=(-100, 0), xlabel="frequency (GHz)", ylabel="power at the 100 ohm load (dBm)",
              title=f"Two tones at -6 dBFS about the 900 MHz LO (tt; {run_name})")
     axes.title.set_fontsize(8)
