@@ -58,8 +58,11 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - high
      - D edges at CK rise + t_cq; outputs straight from flops; half-cycle output delays in the flow
      - every post script refuses a D edge while CK is low (``tests/test_stimulus.py``); the flow's
-       output delays wait for the decoder flow
-     - in part; ``decoder_flow`` pending
+       output delays from the latch's setup and hold on transistors (``latchtiming``), rows
+       ``decoder_setup`` and ``decoder_hold``
+     - in part: the flow meets both half-cycle paths at 2.133 ns of CK high (setup slack 0.154 ns,
+       hold 0.209 ns, ``decoder_flow`` on a5b2763, doc/decoder.md); the two-sided check in the decks
+       waits for the d_cosim decoder (pending ``decoder_in_decks``)
    * - R7
      - A wake-up figure read from a creeping bias or a short run
      - high
@@ -84,7 +87,9 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - high
      - CODE setup and hold at the pins against CLK rise; the flow's input delays from them
      - ``decoder_setup``, ``decoder_hold`` and a gate-netlist deck at both CODE limits
-     - not built yet (pending ``decoder_flow``, ``decoder_in_decks``)
+     - in part: CODE setup 0.600 ns and hold 0.400 ns at the pins, met in the flow with 0.314 and
+       0.230 ns of slack (``decoder_flow`` on a5b2763, doc/decoder.md); the deck at both limits is
+       pending (``codelimits``)
    * - R11
      - Power-down current measured only with CODE held
      - high
@@ -271,8 +276,8 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
        (decoder_power_mw); the README and the datasheet give the IP's active power as the row's
        figure plus that one
      - ``decoder_flow``
-     - planned with the decoder's flow (pending ``decoder_flow``); today the decoder is not in the
-       decks, and active_power is the core's alone
+     - in part: 0.798 mW at tt (``decoder_flow`` on a5b2763, row ``decoder_power`` at most 3 mW);
+       the README and datasheet sum wait for the decoder in the decks (pending ``decoder_in_decks``)
    * - U1
      - The CI split did not hold: its lines added to 228, and the decoder's transistors in powerdown
        would double each of its three runs

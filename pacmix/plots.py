@@ -101,9 +101,12 @@ def figure(rows=1):
 
 
 def save(pyplot, fig, path):
+    from PIL import Image
     fig.tight_layout()
     fig.savefig(path)
     pyplot.close(fig)
+    # a palette of 128 colours keeps the committed files small
+    Image.open(path).convert("RGB").quantize(colors=128).save(path, optimize=True)
 
 
 def plot_sideband(run_name, folders, out):
@@ -118,7 +121,7 @@ def plot_sideband(run_name, folders, out):
     for centre, text in ((record.F_LO - record.FS, "LO-Fs+-f"), (record.F_LO + record.FS, "LO+Fs+-f")):
         mark(axes, *pair_peak(frequency, power, centre, tone), text)
     axes.set(xlim=(0, SPAN_HZ / 1e9), ylim=(-100, 10), xlabel="frequency (GHz)", ylabel="power at the 100 ohm load (dBm)",
-             title=f"Sideband, full-scale sine at 21.1 MHz, LO 900 MHz (tt; {run_name})")
+             title=f"Sideband, full-scale sine at 21.1 MHz, LO 900 MHz, tt\n({run_name})")
     axes.title.set_fontsize(8)
     axes.grid(alpha=0.3)
     save(pyplot, fig, out / "sideband_spectrum.png")
@@ -135,7 +138,7 @@ def plot_twotone(run_name, folders, out):
         mark(axes, *peak_near(frequency, power, record.F_LO + side * (2 * f1 - f2) * df), "2f1-f2", -side)
         mark(axes, *peak_near(frequency, power, record.F_LO + side * (2 * f2 - f1) * df), "2f2-f1", side)
     axes.set(xlim=(0.8, 1.0), ylim=(-100, 0), xlabel="frequency (GHz)", ylabel="power at the 100 ohm load (dBm)",
-             title=f"Two tones at -6 dBFS about the 900 MHz LO (tt; {run_name})")
+             title=f"Two tones at -6 dBFS about the 900 MHz LO, tt\n({run_name})")
     axes.title.set_fontsize(8)
     axes.grid(alpha=0.3)
     save(pyplot, fig, out / "twotone_spectrum.png")
@@ -151,8 +154,10 @@ def plot_static(run_name, folders, out):
         inl_axes.plot(codes, inl, linewidth=0.6)
         dnl_axes.plot(codes[1:], dnl, linewidth=0.6)
         worst_inl, worst_dnl = max(worst_inl, np.max(np.abs(inl))), max(worst_dnl, np.max(np.abs(dnl)))
-    inl_axes.set(ylabel="INL (LSB)", title=f"INL and DNL, endpoint fit, {len(runs)} mismatch sample"
-                 f"{'s' if len(runs) > 1 else ''} at tt (worst {worst_inl:.3f} / {worst_dnl:.3f} LSB; {run_name})")
+    samples = [run for run in runs if run.name != "tt"]
+    which = f"{len(samples)} mismatch samples" if samples else "nominal, no mismatch"
+    inl_axes.set(ylabel="INL (LSB)", title=f"INL and DNL, endpoint fit, tt, {which}: worst {worst_inl:.3f} and "
+                 f"{worst_dnl:.3f} LSB\n({run_name})")
     inl_axes.title.set_fontsize(8)
     dnl_axes.set(xlabel="code", ylabel="DNL (LSB)", xlim=(0, 255))
     for axes in (inl_axes, dnl_axes):
@@ -171,7 +176,7 @@ def plot_wakeup(run_name, folders, out):
     axes.axhspan(level * 1e3 * (1 - record.WAKEUP["tolerance"]), level * 1e3 * (1 + record.WAKEUP["tolerance"]),
                  color="green", alpha=0.2, label="final level +-1% (this run's end)")
     axes.set(xlabel="time (ns)", ylabel="carrier amplitude (mV)", xlim=(0, record.WAKEUP["stop"] * 1e9),
-             title=f"Wake-up at code 255 after PD falls (tt; {run_name})")
+             title=f"Wake-up at code 255 after PD falls, tt\n({run_name})")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
@@ -197,7 +202,7 @@ def plot_layout(run_name, gds, out):
     fig, axes = pyplot.subplots(figsize=(WIDTH, WIDTH * picture.shape[0] / picture.shape[1] + 0.4), dpi=DPI)
     axes.imshow(picture)
     axes.set_axis_off()
-    axes.set_title(f"pacmix_unary_array as drawn (layout/pacmix_unary_array.tcl; {run_name})", fontsize=8)
+    axes.set_title(f"pacmix_unary_array as drawn by layout/pacmix_unary_array.tcl\n({run_name})", fontsize=8)
     save(pyplot, fig, out / "array_layout.png")
 
 

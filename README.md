@@ -100,7 +100,10 @@ pd_gate_tied_low caught (power-down current 417 uA at ff_hot); ck_parked_low not
 
 signoff prints the model's three rows (model_sideband, model_imd3_long, model_sideband_level) "on
 the schematic", since the model's block runs simulate the schematics; their figures are the model's.
-The decoder's three flow rows are not measured, since the flow is not built (signoff/pending).
+The decoder's three flow rows were not measured in that run, since the flow was not built. The
+flow's own run since (`signoff sim signoff/pacmix.toml decoder_flow --corner tt` on a5b2763,
+doc/decoder.md) meets them: setup slack 0.154 ns, hold slack 0.209 ns, no DRC violation, and
+0.798 mW of decoder power at tt.
 
 Against the CI run before these repairs (1e1964f, the loads at 54.4 ohm and VBC from a resistor),
 the weakest sideband fell from -8.70 to -9.00 dBm at fs_cold with the loads at 50 ohm, M1's least
@@ -205,11 +208,10 @@ everything, as CI does (`.ci/run`).
 ## Interface timing
 
 - CODE is captured by the decoder's input register at CK rise, and CK follows CLK rise by the clock
-  gate's delay (132 ps at tt, the record header's value from a sideband run at tt with the kit-cell
-  drivers) plus the decoder's clock tree. CODE must therefore be held after CLK rise for at least the
-  slowest corner's gate delay plus the tree's insertion delay plus the register's hold, and set up
-  before CLK rise less the fastest such delay. The flow's input delays come from these numbers once
-  the decoder goes through the flow (pending `decoder_flow`, R10).
+  gate's delay (0.103 ns at ff_hot to 0.151 ns at ss_hot) plus the decoder's clock tree. CODE must
+  be set up 0.600 ns before CLK rise and held 0.400 ns after it at the pins, so a user's register
+  that launches CODE on CLK rise needs a clock-to-output above 0.4 ns. The flow's input delays come
+  from these limits and the gate's delays (doc/decoder.md, R10).
 - CLK, LO_P and LO_N want sharp edges: the benches drive CLK with one sky130_fd_sc_hd clkinv_8
   (about 0.1 pF of clock-gate input, 78/61 ps edges at tt) and each LO pin with a clkinv_4
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.

@@ -367,3 +367,11 @@ its drain 0.4 V, so MPC went back to 134.1 um (4.19 x 32) for 748 uA a unary cel
 is wake-up: CF starts empty after power-down and takes MPC's current for its first tens of
 nanoseconds, so wakeup read 122.0 ns at ss_hot against 78.7 ns without it, and 117.6 against 84.3 at
 x_sf_hot (single runs of cdb0c08 and 726bf58), inside the 200 ns budget.
+
+## The decoder's flow
+
+**Final timing at a 50% duty (ORFS global route).** The final report timed T and B against CK fall
+at 2.222 ns, not at 2.133 ns, CLK's least high time. Cause: the stock global route writes a
+reference SDC and redefines the clock from its period alone, so every later stage ran with the
+default waveform. Fix: the SDC is read again after global route (POST_GLOBAL_ROUTE_TCL), and the
+final SDC carries the 2.133 ns high time.
