@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/flow.sh [ORFS targets...]; from the project's root. Runs in build/flow.
 set -euo pipefail
 [ $# -gt 0 ] || set -- finish drc
 root=$PWD

@@ -1,6 +1,4 @@
-# STA of the final design at the typical, slow and fast Liberty, for build/decoder/sta.rpt:
-# the SDC's pin limits, clock-to-output at the pins, the CODE pins' slack, and power at tt.
-# usage: openroad -exit flow/report.tcl, from the project's root, with RESULTS, ACTIVITY and REPORT set.
+# THE FINAL DESIGN AT THREE CORNERS
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 define_corners tt slow fast
 read_liberty -corner tt $lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -105,6 +105,21 @@ flow's own run since (`signoff sim signoff/pacmix.toml decoder_flow --corner tt`
 doc/decoder.md) meets them: setup slack 0.154 ns, hold slack 0.209 ns, no DRC violation, and
 0.798 mW of decoder power at tt.
 
+The datasheet's plots come from `make datasheet RUN="..." FOLDERS="..."` (`pacmix/plots.py`), which
+reads a signoff run's folders and names the run in every title: the sideband spectrum to 2 GHz, the
+two-tone spectrum about the LO, INL and DNL over every mismatch sample present, the wake-up envelope
+and the drawn array. The committed ones come from single `signoff sim` runs at tt with
+`--samples 0` on 9b404ec's channel (schematics with the extracted array), so INL and DNL are the
+nominal run's. The wake-up plot draws the run's envelope against its own end level: on 9b404ec the
+wakeup bench refuses its reference analysis (it moves by 29.8% at tt), since the decoder now clears
+its registers while PD is high and the stimulus carries code 0 for the first six periods into the
+reference too, where PD is low.
+
+![Sideband spectrum](doc/sideband_spectrum.png)
+![Two-tone spectrum](doc/twotone_spectrum.png)
+![INL and DNL](doc/static_linearity.png)
+![Wake-up](doc/wakeup.png)
+
 Against the CI run before these repairs (1e1964f, the loads at 54.4 ohm and VBC from a resistor),
 the weakest sideband fell from -8.70 to -9.00 dBm at fs_cold with the loads at 50 ohm, M1's least
 margin rose from 0.057 to 0.070 V and M2's from 0.064 to 0.074 V, wake-up rose from 101 to 122 ns
