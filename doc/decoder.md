@@ -73,9 +73,8 @@ in either direction. T and B each drive a latch's D (22 fF at ff_hot) and 300 um
 ## Results
 
 `signoff sim signoff/pacmix.toml decoder_flow --corner tt --samples 0` on a5b2763 and again on
-da9abb6, with the same figures; the slacks and
-DRC count come from the flow's own reports (6_report.json, 6_drc.lyrdb, 5_route_drc.rpt), the rest
-from `flow/report.tcl` on the final design.
+da9abb6, with the same figures. The slacks and DRC count come from the flow's own reports
+(6_report.json, 6_drc.lyrdb, 5_route_drc.rpt), the rest from `flow/report.tcl` on the final design.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -111,5 +110,5 @@ and the 82 fF load; they are what `build/decoder/timing.sp` gives the decks.
 `make decoder` from an empty build/flow, STA included, took 162.1 s of CPU (146.1 user, 16.0
 system: 2.7 core-minutes, `/usr/bin/time -v`) in 2 min 41 s on da9abb6, with other jobs sharing the
 machine; the same flow took 146 to 181 s in earlier runs. With nothing changed it does nothing, and
-the decoder_flow bench then only reads the reports (0.3 s). The CI's line for the decoder's simulation and flow is 5
-core-minutes.
+the decoder_flow bench then only reads the reports (0.3 s). The CI's line for the decoder's
+simulation and flow is 5 core-minutes.
