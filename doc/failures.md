@@ -393,3 +393,11 @@ circuit, ngspice lowers trtol from 7 to 1, and celledge took 126 s instead of 75
 xtrtol=7` in each deck with the decoder, the tolerance the decks were settled with. Run time back to
 77 s; against the run at trtol 1, va_min moved 0.14 mV, edge_gap 0.8 ps and the VBC ripple 5.34 to
 5.18 mV.
+
+## The decoder's flow
+
+**Final timing at a 50% duty (ORFS global route).** The final report timed T and B against CK fall
+at 2.222 ns, not at 2.133 ns, CLK's least high time. Cause: the stock global route writes a
+reference SDC and redefines the clock from its period alone, so every later stage ran with the
+default waveform. Fix: the SDC is read again after global route (POST_GLOBAL_ROUTE_TCL), and the
+final SDC carries the 2.133 ns high time.
