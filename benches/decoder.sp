@@ -19,7 +19,31 @@ ACODE [code7 code6 code5 code4 code3 code2 code1 code0] code_source
 ADECODER [ck_dig pd_dig code7 code6 code5 code4 code3 code2 code1 code0]
 + [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig] decoder_gates
 .model decoder_gates d_cosim(simulation="ivlng" sim_args=["$ROOT/build/decoder/pacmix_decoder_cosim.vvp"] delay={dec_delay})
-* d_cosim's outputs start at 0, so D starts at code 255's word until the output register fills
 ABRIDGEOUT [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig]
-+ [din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0] decoder_out
++ [din18_b din17_b din16_b din15_b din14_b din13_b din12_b din11_b din10_b din9_b din8_b din7_b din6_b din5_b din4_b din3_b din2_b din1_b din0_b] decoder_out
 .model decoder_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise={tedge_d} t_fall={tedge_d} input_load=1f)
+
+* BENCH START
+* The bridges start at 0 (code 255's word at D), and the wrapper's start word reaches them one delay
+* later. A step from there to the first code at 1 ns would ring the balun (Q 30, 900 MHz) into the first
+* records, so each input starts at its start level (dstartN, in the deck's stimulus) through a source in
+* series that ramps to zero with the bridge's own ramp: constant at the inv_1 input, zero from then on.
+VSTART0 din0 din0_b pwl(0 {vdd*(1-dstart0)} {dec_delay} {vdd*(1-dstart0)} {dec_delay+tedge_d} 0)
+VSTART1 din1 din1_b pwl(0 {vdd*(1-dstart1)} {dec_delay} {vdd*(1-dstart1)} {dec_delay+tedge_d} 0)
+VSTART2 din2 din2_b pwl(0 {vdd*(1-dstart2)} {dec_delay} {vdd*(1-dstart2)} {dec_delay+tedge_d} 0)
+VSTART3 din3 din3_b pwl(0 {vdd*(1-dstart3)} {dec_delay} {vdd*(1-dstart3)} {dec_delay+tedge_d} 0)
+VSTART4 din4 din4_b pwl(0 {vdd*(1-dstart4)} {dec_delay} {vdd*(1-dstart4)} {dec_delay+tedge_d} 0)
+VSTART5 din5 din5_b pwl(0 {vdd*(1-dstart5)} {dec_delay} {vdd*(1-dstart5)} {dec_delay+tedge_d} 0)
+VSTART6 din6 din6_b pwl(0 {vdd*(1-dstart6)} {dec_delay} {vdd*(1-dstart6)} {dec_delay+tedge_d} 0)
+VSTART7 din7 din7_b pwl(0 {vdd*(1-dstart7)} {dec_delay} {vdd*(1-dstart7)} {dec_delay+tedge_d} 0)
+VSTART8 din8 din8_b pwl(0 {vdd*(1-dstart8)} {dec_delay} {vdd*(1-dstart8)} {dec_delay+tedge_d} 0)
+VSTART9 din9 din9_b pwl(0 {vdd*(1-dstart9)} {dec_delay} {vdd*(1-dstart9)} {dec_delay+tedge_d} 0)
+VSTART10 din10 din10_b pwl(0 {vdd*(1-dstart10)} {dec_delay} {vdd*(1-dstart10)} {dec_delay+tedge_d} 0)
+VSTART11 din11 din11_b pwl(0 {vdd*(1-dstart11)} {dec_delay} {vdd*(1-dstart11)} {dec_delay+tedge_d} 0)
+VSTART12 din12 din12_b pwl(0 {vdd*(1-dstart12)} {dec_delay} {vdd*(1-dstart12)} {dec_delay+tedge_d} 0)
+VSTART13 din13 din13_b pwl(0 {vdd*(1-dstart13)} {dec_delay} {vdd*(1-dstart13)} {dec_delay+tedge_d} 0)
+VSTART14 din14 din14_b pwl(0 {vdd*(1-dstart14)} {dec_delay} {vdd*(1-dstart14)} {dec_delay+tedge_d} 0)
+VSTART15 din15 din15_b pwl(0 {vdd*(1-dstart15)} {dec_delay} {vdd*(1-dstart15)} {dec_delay+tedge_d} 0)
+VSTART16 din16 din16_b pwl(0 {vdd*(1-dstart16)} {dec_delay} {vdd*(1-dstart16)} {dec_delay+tedge_d} 0)
+VSTART17 din17 din17_b pwl(0 {vdd*(1-dstart17)} {dec_delay} {vdd*(1-dstart17)} {dec_delay+tedge_d} 0)
+VSTART18 din18 din18_b pwl(0 {vdd*(1-dstart18)} {dec_delay} {vdd*(1-dstart18)} {dec_delay+tedge_d} 0)

@@ -82,7 +82,8 @@ def check_edges(offset, ts=rec.TS, gate=rec.T_GATE, edge=rec.D_EDGE):
 def retiming_violations(t, ck, ckb, data, vdd, setup=rec.LATCH_SETUP, hold=rec.LATCH_HOLD):
     """R6 on a simulated record, both sides: every D crossing (mid-supply) must fall at least `hold`
     after the CKB fall that closed the latches and at least `setup` before the CK fall that opens
-    them again. Returns [(time, why)] of the crossings that do not; CKB is needed only if D crosses."""
+    them again. Crossings before CK's first rise, where a deck starts low, are the bench's start and not
+    judged. Returns [(time, why)] of the crossings that do not; CKB is needed only if D crosses."""
     t = np.asarray(t, float)
     edges = sorted(float(when) for wave in data for when in rec.crossings(t, wave, vdd / 2))
     if not edges:
@@ -94,8 +95,14 @@ def retiming_violations(t, ck, ckb, data, vdd, setup=rec.LATCH_SETUP, hold=rec.L
     if np.asarray(ckb, float)[0] < vdd / 2:
         # latches closed from the start (CK parked high by PD): no hold to keep
         ckb_falls = np.concatenate([[t[0] - hold], ckb_falls])
+    # The bench's start: before CK's first rise no register has launched anything, and the decoder's
+    # outputs move from the bridges' initial level to the deck's first word (the d_cosim wrapper).
+    ck_rises = rec.crossings(t, ck, vdd / 2, rising=True)
+    start = ck_rises[0] if ck_rises.size and np.asarray(ck, float)[0] < vdd / 2 else t[0]
     bad = []
     for when in edges:
+        if when < start:
+            continue
         closed = ckb_falls[ckb_falls <= when]
         if closed.size == 0:
             bad.append((when, "before the latches first closed"))
@@ -194,11 +201,28 @@ def write(bench, out_dir):
         header.append(f".param tedge_d={rec.D_EDGE:.3e} tinv1={rec.INV1_SHARE:.6e} tinv1_ss={rec.INV1_SHARE_SS:.6e} "
                       f"tinv1_ff={rec.INV1_SHARE_FF:.6e} tck_bridge={rec.CK_BRIDGE:.3e}")
         body = [f"* CODE from a user's register on CLK rise, {launch * 1e9:.3f} ns after each CLK rise at the pin",
-                f'.model code_source d_source(input_file="$ROOT/build/stimuli/{bench}.code")']
+                f'.model code_source d_source(input_file="$ROOT/build/stimuli/{bench}.code")',
+                "* D's word from the start (benches/decoder.sp, BENCH START): the first code's, or the cleared word under PD",
+                start_params(start_word(pd, codes))]
     (out_dir / f"{bench}.sp").write_text("\n".join(header + body) + "\n")
     applied = [code_of(word) for word in words]
     (out_dir / f"{bench}.json").write_text(json.dumps({"bench": bench, "pd": pd, "codes_in": [int(c) for c in codes],
                                                        "codes_out": applied}, indent=0) + "\n")
+
+
+def start_word(pd, codes):
+    """D0..D18 from t = 0: the cleared word if PD starts high, else the first code's word, as the
+    d_cosim wrapper gives it until the decoder's output register first fills."""
+    if pd[0]:
+        return [0] * BITS
+    code = int(codes[0])
+    return [int(code >> 4 > i) for i in range(15)] + [(code >> j) & 1 for j in range(4)]
+
+
+def start_params(word):
+    if len(word) != BITS or any(bit not in (0, 1) for bit in word):
+        raise StimulusError(f"a start word needs {BITS} bits of 0 or 1, not {word}")
+    return ".param " + " ".join(f"dstart{bit}={value}" for bit, value in enumerate(word))
 
 
 def read_timing(path):
