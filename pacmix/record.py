@@ -34,8 +34,10 @@ INV1_SHARE = 0.130e-9
 INV1_SHARE_SS = 0.191e-9
 INV1_SHARE_FF = 0.095e-9
 CK_BRIDGE = 1e-12                # adc bridge from v(ck); its input is sampled at the time steps (20 ps at most)
-# Retiming latch's setup before CK fall and hold after CKB fall: stand-ins until measured on transistors.
-LATCH_SETUP = 0.10e-9
+# Retiming latch's window for D (the latchtiming bench, doc/decoder.md): setup 178, 227 and 145 ps
+# at tt, ss_hot and ff_hot, taken before CK fall at its worst; hold -86 to -138 ps against CK rise,
+# so D may move right after the latch closes: 0.10 ns after CKB fall is kept as a margin.
+LATCH_SETUP = 0.227e-9
 LATCH_HOLD = 0.10e-9
 
 # CLK PHASE

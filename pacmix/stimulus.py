@@ -320,15 +320,20 @@ def feedthrough_windows():
     return [(first + k * periods * rec.TS, first + k * periods * rec.TS + feed["record"] * rec.TS) for k in (0, 1)]
 
 
+# Past a record's window: 0.1 ns, since a stop time on an LO edge (300 ns and 340 ns both are) stalls
+# ngspice, and half a picosecond more, off Icarus's 1 ps grid: with the d_cosim decoder in, a stop on
+# that grid meets a digital breakpoint a rounding error short of it ("Timestep too small" at 340.1 ns).
+STOP_PAST = 0.1005e-9
+
+
 def stop_time(bench):
     if bench == "static":
         return rec.STATIC["first"] + (FULL_RANGE - 1) * rec.STATIC["hold"]
     if bench in ("sideband", "twotone", "celledge", "model"):
-        return record_window(bench)[1] + 0.1e-9
+        return record_window(bench)[1] + STOP_PAST
     if bench == "feedthrough":
-        return feedthrough_windows()[1][1] + 0.1e-9
-    # 0.1 ns past the window: a stop time on an LO edge (300 ns and 340 ns both are) stalls ngspice.
-    return {"wakeup": rec.WAKEUP["stop"], "powerdown": rec.POWERDOWN["stop"]}[bench] + 0.1e-9
+        return feedthrough_windows()[1][1] + STOP_PAST
+    return {"wakeup": rec.WAKEUP["stop"], "powerdown": rec.POWERDOWN["stop"]}[bench] + STOP_PAST
 
 
 def applied_codes(bench, folder=None):
