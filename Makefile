@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder
-all: netlists stimuli fixtures layout extracted model decoder
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-check codelimits
+all: netlists stimuli fixtures layout extracted model decoder codelimits
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -64,13 +64,29 @@ build/model/pacmix_model: $(MODEL_SRC)
 
 # The decoder's gate netlist on the kit's cells (Yosys, typical Liberty; no lpflow cells).
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-decoder: build/decoder/pacmix_decoder.v
+decoder: build/decoder/pacmix_decoder.v build/decoder/pacmix_decoder.spice
 build/decoder/pacmix_decoder.v: rtl/pacmix_decoder.sv
 	@mkdir -p build/decoder
 	yosys -q -l build/decoder/yosys.log -p "read_verilog -sv $<; synth -top pacmix_decoder -flatten; \
 	  dfflibmap -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib; \
 	  abc -liberty $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean -purge; \
 	  write_verilog -noattr -noexpr $@"
+
+# The decoder as transistors: Yosys write_spice connects cells by position, so the kit cells are
+# declared with their ports in the order of the kit's SPICE (pacmix/decoder_spice.py).
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/decoder/pacmix_decoder.spice: build/decoder/pacmix_decoder.v pacmix/decoder_spice.py $(HD_SPICE) $(VENV)/.done
+	$(PY) -m pacmix.decoder_spice $< $@
+
+# The decoder's transistors at tt: cleared by PD, then ten codes through, every T/B bit compared.
+decoder-check: build/decoder/pacmix_decoder.spice
+	$(PY) -m pacmix.decoder_check $<
+
+# The CODE edges of codelimits, from the pins' setup and hold that the decoder's flow states.
+codelimits: build/stimuli/codelimits.sp
+build/stimuli/codelimits.sp: build/decoder/timing.sp pacmix/codelimits.py pacmix/record.py $(VENV)/.done
+	$(PY) -m pacmix.codelimits $< build/stimuli
+build/stimuli/codelimits_hold.ctl: build/stimuli/codelimits.sp
 
 clean:
 	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder
