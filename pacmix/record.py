@@ -132,7 +132,19 @@ WAKEUP = {"pd_fall": 20e-9, "stop": 340e-9, "code": 255, "tolerance": 0.01,
 # PD is high from t = 0, since the nodes that power-down leaves floating take microseconds to settle
 # after PD rises. A short second analysis parks CK: PD rises in the middle of CLK low after "lead"
 # active CLK periods, and the run stops "park_stop" later.
-POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2, "park_stop": 3e-9}
+# The decoder's own analysis (no LO) keeps PD high and CODE changing "code_delay" after each CLK rise,
+# and stops at "decoder_stop", two windows past a few periods of lead.
+POWERDOWN = {"stop": 300e-9, "periods": 20, "seed": 20261219, "lead": 2, "park_stop": 3e-9,
+             "decoder_stop": 200e-9, "code_delay": 1e-9}
+
+
+# CODE timing at the pins (codelimits): CODE flips between 127 and 128 every sample, the first "lead"
+# samples with its edge half a period from CLK rise, then one step a sample, starting "before" steps
+# inside the stated limit and running "beyond" steps past the point where the other limit makes a
+# wrong code certain. The first CLK rise at the pin is at "first_rise". CODE_DRIVER is inv_1's
+# delay into a decoder input at tt; the post measures the pins' crossings instead.
+CODELIMITS = {"codes": (127, 128), "step": 25e-12, "lead": 2, "before": 2, "beyond": 2, "first_rise": 3e-9}
+CODE_DRIVER = 0.040e-9
 
 
 def powerdown_pd_rise():

@@ -1,6 +1,10 @@
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 
-from .. import raw, record, spectrum, stimulus
+from .. import decoder_spice, model, raw, record, spectrum, stimulus
 from . import fail, figure, folder, retimed, run, vdd
 
 PINS = ["valop", "valon", "vaclk", "vapd"] + [f"vad{bit}" for bit in range(stimulus.BITS)]
@@ -84,7 +88,57 @@ def leakage(plot, what):
     return powerdown_current(supply[-1], [inputs[-1]]), totals[0]
 
 
+def decoder_part(plot, what="the decoder's power-down current"):
+    """(supply, inputs, total) of the decoder's own analysis over its last window of POWERDOWN["periods"]
+    CLK periods, once the total agrees with the window before; its supply ammeter reads positive."""
+    stop = record.POWERDOWN["decoder_stop"]
+    period = record.POWERDOWN["periods"] * record.TS
+    supply = window_means(plot.scale, plot["v(qdec)"], stop, period)
+    inputs = window_means(plot.scale, plot["v(qdecpins)"], stop, period)
+    totals = [powerdown_current(-s, [i])[2] for s, i in zip(supply, inputs)]
+    settled(totals, what)
+    return powerdown_current(-supply[-1], [inputs[-1]]), totals[0]
+
+
+def kit_cells(folder, spice, netlist):
+    """The kit's cells that the decoder's netlist uses and signoff's netlist does not define, from the
+    kit's SPICE, into the run's folder."""
+    used = set(decoder_spice.CELL.findall(Path(spice).read_text()))
+    kit = decoder_spice.kit_spice().read_text()
+    have = set(model.defined_cells(netlist))
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*\n?", kit)
+    bodies = re.findall(r"(?ims)^\.subckt\s+\S+\s.*?^\.ends\b[^\n]*\n?", kit)
+    wanted = [body for name, body in zip(blocks, bodies) if name in used and name not in have]
+    missing = used - set(blocks)
+    if missing:
+        fail(f"the kit's SPICE lacks {', '.join(sorted(missing))}")
+    path = folder / "decoder_cells.spice"
+    path.write_text("".join(wanted))
+    return path
+
+
+def simulate():
+    """The channel's three analyses in one ngspice run, then the decoder's transistors in a run of their
+    own (U1): with them in the channel's circuit, every reset would parse their models again and the
+    LO would step them."""
+    here = folder()
+    try:
+        model.simulate(here, "powerdown", "benches/powerdown.sp", {})
+        cells = kit_cells(here, model.ROOT / "build/decoder/pacmix_decoder.spice", model.environ("SIGNOFF_NETLIST"))
+        model.simulate(here, "powerdown_decoder", "benches/powerdown_decoder.sp", {}, extra=[f".include {cells.name}"])
+    except model.ModelError as error:
+        fail(str(error))
+
+
 def main():
+    if os.environ.get("SIGNOFF_HEADER"):
+        simulate()
+    decoder_plots = [one for one in raw.read(folder() / "powerdown_decoder.raw") if one.name.lower().startswith("transient")]
+    if len(decoder_plots) != 1:
+        fail(f"powerdown_decoder.raw holds {len(decoder_plots)} transient plots, not the decoder's one")
+    decoder = decoder_plots[0]
+    raw.require_stop(decoder, record.POWERDOWN["decoder_stop"], "the decoder's run")
+    (_, _, decoder_total), decoder_earlier = decoder_part(decoder)
     plots = [one for one in raw.read(folder() / "powerdown.raw") if one.name.lower().startswith("transient")]
     if len(plots) != 3:
         fail(f"powerdown.raw holds {len(plots)} transient plots, not the power-down, parking and stopped-clock runs")
@@ -96,8 +150,11 @@ def main():
     (supply, inputs, total), earlier = leakage(plot, "the power-down current")
     figure("ivdd_ua", supply * 1e6)
     figure("iin_ua", inputs * 1e6)
-    figure("ipd_ua", total * 1e6)
+    figure("ipd_channel_ua", total * 1e6)
+    figure("ipd_decoder_ua", decoder_total * 1e6)
+    figure("ipd_ua", (total + decoder_total) * 1e6)
     figure("ipd_window_before_ua", earlier * 1e6)
+    figure("ipd_decoder_window_before_ua", decoder_earlier * 1e6)
     stop = record.POWERDOWN["stop"]
     start = stop - record.POWERDOWN["periods"] * record.TS
     figure("iref_ua", mean_current(plot.scale, plot["i(vairef)"], start, stop) * 1e6)
