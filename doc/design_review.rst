@@ -84,13 +84,17 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - high
      - CODE setup and hold at the pins against CLK rise; the flow's input delays from them
      - ``decoder_setup``, ``decoder_hold`` and a gate-netlist deck at both CODE limits
-     - not built yet (pending ``decoder_flow``, ``decoder_in_decks``)
+     - codelimits built on the decoder's transistors in ``pacmix_i`` (U2) and met at ss_hot and ff_hot
+       against stand-in limits (setup 0.4 ns, hold 0.6 ns) on the stand-in Yosys netlist (single runs of
+       2689a01); the flow's limits and netlist are pending (``decoder_flow``, ``decoder_in_decks``)
    * - R11
      - Power-down current measured only with CODE held
      - high
      - PD gates each CODE bit at the decoder's first cell
      - ``powerdown`` with CODE changing at 225 MS/s (decoder RTL); the gate netlist waits for the flow
-     - in part: CODE changes at 225 MS/s through the decoder RTL's data; the gate netlist waits for the flow (pending ``decoder_in_decks``)
+     - met on the stand-in Yosys netlist: powerdown runs the decoder's transistors with PD high and CODE
+       changing at 225 MS/s through inv_1 drivers, 1.494 uA of the 1.684 uA at ff_hot (a single run of
+       2689a01), over the decoder's 0.5 uA budget (doc/failures.md); the flow's netlist is pending
    * - D1
      - The cascode M2 in triode at both slow corners (vds - vdsat down to -0.175 V at ss_hot)
      - high
@@ -280,9 +284,10 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - the decoder's transistors in an analysis of their own in powerdown, with no LO; every bench,
        fault and build a line of the split, summing to at most 220 core-minutes
      - the README's core-time table, a row a bench and a fault, from the CI run
-     - the split measured for what is built (the README's core-time table); the decoder's analysis in
-       powerdown and codelimits are planned with the decoder (pending ``decoder_in_decks``,
-       ``codelimits``)
+     - the decoder's transistors run in a second ngspice process of the powerdown bench (a command
+       bench), since every reset would parse their models again: 44 s of the 5.2 minutes of the
+       pd_gate_tied_low run at ff_hot, 4.2 minutes the channel's (single runs of 2689a01 by hand). codelimits took 7.4 minutes at ss_hot and 6.9 at ff_hot against
+       its line of 2 (doc/failures.md, Core time): not met
    * - U2
      - The d_cosim decoder has no timing, so a CODE-timing deck on it cannot fail
      - high
@@ -290,7 +295,11 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
        past each pin limit; the bridges' delays from the flow's clock-to-output; the R6 check
        two-sided
      - ``codelimits``; a unit test that rejects a D edge 30 ps after CK rise
-     - planned with the decoder (pending ``codelimits``, ``decoder_in_decks``)
+     - codelimits built: ``pacmix_i`` with the LO static, CODE between 127 and 128 through inv_1 at
+       every sample, its edge in 25 ps steps from 50 ps inside each stated limit to 50 ps past the
+       other, the codes read from the 19 latches' Q and QB. Setup margin 360.5 and 392.4 ps, hold
+       margin 577.1 and 566.3 ps at ss_hot and ff_hot against the stand-in limits (single runs of
+       2689a01); the d_cosim bridges and the two-sided R6 check are pending (``decoder_in_decks``)
    * - U3
      - A second analysis in one ngspice process would re-run a spent Icarus
      - medium

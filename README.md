@@ -202,6 +202,26 @@ the model and the error budget):
 draws the array; `signoff run signoff/pacmix.toml` and `signoff run signoff/unary_array.toml` run
 everything, as CI does (`.ci/run`).
 
+## The IP as one netlist
+
+`spice/pacmix_i.sp` is the netlist a user integrates: the subcircuit `pacmix_i`, holding the decoder's
+gate netlist as transistors and `pacmix_core`, with CK from the core's clock gate into the decoder
+and T/B into the latches' D. The decoder's netlist is generated (`make decoder`: Yosys `write_spice`
+on the kit's sky130_fd_sc_hd cells, declared with their ports in the order of the kit's SPICE, since
+write_spice connects by position) into `build/decoder/pacmix_decoder.spice`, which `pacmix_i.sp`
+includes. `make decoder-check` runs that netlist at tt through a PD clear and ten codes and compares
+every T/B bit with the two registers' expected words.
+
+| Pin | Order | Dir | Meaning |
+|---|---|---|---|
+| VDD, VSS | 1, 2 | supply | 1.71 to 1.89 V, one supply for analog and logic |
+| IREF | 3 | in | 50 uA sunk into the IP |
+| PD | 4 | in | 1 = power-down, asynchronous |
+| CLK | 5 | in | 225 MHz data clock |
+| LO_P, LO_N | 6, 7 | in | 900 MHz complementary LO |
+| CODE0 to CODE7 | 8 to 15 | in | the code, CODE0 the LSB, captured at CLK rise |
+| OUTP, OUTN | 16, 17 | out | current outputs with their 50 ohm loads |
+
 ## Interface timing
 
 - CODE is captured by the decoder's input register at CK rise, and CK follows CLK rise by the clock
@@ -214,7 +234,15 @@ everything, as CI does (`.ci/run`).
   (about 0.1 pF of clock-gate input, 78/61 ps edges at tt) and each LO pin with a clkinv_4
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
 - In power-down CK parks high, the decoder gates each CODE bit with PD at its first cell, and CODE
-  may keep changing (the powerdown bench runs with CODE changing at 225 MS/s through the decoder RTL).
+  may keep changing: the powerdown bench runs the decoder's transistors in an analysis of their own
+  with CODE changing at 225 MS/s through inv_1 drivers, and adds their current to the channel's.
+- codelimits shows the stated CODE limits on the transistors of `pacmix_i` at ss_hot and ff_hot, with
+  the LO static: CODE flips between 127 and 128 every sample, its edge moved in 25 ps steps past the
+  setup limit in one run and past the hold limit in a second, each code read from the 19 latches. On
+  the stand-in Yosys netlist with stand-in limits (setup 0.4 ns, hold 0.6 ns), single runs of 2689a01
+  gave setup margins of 360.5 and 392.4 ps and hold margins of 577.1 and 566.3 ps at ss_hot and
+  ff_hot, so both stated limits are loose by about the margins: CODE is captured within about 20 ps
+  of CLK rise at the pins.
 - LO_P/LO_N keep running in power-down; IREF is 50 uA sunk into the IP from the user's reference.
 
 ## CI core time

@@ -367,3 +367,28 @@ its drain 0.4 V, so MPC went back to 134.1 um (4.19 x 32) for 748 uA a unary cel
 is wake-up: CF starts empty after power-down and takes MPC's current for its first tens of
 nanoseconds, so wakeup read 122.0 ns at ss_hot against 78.7 ns without it, and 117.6 against 84.3 at
 x_sf_hot (single runs of cdb0c08 and 726bf58), inside the 200 ns budget.
+
+## The decoder as transistors
+
+**The decoder draws 1.5 uA in power-down with CODE changing (powerdown).** Its own analysis read
+1.494 uA at ff_hot and 1.410 uA at tt (single runs of 2689a01), against its 0.5 uA line of the
+power-down budget; the row holds (1.684 uA in all at ff_hot). Cause: the stand-in Yosys netlist gates
+each CODE bit with PD in a nor2b_1 whose inverted input B_N takes CODE, and that input's own inverter
+inside the cell keeps switching at CODE's rate while PD holds the output low. Fix, not made here since
+the gate netlist comes from the flow: a gate whose CODE input drives only the transistors that PD
+has already cut off, such as nand2_1 with CODE on B (the nfet at VGND) and ~PD on A (the nfet at Y),
+the register taking the inverted bit, so that no node fed from VDD moves.
+
+**Two runs in one ngspice process parse the decoder twice (codelimits, powerdown).** The kit's fet
+models are subcircuits holding their binned model cards, so each of the decoder's transistors takes
+about 50 ms to parse: a deck with the decoder spends about 50 s before its first time point, and a
+`reset` after `alterparam` parses it again. An `.if` on a parameter, to leave the decoder out of some
+analyses, broke the kit's corner parameters (Undefined parameter, then a fatal error). Fix:
+codelimits moves its CODE sources for the hold run with `alter @vcN[pwl]`, which needs no reset, and
+powerdown runs the decoder in a second ngspice process (a command bench).
+
+**codelimits over its CPU line (codelimits, not fixed).** 7.4 minutes at ss_hot and 6.9 at ff_hot
+(single runs of 2689a01 with the stand-in limits of 0.4 and 0.6 ns), against 2 for both. Each run steps
+47 samples, since the search runs from 50 ps inside one limit to 50 ps past the other; each sample
+takes about 90 time points at about 30 ms an iteration on the decoder's and core's transistors.
+Device bypass saved 15% on a 45 ns piece and was not taken. The flow's own limits will set the span.
