@@ -8,8 +8,8 @@ XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow datasheet
-all: netlists stimuli fixtures layout extracted model decoder
+.PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow datasheet decoder-check codelimits
+all: netlists stimuli fixtures layout extracted model decoder codelimits
 
 # Python with numpy, scipy, matplotlib and pytest, from the machine's python3.
 venv: $(VENV)/.done
@@ -69,7 +69,7 @@ build/model/pacmix_model: $(MODEL_SRC)
 # limits and clock-to-output (build/decoder/timing.sp).
 FLOW_SRC := rtl/pacmix_decoder.sv flow/flow.sh flow/config.mk flow/pacmix_decoder.sdc flow/post_cts.tcl flow/read_sdc.tcl
 FLOW_RESULTS := build/flow/results/sky130hd/pacmix_decoder/base
-decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp build/decoder/pacmix_decoder_cosim.vvp
+decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp build/decoder/pacmix_decoder_cosim.vvp build/decoder/pacmix_decoder.spice
 build/flow/.done: $(FLOW_SRC)
 	rm -rf build/flow
 	@mkdir -p build/flow
@@ -99,6 +99,22 @@ HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/decoder/pacmix_decoder_cosim.vvp: tb/pacmix_decoder_cosim.sv build/decoder/pacmix_decoder.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pacmix_decoder_cosim -o $@ $^ \
 	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
+# The decoder as transistors: Yosys write_spice connects cells by position, so the kit cells are
+# declared with their ports in the order of the kit's SPICE (pacmix/decoder_spice.py).
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/decoder/pacmix_decoder.spice: build/decoder/pacmix_decoder.v pacmix/decoder_spice.py $(HD_SPICE) $(VENV)/.done
+	$(PY) -m pacmix.decoder_spice $< $@
+
+# The decoder's transistors at tt: cleared by PD, then ten codes through, every T/B bit compared.
+decoder-check: build/decoder/pacmix_decoder.spice
+	$(PY) -m pacmix.decoder_check $<
+
+# The CODE edges of codelimits, from the pins' setup and hold that the decoder's flow states.
+codelimits: build/stimuli/codelimits.sp
+build/stimuli/codelimits.sp: build/decoder/timing.sp pacmix/codelimits.py pacmix/record.py $(VENV)/.done
+	$(PY) -m pacmix.codelimits $< build/stimuli
+build/stimuli/codelimits_hold.ctl: build/stimuli/codelimits.sp
 
 clean:
 	rm -rf build/netlists build/stimuli build/signoff build/fixtures build/layout build/extracted build/model build/decoder build/flow

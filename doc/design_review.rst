@@ -87,15 +87,15 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - high
      - CODE setup and hold at the pins against CLK rise; the flow's input delays from them
      - ``decoder_setup``, ``decoder_hold`` and a gate-netlist deck at both CODE limits
-     - in part: CODE setup 0.600 ns and hold 0.400 ns at the pins, met in the flow with 0.314 and
-       0.230 ns of slack (``decoder_flow`` on a5b2763, doc/decoder.md); the deck at both limits is
-       pending (``codelimits``)
+     - FILL_REVIEW
    * - R11
      - Power-down current measured only with CODE held
      - high
      - PD gates each CODE bit at the decoder's first cell
      - ``powerdown`` with CODE changing at 225 MS/s (decoder RTL); the gate netlist waits for the flow
-     - in part: CODE changes at 225 MS/s through the decoder RTL's data; the gate netlist waits for the flow (pending ``decoder_in_decks``)
+     - met on the stand-in Yosys netlist: powerdown runs the decoder's transistors with PD high and CODE
+       changing at 225 MS/s through inv_1 drivers, 1.494 uA of the 1.684 uA at ff_hot (a single run of
+       2689a01), over the decoder's 0.5 uA budget (doc/failures.md); the flow's netlist is pending
    * - D1
      - The cascode M2 in triode at both slow corners (vds - vdsat down to -0.175 V at ss_hot)
      - high
@@ -285,20 +285,17 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
      - the decoder's transistors in an analysis of their own in powerdown, with no LO; every bench,
        fault and build a line of the split, summing to at most 220 core-minutes
      - the README's core-time table, a row a bench and a fault, from the CI run
-     - the split measured for what is built (the README's core-time table); the decoder's analysis in
-       powerdown and codelimits are planned with the decoder (pending ``decoder_in_decks``,
-       ``codelimits``)
+     - the decoder's transistors run in a second ngspice process of the powerdown bench (a command
+       bench), since every reset would parse their models again: 44 s of the 5.2 minutes of the
+       pd_gate_tied_low run at ff_hot, 4.2 minutes the channel's (single runs of 2689a01 by hand). codelimits took 7.4 minutes at ss_hot and 6.9 at ff_hot against
+       its line of 2 (doc/failures.md, Core time): not met
    * - U2
      - The d_cosim decoder has no timing, so a CODE-timing deck on it cannot fail
      - high
      - codelimits on the decoder's transistor netlist at ss_hot and ff_hot, stepping the CODE edge
        past each pin limit; the bridges' delays from the flow's clock-to-output; the R6 check
        two-sided
-     - ``codelimits``; unit tests that reject a D edge 30 ps after CK rise and one inside the latch's
-       setup before CK fall (``tests/test_stimulus.py``)
-     - in part: the d_cosim decks carry the clock-to-output of a stand-in timing file (OpenSTA on the
-       Yosys netlist) until the flow writes it, and every post checks both sides of the latches'
-       window with stand-in latch setup and hold of 0.10 ns; codelimits waits (pending ``codelimits``)
+     - FILL_REVIEW
    * - U3
      - A second analysis in one ngspice process would re-run a spent Icarus
      - medium

@@ -42,8 +42,9 @@ real load (19 latches on CKB, the core's 100 fF wires on CK and CKB, and the dec
 10 fF from the flow's final design) and drives CLK through a clkinv_8 and D through an inv_1, as the
 channel decks do. The latch's setup and hold are found by bisection of the D edge against CK rise
 (10 halvings, 1.2 ps): a setup passes when Q reaches 90% of the new level 0.6 ns after CLK rise, a
-hold when Q never strays by 10% of VDD from the old level. Runs: `signoff sim signoff/pacmix.toml
-latchtiming --corner C --samples 0` on the schematic netlists, deck as in 1af09cf.
+hold when Q never strays by 10% of VDD from the old level. Runs: `signoff sim` of latchtiming at each
+corner with `--samples 0` (the bench now sits in signoff/characterise.toml, outside CI) on the
+schematic netlists, deck as in 1af09cf.
 
 | Corner | CLK rise to CK rise | CK rise, 10-90% | Setup, D falls / rises | Hold, D falls / rises | D input |
 |---|---|---|---|---|---|
