@@ -7,6 +7,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEM_RC := xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+# The kit's cell models for Icarus (functional view): the decoder places its CODE gates by hand.
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: all netlists stimuli sim tt test clean decoder-sim venv layout fixtures extracted model decoder decoder-flow datasheet decoder-check codelimits
 all: netlists stimuli fixtures layout extracted model decoder codelimits
@@ -67,7 +69,7 @@ build/model/pacmix_model: $(MODEL_SRC)
 # change: about 2.5 core-minutes. Then its final netlist without physical-only cells, the STA of the
 # final design at tt and the flow's two corners (flow/report.tcl), and the decks' include of the pin
 # limits and clock-to-output (build/decoder/timing.sp).
-FLOW_SRC := rtl/pacmix_decoder.sv flow/flow.sh flow/config.mk flow/pacmix_decoder.sdc flow/post_cts.tcl flow/read_sdc.tcl
+FLOW_SRC := rtl/pacmix_decoder.sv flow/flow.sh flow/config.mk flow/pacmix_decoder.sdc flow/post_cts.tcl flow/read_sdc.tcl flow/dont_touch.tcl
 FLOW_RESULTS := build/flow/results/sky130hd/pacmix_decoder/base
 decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp build/decoder/pacmix_decoder_cosim.vvp build/decoder/pacmix_decoder.spice
 build/flow/.done: $(FLOW_SRC)
@@ -95,7 +97,6 @@ decoder-flow: decoder
 
 # The gate netlist for d_cosim (Icarus) in the channel's decks, on the kit's functional cell models,
 # which have no delays: benches/decoder.sp gives the flow's clock-to-output.
-HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/decoder/pacmix_decoder_cosim.vvp: tb/pacmix_decoder_cosim.sv build/decoder/pacmix_decoder.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pacmix_decoder_cosim -o $@ $^ \
 	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
@@ -129,7 +130,8 @@ build/stimuli/.done: $(STIM_SRC) $(VENV)/.done
 # The decoder's own bench (Icarus): prints 'failures = N'; signoff's decoder_sim bench runs it.
 decoder-sim:
 	@mkdir -p build/decoder
-	@iverilog -g2012 -o build/decoder/tb.vvp rtl/pacmix_decoder.sv tb/pacmix_decoder_tb.sv
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pacmix_decoder_tb -o build/decoder/tb.vvp rtl/pacmix_decoder.sv \
+	  tb/pacmix_decoder_tb.sv $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
 
 # The main job: every channel bench once at the typical corner (no mismatch samples), one after another.

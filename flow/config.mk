@@ -19,6 +19,11 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5
 
+# CODE'S POWER-DOWN GATES
+# Inputs straight to their first cells: a port buffer on CODE would switch in power-down (R11).
+export BUFFER_PORTS_ARGS = -outputs
+export POST_FLOORPLAN_TCL = $(PACMIX_ROOT)/flow/dont_touch.tcl
+
 # TIMING REPAIR
 # The tree's latency only exists after CTS: repair there against the SDC read again.
 export SKIP_CTS_REPAIR_TIMING = 1

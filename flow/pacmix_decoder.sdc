@@ -15,10 +15,11 @@ set output_load 0.082
 set latch_skew 0.020
 
 # PIN LIMITS
-# CODE setup and hold at the IP's pins against CLK rise, as the datasheet states them: about 0.3 ns
-# (setup) and 0.2 ns (hold) above what the final design needs at the flow's corners
+# CODE setup and hold at the IP's pins against CLK rise, as the datasheet states them. The hold is
+# 0.5 ns: CODE's gates take no hold buffer ahead of them (flow/dont_touch.tcl), and at 0.4 ns the slow
+# corner missed by 1 ps
 set code_setup 0.600
-set code_hold 0.400
+set code_hold 0.500
 
 # CLOCK
 # CK = CLK or PD, timed at CLK's least high time: 48% of 4.444 ns (duty 50 +- 2%)

@@ -48,8 +48,10 @@ def decode_rtl(pd, codes, folder):
     source = folder / "codes.hex"
     source.write_text("".join(f"{p:x} {c:02x}\n" for p, c in zip(pd, codes)))
     binary, out = folder / "decoder_stim.vvp", folder / "decoder_out.txt"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/pacmix_decoder.sv"),
-                    str(ROOT / "tb/pacmix_decoder_stim.sv")], check=True)
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "pacmix_decoder_stim", "-o", str(binary),
+                    str(ROOT / "rtl/pacmix_decoder.sv"), str(ROOT / "tb/pacmix_decoder_stim.sv"),
+                    str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")], check=True)
     subprocess.run(["vvp", "-n", str(binary), f"+codes={source}", f"+out={out}"], check=True, stdout=subprocess.DEVNULL)
     rows = [line.split() for line in out.read_text().split("\n") if line.strip()]
     if len(rows) != len(codes) or any(int(row[0]) != n for n, row in enumerate(rows)):

@@ -10,8 +10,12 @@ module pacmix_decoder (
   logic [7:0] code_q;
 
   // PD gates each CODE bit at the first cell, so a CODE that keeps changing in power-down moves
-  // no node of the decoder (R11).
-  assign code_gated = CODE & {8{~PD}};
+  // no node of the decoder past it (R11). The cell is placed by hand: and2b_1 takes CODE on B, one
+  // gate of its NAND stack, and PD on the inverted input A_N, so with PD high CODE switches no
+  // inverter and no output; the flow keeps it and buffers nothing ahead of it (flow/dont_touch.tcl).
+  for (genvar i = 0; i < 8; i++) begin : gate
+    sky130_fd_sc_hd__and2b_1 code_gate (.A_N(PD), .B(CODE[i]), .X(code_gated[i]));
+  end
 
   // input register, cleared by PD
   always_ff @(posedge CK or posedge PD)

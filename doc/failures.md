@@ -404,14 +404,18 @@ final SDC carries the 2.133 ns high time.
 
 ## The decoder as transistors
 
-**The decoder draws 1.5 uA in power-down with CODE changing (powerdown).** Its own analysis read
-1.494 uA at ff_hot and 1.410 uA at tt (single runs of 2689a01), against its 0.5 uA line of the
-power-down budget; the row holds (1.684 uA in all at ff_hot). Cause: the stand-in Yosys netlist gates
-each CODE bit with PD in a nor2b_1 whose inverted input B_N takes CODE, and that input's own inverter
-inside the cell keeps switching at CODE's rate while PD holds the output low. Fix, not made here since
-the gate netlist comes from the flow: a gate whose CODE input drives only the transistors that PD
-has already cut off, such as nand2_1 with CODE on B (the nfet at VGND) and ~PD on A (the nfet at Y),
-the register taking the inverted bit, so that no node fed from VDD moves.
+**The decoder drew 1.5 uA, then 13.7 uA, in power-down with CODE changing (powerdown, ff_hot).**
+On the stand-in Yosys netlist its own analysis read 1.494 uA (single run of 2689a01): each CODE bit was
+gated by a nor2b_1 whose inverted input B_N took CODE, so the cell's own inverter switched at CODE's
+rate while PD held the output low. On the flow's netlist it read 13.675 uA, and pd_current missed its
+5 uA (13.86 uA in all; single run of 7d6832f): the flow had buffered every CODE port and its hold
+repair had turned those buffers into clkdlybuf4s15_1 delay cells, all ahead of the PD gate, so eight
+delay cells and the gates' inverters switched in power-down. Fix: the RTL places the gates by hand,
+an and2b_1 a bit with CODE on B (one gate of its NAND stack) and PD on A_N; the flow buffers outputs
+only (BUFFER_PORTS_ARGS = -outputs) and keeps the gates and the CODE nets as drawn (flow/dont_touch.tcl).
+Hold repair then had nowhere to delay CODE, and the slow corner missed the 0.4 ns pin hold by 1 ps, so
+the stated hold is 0.5 ns. The decoder's part is now 0.021 uA at ff_hot (0.058 uA in the window
+before), 0.210 uA in all (single run of the fix).
 
 **Two runs in one ngspice process parse the decoder twice (codelimits, powerdown).** The kit's fet
 models are subcircuits holding their binned model cards, so each of the decoder's transistors takes
