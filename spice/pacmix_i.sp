@@ -10,8 +10,9 @@ xdec CK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 T0 T1 T2 T3 T4 T5 T6 
 xcore VDD VSS IREF PD CLK LO_P LO_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 CK OUTP OUTN pacmix_core
 
 * WIRE ESTIMATES
-* Until the decoder is placed with the core: CK among the 27 flops, about 450 um of met1/met2 at
-* 0.16 fF/um; each T/B run from the decoder to its latch, about 100 um at 0.2 fF/um.
+* Until the decoder is placed with the core: CK from the clock gate to the decoder's pin, about 450 um
+* of met1/met2 at 0.16 fF/um (the flow's netlist holds the tree beyond the pin); each T/B run from the
+* decoder to its latch, about 100 um at 0.2 fF/um.
 cwckdec CK VSS 72f
 cwt0 T0 VSS 20f
 cwt1 T1 VSS 20f
