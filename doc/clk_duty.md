@@ -10,7 +10,7 @@ fs_cold, with CLK's high time at each limit of the duty.
 
 The decks take CLK's high share of the period as the parameter `clk_duty` (benches/drivers.sp,
 default 0.5), which `signoff sim ... --at clk_duty=0.48` sets. Each run is one celledge run on
-commit 824226c, with the decoder as a d_cosim instance, the unary array from its merged extraction
+commit 3d89f08, with the decoder as a d_cosim instance carrying the flow's clock-to-output, the unary array from its merged extraction
 and the other blocks from their schematics; no mismatch samples:
 
     signoff sim signoff/pacmix.toml celledge --corner ss_hot --samples 0 --at clk_duty=0.48 --out build/signoff/duty.ss_hot.0.48
@@ -19,13 +19,13 @@ and the other blocks from their schematics; no mismatch samples:
 
 | Corner | CLK duty | edge_gap_ps | va_min_v | vc_min_v | m1_margin_v | m2_margin_v | vbc_ripple_mv |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 48% | 218.31 | 0.69327 | 0.64986 | 0.083178 | 0.073331 | 5.2971 |
-| ss_hot | 50% | 246.29 | 0.69305 | 0.64987 | 0.083193 | 0.073341 | 5.3299 |
-| ss_hot | 52% | 157.21 | 0.69087 | 0.64769 | 0.083112 | 0.071273 | 5.3941 |
-| fs_cold | 48% | 212.90 | 0.67191 | 0.63716 | 0.070395 | 0.24161 | 4.7823 |
-| fs_cold | 52% | 164.59 | 0.66923 | 0.63477 | 0.070393 | 0.23922 | 4.7978 |
+| ss_hot | 48% | 218.79 | 0.69287 | 0.64956 | 0.082960 | 0.073395 | 5.2152 |
+| ss_hot | 50% | 246.14 | 0.69265 | 0.64947 | 0.082952 | 0.073304 | 5.2076 |
+| ss_hot | 52% | 157.17 | 0.69169 | 0.64801 | 0.082901 | 0.071869 | 5.2682 |
+| fs_cold | 48% | 212.31 | 0.67234 | 0.63675 | 0.070329 | 0.24126 | 4.8820 |
+| fs_cold | 52% | 164.24 | 0.66884 | 0.63437 | 0.070310 | 0.23890 | 4.8960 |
 
-Every run meets the 150 ps row, and the node and margin rows move by at most 2.5 mV. The long
+Every run meets the 150 ps row, and the node and margin rows move by at most 3.5 mV. The long
 high time is the tight side: at 52% the data edges move 89 ps later, towards the next LO crossing,
 and the gap at ss_hot falls to 157.2 ps, 7 ps above the row. A duty above about 52.2% would break
 it at ss_hot, so the 50 +- 2% limit has no room to widen without moving CLK's phase.
