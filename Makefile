@@ -71,7 +71,7 @@ build/model/pacmix_model: $(MODEL_SRC)
 # limits and clock-to-output (build/decoder/timing.sp).
 FLOW_SRC := rtl/pacmix_decoder.sv flow/flow.sh flow/config.mk flow/pacmix_decoder.sdc flow/post_cts.tcl flow/read_sdc.tcl flow/dont_touch.tcl
 FLOW_RESULTS := build/flow/results/sky130hd/pacmix_decoder/base
-decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp build/decoder/pacmix_decoder_cosim.vvp build/decoder/pacmix_decoder.spice
+decoder: build/decoder/pacmix_decoder.v build/decoder/timing.sp build/decoder/pacmix_decoder_cosim.so build/decoder/pacmix_decoder.spice
 build/flow/.done: $(FLOW_SRC)
 	rm -rf build/flow
 	@mkdir -p build/flow
@@ -95,11 +95,22 @@ build/decoder/timing.sp: build/decoder/sta.rpt pacmix/flow.py
 decoder-flow: decoder
 	@$(PY) -m pacmix.flow figures
 
-# The gate netlist for d_cosim (Icarus) in the channel's decks, on the kit's functional cell models,
-# which have no delays: benches/decoder.sp gives the flow's clock-to-output.
-build/decoder/pacmix_decoder_cosim.vvp: tb/pacmix_decoder_cosim.sv build/decoder/pacmix_decoder.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pacmix_decoder_cosim -o $@ $^ \
-	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+# The gate netlist for d_cosim in the channel's decks, on the kit's functional cell models, which have
+# no delays (benches/decoder.sp gives the flow's clock-to-output). Verilator through ngspice's vlnggen:
+# its shim runs in ngspice's own thread, where Icarus's runs in a thread of its own and hands over at
+# every time step, which stalled under CI's parallel runs; the flop as its behaviour
+# (tb/pacmix_cosim_dfrtp.v), since Verilator evaluates the kit's sequential UDP without non-blocking
+# semantics (doc/failures.md).
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+build/decoder/pacmix_decoder_cosim.so: tb/pacmix_decoder_cosim.sv tb/pacmix_cosim_dfrtp.v build/decoder/pacmix_decoder.v
+	rm -rf build/decoder/vl
+	@mkdir -p build/decoder/vl
+	cp tb/pacmix_decoder_cosim.sv build/decoder/vl/pacmix_decoder_cosim.v
+	cd build/decoder/vl && ngspice -- $(VLNGGEN) -DFUNCTIONAL -DUNIT_DELAY= -DSKY130_FD_SC_HD__DFRTP_1_V \
+	  -Wno-fatal -Wno-lint -Wno-style --top-module pacmix_decoder_cosim pacmix_decoder_cosim.v ../pacmix_decoder.v \
+	  ../../../tb/pacmix_cosim_dfrtp.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v < /dev/null > build.log 2>&1
+	@test -s build/decoder/vl/pacmix_decoder_cosim.so || { tail -20 build/decoder/vl/build.log; echo "vlnggen made no library"; exit 1; }
+	mv build/decoder/vl/pacmix_decoder_cosim.so $@
 
 # The decoder as transistors: Yosys write_spice connects cells by position, so the kit cells are
 # declared with their ports in the order of the kit's SPICE (pacmix/decoder_spice.py).

@@ -1,7 +1,7 @@
-* decoder: pacmix_decoder's gate netlist as one d_cosim instance (Icarus on the kit's functional cell models)
-* from v(ck), v(pd) and the deck's CODE source (code_source, in its stimulus) to the D drivers' inputs din0..din18
-* (benches/datadrivers.sp). Icarus keeps static state and cannot start again in the same ngspice process, so a
-* deck that includes this runs one analysis with it (a reference without it is a deck of its own).
+* decoder: pacmix_decoder's gate netlist as one d_cosim instance (Verilator on the kit's functional cell
+* models, build/decoder/pacmix_decoder_cosim.so from make decoder) from v(ck), v(pd) and the deck's CODE
+* source (code_source, in its stimulus) to the D drivers' inputs din0..din18 (benches/datadrivers.sp). A
+* deck that includes this runs one analysis with it (a reference without it is a deck of its own, U3).
 .include $ROOT/build/decoder/timing.sp
 
 * CLOCK-TO-OUTPUT
@@ -18,7 +18,7 @@ ACODE [code7 code6 code5 code4 code3 code2 code1 code0] code_source
 * outputs ~{B, T}, MSB first, for the inv_1 drivers
 ADECODER [ck_dig pd_dig code7 code6 code5 code4 code3 code2 code1 code0]
 + [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig] decoder_gates
-.model decoder_gates d_cosim(simulation="ivlng" sim_args=["$ROOT/build/decoder/pacmix_decoder_cosim.vvp"] delay={dec_delay})
+.model decoder_gates d_cosim(simulation="$ROOT/build/decoder/pacmix_decoder_cosim.so" delay={dec_delay})
 ABRIDGEOUT [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig]
 + [din18_b din17_b din16_b din15_b din14_b din13_b din12_b din11_b din10_b din9_b din8_b din7_b din6_b din5_b din4_b din3_b din2_b din1_b din0_b] decoder_out
 .model decoder_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise={tedge_d} t_fall={tedge_d} input_load=1f)

@@ -394,6 +394,26 @@ xtrtol=7` in each deck with the decoder, the tolerance the decks were settled wi
 77 s; against the run at trtol 1, va_min moved 0.14 mV, edge_gap 0.8 ps and the VBC ripple 5.34 to
 5.18 mV.
 
+**Channel decks stalled under CI's parallel runs with the decoder in (CI of 166de34, stopped).**
+Sideband at ss_cold and fs_cold and twotone at ss_cold had each run over 30 minutes, against about 5
+and 9 before the decoder, and one feedthrough sample over 18 minutes against about 1, when the run was
+stopped at 38 minutes. Two things were seen, and the cause is not fully isolated. (1) ngspice's Icarus
+shim runs vvp in a thread of its own, so each such deck holds a second thread beside ngspice's. (2)
+With the decoder in, the cold corners converge slowly: a celledge deck at fs_cold, cut to its first
+15 ns and run alone, took 2412 time points and 92,786 iterations (38 a point), and its first 5 ns took
+31,978 iterations against 9,654 with the d_cosim instance taken out (single runs by hand of the
+decks of 1a6f34f); a larger CK bridge delay or hysteresis on the bridge changed nothing. Taken: the
+d_cosim instance is the same gate netlist on the kit's functional models built by Verilator through
+ngspice's vlnggen, whose shim runs in ngspice's own thread (one thread a run under signoff, checked on
+the runs of the fix); the wrapper no longer relies on X, which a two-state simulator does not have, to
+tell an unfilled register. On the kit's own flop model the first Verilator deck failed its code check
+("D carries code 143 at CK fall 3, where the decoder RTL gives 128", feedthrough at tt): the kit's
+dfrtp_1 is a sequential UDP, which Verilator evaluates without non-blocking semantics, so B, a flop fed
+by a flop, took CODE a period early. The d_cosim build takes the flop as its behaviour
+(tb/pacmix_cosim_dfrtp.v, the kit's own model left out by its include guard); every other cell is the
+kit's. The cold corners' slow convergence (2) is not fixed: celledge at fs_cold took 13 minutes on
+the fix, run by hand (about 1.3 before the decoder).
+
 ## The decoder's flow
 
 **Final timing at a 50% duty (ORFS global route).** The final report timed T and B against CK fall
