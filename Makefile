@@ -146,14 +146,14 @@ decoder-sim:
 	@vvp -n build/decoder/tb.vvp | grep -v '\$$finish'
 
 # The main job: every channel bench once at the typical corner (no mismatch samples), one after another.
-TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise model decoder_sim
-tt: netlists stimuli fixtures layout extracted model
+TT_BENCHES := sideband twotone static feedthrough wakeup powerdown celledge noise model decoder_sim decoder_flow codelimits
+tt: netlists stimuli fixtures layout extracted model decoder codelimits
 	@for b in $(TT_BENCHES); do signoff sim signoff/pacmix.toml $$b --corner tt --samples 0 || exit 1; done
 
 # One bench at one corner while designing, e.g. make sim BENCH=sideband CORNER=tt.
 BENCH ?= sideband
 CORNER ?= tt
-sim: netlists stimuli fixtures layout extracted model
+sim: netlists stimuli fixtures layout extracted model decoder codelimits
 	signoff sim signoff/pacmix.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The datasheet's plots (doc/*.png) from a signoff run's folders, each titled with the run's name:
