@@ -5,7 +5,7 @@
 .include $ROOT/build/decoder/timing.sp
 
 * CLOCK-TO-OUTPUT
-* The kit's functional cells and Icarus give no delay, so the instance's output delay is the flow's CK to
+* The kit's functional cells give no delay in the simulator, so the instance's output delay is the flow's CK to
 * T/B less the CK bridge, half the bridges' ramp and inv_1's mean delay. A deck knows its supply alone: 1.89 V takes
 * the fast Liberty's figures, 1.71 V the slow one's (fs_cold too: the kit has no fs Liberty), 1.8 V tt's.
 .param dec_cq={vdd > 1.85 ? dec_cq_ff : (vdd < 1.75 ? dec_cq_ss : dec_cq_tt)}

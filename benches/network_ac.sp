@@ -1,5 +1,5 @@
 * network_ac: the bench network's transfer with the channel in place, by .ac, for the decks whose transient runs
-* the decoder (Icarus allows one analysis a process): a test current between OUTP and OUTN, every driver at its
+* the decoder (one d_cosim analysis a process, U3): a test current between OUTP and OUTN, every driver at its
 * t = 0 level and D held at code 128's word. The caller sets ac_points, ac_start and ac_stop.
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp

@@ -1,5 +1,5 @@
 * wakeup_reference: the wakeup deck's reference, PD low throughout and D held at code 255's word by the D
-* drivers' inputs, with no decoder (Icarus runs once a process, in the wakeup deck's own run); its level is the
+* drivers' inputs, with no decoder (one d_cosim analysis a process, U3: it runs in the wakeup deck's own); its level is the
 * demodulated output's once the network has settled.
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp

@@ -329,7 +329,7 @@ def figure(name, value):
 def block_runs(folder, vdd):
     """The model's parameters at the corner, the network's transfer and the LO driver's figures, from the block runs."""
     tstop = record.T_CLK0 + record.MODEL["edges_stop"] * record.TS + 0.1e-9
-    # two processes: the edges run holds the decoder, which Icarus allows once a process (U3)
+    # two processes: the edges run holds the decoder, and one d_cosim analysis runs a process (U3)
     tran = [plot for plot in simulate(folder, "model_edges", "benches/model_edges.sp", {"tstop_edges": tstop})
             if plot.name.lower().startswith("transient")]
     ac = [plot for plot in simulate(folder, "network_ac", "benches/network_ac.sp",

@@ -349,7 +349,7 @@ def feedthrough_windows():
 
 
 # Past a record's window: 0.1 ns, since a stop time on an LO edge (300 ns and 340 ns both are) stalls
-# ngspice, and half a picosecond more, off Icarus's 1 ps grid: with the d_cosim decoder in, a stop on
+# ngspice, and half a picosecond more, off a 1 ps grid: with Icarus as the d_cosim simulator, a stop on
 # that grid meets a digital breakpoint a rounding error short of it ("Timestep too small" at 340.1 ns).
 STOP_PAST = 0.1005e-9
 

@@ -80,7 +80,7 @@ def falling_edge(t, wave, level):
 
 
 def main():
-    # two processes: the wake-up run holds the decoder, which Icarus allows once a process (U3)
+    # two processes: the wake-up run holds the decoder, and one d_cosim analysis runs a process (U3)
     report(simulated("wakeup", "benches/wakeup.sp"), simulated("wakeup_reference", "benches/wakeup_reference.sp"))
 
 
