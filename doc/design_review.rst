@@ -56,13 +56,15 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
    * - R6
      - Data edges could land on LO edges through a transparent latch, unseen in the spectrum
      - high
-     - D edges at CK rise + t_cq; outputs straight from flops; half-cycle output delays in the flow
-     - every post script refuses a D edge while CK is low (``tests/test_stimulus.py``); the flow's
-       output delays from the latch's setup and hold on transistors (``latchtiming``), rows
-       ``decoder_setup`` and ``decoder_hold``
-     - in part: the flow meets both half-cycle paths at 2.133 ns of CK high (setup slack 0.154 ns,
-       hold 0.209 ns, ``decoder_flow`` on a5b2763, doc/decoder.md); the two-sided check in the decks
-       waits for the d_cosim decoder (pending ``decoder_in_decks``)
+     - D edges from the decoder's output register, straight from flops; half-cycle output delays in
+       the flow from the latch's setup and hold on transistors
+     - every channel post refuses a D crossing outside the latches' window, both sides
+       (``tests/test_stimulus.py``: 30 ps after CK rise, inside the setup before CK fall, a
+       misaligned stimulus); rows ``decoder_setup`` and ``decoder_hold`` with those output delays
+     - in part: every channel post checks D against both sides of the latches' window at every
+       corner, on D from the decoder RTL's run (edges at CK rise + 0.35 ns); decoder_setup 0.174 ns
+       and decoder_hold 0.099 ns with CK's high time at 2.133 ns (decoder_flow on 3d89f08); the
+       d_cosim decoder is built but not in the decks (pending ``decoder_in_decks``)
    * - R7
      - A wake-up figure read from a creeping bias or a short run
      - high
@@ -85,17 +87,22 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
-     - CODE setup and hold at the pins against CLK rise; the flow's input delays from them
-     - ``decoder_setup``, ``decoder_hold`` and a gate-netlist deck at both CODE limits
-     - FILL_REVIEW
+     - CODE setup (0.600 ns) and hold (0.500 ns) at the pins against CLK rise; the flow's input
+       delays from them and the clock gate's transistor delays
+     - ``decoder_setup``, ``decoder_hold``; ``codelimits`` on the decoder's transistors in
+       ``pacmix_i`` at ss_hot and ff_hot, rows ``code_setup_margin`` and ``code_hold_margin``
+     - met in single runs of 3d89f08: codelimits setup margin 809.8 and 768.7 ps, hold margin 226.1
+       and 317.4 ps at ss_hot and ff_hot, each to the last good 25 ps step, a wrong code found in
+       every run; the flow meets both limits (doc/decoder.md)
    * - R11
      - Power-down current measured only with CODE held
      - high
-     - PD gates each CODE bit at the decoder's first cell
-     - ``powerdown`` with CODE changing at 225 MS/s (decoder RTL); the gate netlist waits for the flow
-     - met on the stand-in Yosys netlist: powerdown runs the decoder's transistors with PD high and CODE
-       changing at 225 MS/s through inv_1 drivers, 1.494 uA of the 1.684 uA at ff_hot (a single run of
-       2689a01), over the decoder's 0.5 uA budget (doc/failures.md); the flow's netlist is pending
+     - PD gates each CODE bit at the decoder's first cell, an and2b_1 placed by hand with CODE on B;
+       the flow buffers no input and keeps the gates (flow/dont_touch.tcl)
+     - ``powerdown``: the decoder's transistors in an analysis of their own with PD high and CODE
+       changing at 225 MS/s through inv_1 drivers, added to ``ipd_ua``
+     - met in a single run of 3d89f08 at ff_hot: the decoder's part 0.021 uA of 0.210 uA; the flow's
+       first netlist, with port and hold buffers ahead of the gate, drew 13.7 uA (doc/failures.md)
    * - D1
      - The cascode M2 in triode at both slow corners (vds - vdsat down to -0.175 V at ss_hot)
      - high
@@ -264,55 +271,64 @@ CI run named in the README's results table (the local CI run of commit 09781f2) 
    * - E5
      - The power-down figure was still falling when the run ended
      - medium
-     - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA; a third
-       analysis with LO and CLK stopped (ipd_static_ua)
+     - the last of two 20-period windows, refused unless they agree within 10% or 0.1 uA, for the
+       channel and for the decoder's analysis; a third analysis with LO and CLK stopped
+       (ipd_static_ua)
      - powerdown at ff_hot; unit tests of the refusal and the acceptance
-     - met in the CI run of 09781f2: 0.1904 then 0.1897 uA at ff_hot in the 300 ns run, 0.1897 uA with the clocks stopped; the same under either solver (single runs by hand); pd_gate_tied_low still caught (417 uA)
+     - met in a single run of 3d89f08 at ff_hot: the channel 0.1897 uA after 0.1904 uA, the decoder
+       0.021 uA after 0.058 uA; 0.1897 uA with the clocks stopped
    * - E6
      - Active power will leave out the decoder once it acts as a d_cosim instance, whose supply
        current reaches no VDD source
      - medium
-     - decoder_flow prints the decoder's power at tt and 225 MHz with the sideband's activity
-       (decoder_power_mw); the README and the datasheet give the IP's active power as the row's
-       figure plus that one
-     - ``decoder_flow``
-     - in part: 0.798 mW at tt (``decoder_flow`` on a5b2763, row ``decoder_power`` at most 3 mW);
-       the README and datasheet sum wait for the decoder in the decks (pending ``decoder_in_decks``)
+     - decoder_flow prints the decoder's power at tt and 225 MHz with the sideband's CODE activity;
+       the README and the datasheet give the IP's active power as the row's figure plus that one
+     - ``decoder_flow``, row ``decoder_power`` (at most 3 mW)
+     - met: 0.755 mW (decoder_flow on 3d89f08), so the IP draws about 37.3 mW at tt with the
+       sideband's 36.53 mW on VDD (a single sideband run of dae8b68 at tt)
    * - U1
      - The CI split did not hold: its lines added to 228, and the decoder's transistors in powerdown
        would double each of its three runs
      - medium
-     - the decoder's transistors in an analysis of their own in powerdown, with no LO; every bench,
-       fault and build a line of the split, summing to at most 220 core-minutes
-     - the README's core-time table, a row a bench and a fault, from the CI run
-     - the decoder's transistors run in a second ngspice process of the powerdown bench (a command
-       bench), since every reset would parse their models again: 44 s of the 5.2 minutes of the
-       pd_gate_tied_low run at ff_hot, 4.2 minutes the channel's (single runs of 2689a01 by hand). codelimits took 7.4 minutes at ss_hot and 6.9 at ff_hot against
-       its line of 2 (doc/failures.md, Core time): not met
+     - the decoder's transistors in a second ngspice process of the powerdown bench, with no LO;
+       every bench, fault and build a line of the split
+     - the README's core-time table, from the CI run
+     - open: the CI runs of 166de34 and dae8b68, with the decoder in the decks, were stopped (cold
+       corners past 30 minutes, doc/failures.md), so the split is not measured for the built decoder;
+       by hand, the flow takes 2.4 core-minutes, codelimits about 7 a corner against its line of 2,
+       and the decoder's analysis about 1 a powerdown run
    * - U2
      - The d_cosim decoder has no timing, so a CODE-timing deck on it cannot fail
      - high
-     - codelimits on the decoder's transistor netlist at ss_hot and ff_hot, stepping the CODE edge
-       past each pin limit; the bridges' delays from the flow's clock-to-output; the R6 check
-       two-sided
-     - FILL_REVIEW
+     - codelimits on the decoder's transistors at ss_hot and ff_hot, stepping the CODE edge past each
+       pin limit; the d_cosim delay from the flow's clock-to-output at the deck's supply; the R6
+       check two-sided
+     - ``codelimits`` (fails if no step gives a wrong code); unit tests that reject a D edge 30 ps
+       after CK rise and one inside the latch's setup before CK fall
+     - in part: codelimits met in single runs of 3d89f08 (setup margin at least 768.7 ps, hold at
+       least 226.1 ps), the R6 check two-sided; the d_cosim delay from the flow's clock-to-output at
+       the deck's supply is built (benches/decoder.sp) but not in the decks (pending
+       ``decoder_in_decks``)
    * - U3
      - A second analysis in one ngspice process would re-run a spent Icarus
      - medium
-     - one d_cosim analysis per ngspice process; wakeup's reference holds D at code 255's word
+     - one d_cosim analysis per ngspice process; wakeup's reference a deck of its own holding D at
+       code 255's word; feedthrough's and the model's .ac in decks of their own
      - ``wakeup`` at every corner, its post refusing a reference whose D word is not code 255's
        (``tests/test_post.py``)
-     - in place: wakeup, feedthrough and the model run each deck with the decoder in an ngspice
-       process of its own, since a second analysis of any kind (.ac included) starts Icarus again;
-       wakeup 100.94 ns at tt (run by hand on 824226c); other corners not run
+     - in place for the d_cosim build: wakeup's reference and the .ac runs are decks of their own;
+       the decks run without the d_cosim decoder for now (pending ``decoder_in_decks``); the d_cosim
+       simulator is Verilator, not Icarus (doc/failures.md)
    * - U4
      - CLK's duty cycle sets the data edges, and nothing specified it
      - medium
      - CLK's duty at the pins specified (50 +- 2%); the flow times the half-cycle path at the least
-       high time
+       high time (2.133 ns)
      - ``celledge`` at ss_hot and fs_cold with CLK's high time at both limits, by hand
-     - met by hand on 824226c: cell_edge_gap 157.21 ps at ss_hot and 164.59 ps at fs_cold with 52%
-       (doc/clk_duty.md); the flow's timing at the least high time waits (pending ``decoder_flow``)
+       (doc/clk_duty.md)
+     - met: cell_edge_gap 157.17 ps at ss_hot and 164.24 ps at fs_cold with 52%, 218.79 and 212.31 ps
+       with 48% (single runs of 3d89f08 with the d_cosim decoder); the flow meets the half-cycle path
+       at 2.133 ns (decoder_flow on 3d89f08)
    * - U5
      - One finger with m = N doubles the schematics' junctions unless the areas are shared
      - medium

@@ -13,8 +13,10 @@ FULL_RANGE = rec.FULL_SCALE + 1          # codes 0 to 255
 ROOT = Path(__file__).resolve().parent.parent
 DECODER_TIMING = ROOT / "build/decoder/timing.sp"
 TIMING_NAMES = ("code_setup", "code_hold", "dec_cq_tt", "dec_cq_ss", "dec_cq_ff")
-# Decks whose D comes from precomputed sources; every other deck with edges runs the decoder (benches/decoder.sp).
-PWL_BENCHES = ("powerdown",)
+# Decks whose D comes from precomputed sources: every channel deck. The d_cosim decoder
+# (benches/decoder.sp) is built but not in the decks: with it in, the cold corners converged so slowly
+# that CI's runs there timed out (signoff/pending, decoder_in_decks).
+PWL_BENCHES = ("sideband", "model", "twotone", "feedthrough", "celledge", "wakeup", "powerdown")
 
 
 class StimulusError(Exception):

@@ -12,8 +12,10 @@ draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
 its extraction in every channel bench. A real-number model takes its parameters from block runs at
-each corner and carries the long two-tone records (`doc/model.md`). What is not built yet (the
-decoder through the flow, the datasheet) stands in `signoff/pending`.
+each corner and carries the long two-tone records (`doc/model.md`). The decoder goes through the kit's
+stock OpenROAD flow (`doc/decoder.md`) and acts in every channel deck with data edges as its gate
+netlist; `spice/pacmix_i.sp` is the whole IP as one SPICE level. The datasheet is
+[`doc/datasheet.md`](doc/datasheet.md).
 
 The IP has no feedback amplifier and no self-biased block, so no stability or start-up row applies:
 the bias starts from the user's reference, and its boost is covered by the wakeup bench.
@@ -21,7 +23,8 @@ the bias starts from the user's reference, and its boost is covered by the wakeu
 ## Block diagram
 
 ```
-CODE[7:0] -> pacmix_decoder (SV): PD gate, input register, thermometer, output register, clocked by CK
+CODE[7:0] -> pacmix_decoder (SV): PD gate, input register, thermometer, output register, clocked by CK;
+             its flow's gate netlist as transistors in powerdown, codelimits and pacmix_i
 CLK ------> pacmix_clkgate: CK = CLK or PD (one static gate) -> CK, CKB
                       -> 19 x pacmix_latch on CKB (transparent while CK is low, opaque while high)
                                                |  Q/QB = DP/DN
@@ -30,7 +33,7 @@ IREF 50 uA -> pacmix_bias (PD) -> VBN, VBC ----+        3.2 pF MIM on VBC) + 4 x
                                                         | OUTP, OUTN
                                     pacmix_load (2 x res_generic_po with contact heads to VDD)
 bench drivers: sky130_fd_sc_hd cells on a bench supply (clkinv_4 on LO_P/LO_N, clkinv_8 on CLK,
-               buf_8 on PD, inv_1 on D); IREF from a pfet mirror; 120 fF on CK for the decoder
+               buf_8 on PD, inv_1 on D and CODE); IREF from a pfet mirror; 120 fF on CK for the decoder's pin and wire
 bench: OUTP/OUTN -> 0.5 pF pad + 1 nH bond wire per side -> 100 pF AC coupling
        -> LC lattice balun at 900 MHz (L 17.7 nH Q 30, C 1.77 pF Q 100) -> 100 ohm
 ```
@@ -45,12 +48,13 @@ SystemVerilog (`rtl/`, bench in `tb/`). Benches are plain ngspice decks (`benche
 `benches/datadrivers.sp`; `benches/held.sp` holds LO, CLK and PD without edges in static and noise, and
 `benches/heldcode.sp` noise's D levels) and one bench network (`benches/network.sp`, in every deck but
 static, which settles each code to its operating point, where the network's coupling carries no
-current). In every deck with data edges the decoder's gate netlist runs as a d_cosim instance under
-Icarus (`benches/decoder.sp`, built by `make decoder`), clocked from the IP's CK, with CODE from a
-d_source that `make stimuli` writes and its outputs delayed by the flow's clock-to-output
-(`build/decoder/timing.sp`); static and powerdown take D from the decoder RTL's simulation. The
-figures come from the post scripts in `pacmix/post/` (Python, numpy), which check every D edge
-against the latches' window and the decoder's codes against its RTL's. The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
+current). Their D comes from the decoder RTL's simulation (`make stimuli`), each edge at the deck's
+CK rise plus 0.35 ns (`T_CQ` of `pacmix/record.py`, at every corner; the flow's netlist gives 0.79 to
+0.90 ns at tt), through the bench's inv_1 drivers; the decoder's gate
+netlist as a d_cosim instance (`benches/decoder.sp`, built by `make decoder`) is not in the decks yet
+(`signoff/pending`). The figures come from the post scripts in `pacmix/post/` (Python, numpy), which
+check every D edge against both sides of the latches' window and the decoder's codes against its
+RTL's. The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
 
 ## Results
 
@@ -103,10 +107,31 @@ pd_gate_tied_low caught (power-down current 417 uA at ff_hot); ck_parked_low not
 
 signoff prints the model's three rows (model_sideband, model_imd3_long, model_sideband_level) "on
 the schematic", since the model's block runs simulate the schematics; their figures are the model's.
-The decoder's three flow rows were not measured in that run, since the flow was not built. The
-flow's own run since (`signoff sim signoff/pacmix.toml decoder_flow --corner tt` on a5b2763,
-doc/decoder.md) meets them: setup slack 0.154 ns, hold slack 0.209 ns, no DRC violation, and
-0.798 mW of decoder power at tt.
+The decoder's three flow rows were not measured in that run, since the flow was not built then.
+
+Since that run the decoder went through the flow and the IP gained its transistor-level decoder,
+`pacmix_i` and codelimits; no complete CI run has been made of them. Two CI runs on clean clones
+with the decoder as a d_cosim instance in every channel deck (166de34 with Icarus, dae8b68 with
+Verilator) were stopped: at ss_cold and fs_cold the decks with the decoder in converged so slowly
+that sideband and twotone passed signoff's 30-minute limit, and at ff_hot the Verilator build's outputs
+never left their start word (doc/failures.md). The channel decks therefore take D from the decoder
+RTL's run again, as in the table above; the d_cosim build stays, and its place in the decks is on
+`signoff/pending` (decoder_in_decks). Single runs by hand (`signoff sim`, one bench at one corner):
+
+| Figure | Value | Run |
+|---|---|---|
+| decoder_setup: setup slack, worst of the flow's slow and fast corners | 0.174 ns, met | decoder_flow, 3d89f08 |
+| decoder_hold: hold slack | 0.099 ns, met | decoder_flow, 3d89f08 |
+| decoder_drc: DRC violations | 0, met | decoder_flow, 3d89f08 |
+| decoder_power: the decoder at tt, 225 MHz, the sideband's CODE activity | 0.755 mW (at most 3), met | decoder_flow, 3d89f08 |
+| pd_current with the decoder's transistors, CODE at 225 MS/s, ff_hot | 0.210 uA (0.021 uA the decoder's) | powerdown, 3d89f08 |
+| code_setup_margin at ss_hot / ff_hot | 809.8 / 768.7 ps (at least 0), met | codelimits, 3d89f08 |
+| code_hold_margin at ss_hot / ff_hot | 226.1 / 317.4 ps (at least 0), met | codelimits, 3d89f08 |
+| cell_edge_gap at CLK duty 52% / 48%, ss_hot | 157.17 / 218.79 ps (at least 150) | celledge by hand, 3d89f08 (doc/clk_duty.md) |
+| sideband at tt, active power on VDD | -7.582 / -7.379 dBm, 36.53 mW | sideband, dae8b68 (d_cosim decoder) |
+
+The IP's active power is the sideband row's VDD power plus the decoder's: about 36.53 + 0.76 =
+37.3 mW at tt against 68 mW (E6).
 
 The datasheet's plots come from `make datasheet RUN="..." FOLDERS="..."` (`pacmix/plots.py`), which
 reads a signoff run's folders and names the run in every title: the sideband spectrum to 2 GHz, the
@@ -197,6 +222,15 @@ vdsat, and celledge on 09781f2's circuits (cdb0c08) meets every row at all twelv
 margin 0.068 to 0.083 V, M2's at least 0.073 V. The runs, and the ones not repeated after the
 bias's noise filter, are in `doc/crossed_corners.md`.
 
+### Release
+
+`signoff run signoff/unary_array.toml --release` on a clean clone of dae8b68 (run by hand, HOME
+set to the clone's build/home): **SIGNOFF PASS** (5 passed; lock, LEF, rebuilt and goals not
+applicable). The channel's release run was not made: a release admits nothing open, and
+`signoff/pending` holds the d_cosim decoder's place in the decks and the datasheet's results (not yet
+built) and the fault ck_parked_low (a listed miss that cannot be caught here, design review R2), so
+its verdict could not be SIGNOFF PASS.
+
 ## Set-up and use
 
 The project needs the machine's ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the sky130A
@@ -204,13 +238,15 @@ kit under `$PDK_ROOT`, and **signoff**, the project's sign-off command: only a l
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`.
 Python 3 with numpy, scipy, matplotlib and pytest comes from a venv under `build/` that the Makefile
 makes from the machine's python3 (`.ci/run` installs Icarus and python3-venv with apt where missing).
-The model builds with the machine's Verilator (`make model`); its tests run it under Icarus.
+The model builds with the machine's Verilator (`make model`); its tests run it under Icarus. The
+decoder goes through the machine's OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd, with Yosys,
+OpenROAD and KLayout; `make decoder`, about 2.5 core-minutes), and its d_cosim build for the decks
+through Verilator and ngspice's vlnggen.
 
 Run the channel's benches once each at the typical corner, with no mismatch samples (netlists,
-stimuli, the array's layout, the model, then each bench one after another on the extracted array).
-It takes about 35 minutes on one core: the sum of the nine decks' tt runs in the CI run of 09781f2
-(powerdown's at ff_hot, its only corner there, and static's and feedthrough's first mismatch sample),
-where eight ran at a time, so a lone run is faster:
+stimuli, the array's layout, the model, the decoder's flow, then each bench one after another on the
+extracted array, codelimits included, which signoff judges at ss_hot and ff_hot only). The time it
+takes alone was not measured; the CI core-time table below gives each bench's runs:
 
     make tt
 
@@ -245,24 +281,35 @@ every T/B bit with the two registers' expected words.
 
 ## Interface timing
 
-- CODE is captured by the decoder's input register at CK rise, and CK follows CLK rise by the clock
-  gate's delay (0.103 ns at ff_hot to 0.151 ns at ss_hot) plus the decoder's clock tree. CODE must
-  be set up 0.600 ns before CLK rise and held 0.400 ns after it at the pins, so a user's register
-  that launches CODE on CLK rise needs a clock-to-output above 0.4 ns. The flow's input delays come
-  from these limits and the gate's delays (doc/decoder.md, R10).
+At the IP's pins, CODE against CLK rise, from the decoder's flow (`decoder_flow`, slow and fast
+Liberty with a 5% derate) and shown on the decoder's transistors in `pacmix_i` by `codelimits` at
+ss_hot and ff_hot; figures from single runs of 3d89f08:
+
+| Parameter | Min | Typ | Max | Unit | Shown by |
+|---|---|---|---|---|---|
+| CODE setup before CLK rise | 0.600 | | | ns | flow: 0.602 ns of slack at slow, 0.735 at fast; codelimits: first wrong code 794 (ff_hot) to 836 (ss_hot) ps past the limit |
+| CODE hold after CLK rise | 0.500 | | | ns | flow: 0.098 ns of slack at slow, 0.223 at fast; codelimits: first wrong code 252 (ss_hot) to 342 (ff_hot) ps past the limit |
+| Clock-to-output of a user register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above, at a 4.444 ns period |
+| CLK frequency | | 225 | | MHz | |
+| CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, by hand (doc/clk_duty.md) |
+| PD | | | | | asynchronous; the first two samples after its release are not defined |
+
+- The hold is positive because the clock gate (0.103 ns at ff_hot to 0.151 ns at ss_hot, CLK to CK
+  on transistors) and the decoder's clock tree delay the capture, so the user's register needs a
+  clock-to-output above 0.5 ns. On transistors the capture sits about 0.2 to 0.3 ns after CLK rise at
+  the pins: both stated limits hold with margin (codelimits' setup margin 768.7 ps, hold margin 226.1
+  ps at the worse corner, each to the last good 25 ps step).
+- Inside the IP, T and B leave the decoder's output register 0.79 to 0.90 ns after CK rise at tt
+  (1.46 to 1.72 ns on the slow Liberty, 0.53 to 0.60 ns on the fast one) and reach the latches before CK fall
+  less the latch's setup; the latches release them at CK fall, so every cell's data edge follows CLK
+  fall (R6). The flow times this half-cycle path at CLK's least high time, 2.133 ns (U4).
 - CLK, LO_P and LO_N want sharp edges: the benches drive CLK with one sky130_fd_sc_hd clkinv_8
   (about 0.1 pF of clock-gate input, 78/61 ps edges at tt) and each LO pin with a clkinv_4
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
-- In power-down CK parks high, the decoder gates each CODE bit with PD at its first cell, and CODE
-  may keep changing: the powerdown bench runs the decoder's transistors in an analysis of their own
-  with CODE changing at 225 MS/s through inv_1 drivers, and adds their current to the channel's.
-- codelimits shows the stated CODE limits on the transistors of `pacmix_i` at ss_hot and ff_hot, with
-  the LO static: CODE flips between 127 and 128 every sample, its edge moved in 25 ps steps past the
-  setup limit in one run and past the hold limit in a second, each code read from the 19 latches. On
-  the stand-in Yosys netlist with stand-in limits (setup 0.4 ns, hold 0.6 ns), single runs of 2689a01
-  gave setup margins of 360.5 and 392.4 ps and hold margins of 577.1 and 566.3 ps at ss_hot and
-  ff_hot, so both stated limits are loose by about the margins: CODE is captured within about 20 ps
-  of CLK rise at the pins.
+- In power-down CK parks high, both of the decoder's registers are cleared, and its hand-placed
+  and2b_1 gates hold CODE out, so CODE may keep changing: powerdown runs the decoder's transistors with
+  CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, a single run of 3d89f08) to the
+  channel's.
 - LO_P/LO_N keep running in power-down; IREF is 50 uA sunk into the IP from the user's reference.
 
 ## CI core time
@@ -295,9 +342,16 @@ extraction, the model's Verilator build), which the CPU time includes.
 | all signoff runs | | 215.2 | 216 |
 | builds before signoff: `make test` with its venv, netlists, stimuli, layout, extraction, the model's Verilator build (CPU, timed alone on a clean clone of 2c3209f) | | 1.4 | 4 |
 
+Not in that run, and measured only by hand since: the decoder's flow in the builds (2.4 core-minutes
+from an empty build/flow, `/usr/bin/time -v` of `make decoder`), codelimits (about 7 run-minutes a
+corner at ss_hot and ff_hot, single runs of 3d89f08, against its line of 2) and the decoder's
+analysis in powerdown (about 1 minute a run, three runs with the faults). The CI runs of 166de34 and
+dae8b68, with the d_cosim decoder in the decks, were stopped before they ended (Results), so no
+complete CI run measures the split with the decoder built.
+
 The split's 220 is the sum of its lines, builds included. Wakeup and celledge are over their lines: wakeup by 9.6 run-minutes (its 340 ns record at every
-corner), celledge by 4.4 (its fault's post took 1.7); the model and static are under theirs. The
-codelimits line (2) and the decoder's flow and its transistors in powerdown are not built yet.
+corner), celledge by 4.4 (its fault's post took 1.7); the model and static are under theirs, in
+that run of 09781f2.
 
 What cut the time from the CI run of 1e1964f (248.2 core-minutes of CPU, 39.0 minutes): the static
 bench settles each code (below), 72.6 to 19.3 run-minutes; the array's configuration simulates the
@@ -337,3 +391,6 @@ error sets the step, not the limit); Gear integration of the staircase; the stai
 - `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.
 - `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, the earlier miss and its mend.
 - `doc/model.md`: the real-number model, its block runs, its agreement with the transistors and the IMD3 budget.
+- `doc/datasheet.md`: the datasheet, with its plots (`make datasheet`).
+- `doc/decoder.md`: the decoder's flow, the transistor figures behind its constraints, and its timing and power.
+- `doc/clk_duty.md`: celledge at both limits of CLK's duty, run by hand.

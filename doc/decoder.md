@@ -62,7 +62,7 @@ With the decoder's CK pin at the 120 fF that the channel decks still assume, the
 | Path | Constraint | Value |
 |---|---|---|
 | CODE, max | period - CODE setup - least gate delay (ff_hot) | 4.444 - 0.600 - 0.103 = 3.741 ns after CK rise |
-| CODE, min | CODE hold - largest gate delay (ss_hot) | 0.400 - 0.151 = 0.249 ns |
+| CODE, min | CODE hold - largest gate delay (ss_hot) | 0.500 - 0.151 = 0.349 ns |
 | T, B, max, against CK fall | latch setup (ss_hot) + CK skew to the latches | 0.227 + 0.020 = 0.247 ns before CK fall |
 | T, B, min, against CK rise | latch hold (ff_hot) - CK skew | -0.086 - 0.020: no change before 0.066 ns ahead of CK rise |
 | PD | false path: asynchronous, and the first two samples after release are not defined | |
@@ -73,18 +73,18 @@ in either direction. T and B each drive a latch's D (22 fF at ff_hot) and 300 um
 
 ## Results
 
-`signoff sim signoff/pacmix.toml decoder_flow --corner tt --samples 0` on a5b2763 and again on
-da9abb6, with the same figures. The slacks and DRC count come from the flow's own reports
+`signoff sim signoff/pacmix.toml decoder_flow --corner tt --samples 0` on 3d89f08, after CODE's
+power-down gates were placed by hand and the pin hold raised to 0.5 ns (doc/failures.md). The slacks and DRC count come from the flow's own reports
 (6_report.json, 6_drc.lyrdb, 5_route_drc.rpt), the rest from `flow/report.tcl` on the final design.
 
 | Figure | Value | Row |
 |---|---|---|
-| Setup slack, worst over slow and fast | 0.154 ns (T/B to the latches at slow) | decoder_setup, met |
-| Hold slack, worst over slow and fast | 0.209 ns (code_q to B at fast) | decoder_hold, met |
+| Setup slack, worst over slow and fast | 0.174 ns | decoder_setup, met |
+| Hold slack, worst over slow and fast | 0.099 ns (CODE at the slow corner) | decoder_hold, met |
 | DRC violations | 0 | decoder_drc, met |
-| Power at tt, 225 MHz, the sideband record's CODE activity | 0.798 mW | decoder_power (at most 3 mW, its share of the active-power budget), met |
+| Power at tt, 225 MHz, the sideband record's CODE activity | 0.755 mW | decoder_power (at most 3 mW, its share of the active-power budget), met |
 
-The decoder's supply reaches no VDD source in the d_cosim decks, so the IP's active power is the
+The decoder's supply reaches no VDD source in the channel decks, so the IP's active power is the
 sideband bench's active_mw plus this figure (E6).
 
 The power takes each CODE bit's toggle rate and duty from the sideband record's 32 periodic codes
@@ -95,16 +95,16 @@ The power takes each CODE bit's toggle rate and duty from the sideband record's 
 
 | Parameter | Value | Slack in the flow (slow / fast) |
 |---|---|---|
-| CODE setup to CLK rise at the pins | 0.600 ns | 0.314 / 0.627 ns |
-| CODE hold after CLK rise at the pins | 0.400 ns | 0.290 / 0.230 ns |
-| CK rise to T/B at the decoder's pins (tt) | 0.785 to 0.915 ns | |
-| the same, slow Liberty | 1.450 to 1.740 ns | |
-| the same, fast Liberty | 0.524 to 0.607 ns | |
+| CODE setup to CLK rise at the pins | 0.600 ns | 0.602 / 0.735 ns |
+| CODE hold after CLK rise at the pins | 0.500 ns | 0.098 / 0.223 ns |
+| CK rise to T/B at the decoder's pins (tt) | 0.789 to 0.905 ns | |
+| the same, slow Liberty | 1.456 to 1.719 ns | |
+| the same, fast Liberty | 0.527 to 0.603 ns | |
 
 The hold is positive because the clock gate and the decoder's tree delay the capture: a user's
-register that launches CODE on CLK rise needs a clock-to-output above 0.4 ns at the pins. The
+register that launches CODE on CLK rise needs a clock-to-output above 0.5 ns at the pins. The
 clock-to-output figures carry the SDC's derates (the latest over bits at +5%, the earliest at -5%)
-and the 82 fF load; they are what `build/decoder/timing.sp` gives the decks.
+and the 82 fF load; they are what `build/decoder/timing.sp` gives the d_cosim build (benches/decoder.sp), not yet in the decks.
 
 ## CPU
 

@@ -412,7 +412,12 @@ dfrtp_1 is a sequential UDP, which Verilator evaluates without non-blocking sema
 by a flop, took CODE a period early. The d_cosim build takes the flop as its behaviour
 (tb/pacmix_cosim_dfrtp.v, the kit's own model left out by its include guard); every other cell is the
 kit's. The cold corners' slow convergence (2) is not fixed: celledge at fs_cold took 13 minutes on
-the fix, run by hand (about 1.3 before the decoder).
+the fix, run by hand (about 1.3 before the decoder). In the CI run of dae8b68, with Verilator,
+sideband and twotone at ss_cold and fs_cold ran past signoff's 30-minute limit and gave no value, and
+at ff_hot the d_cosim outputs never left the start word (sideband and twotone refused: "D carries code
+128 at CK fall 2, where the decoder RTL gives 198"; not traced). The channel decks take D from the
+decoder RTL's run again, as before the decoder was built into them; the d_cosim build stays, and its
+place in the decks is open (signoff/pending, decoder_in_decks).
 
 ## The decoder's flow
 
