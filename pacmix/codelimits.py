@@ -177,7 +177,7 @@ def expected_word(code):
 
 def margin(run, words, codes, measured, lead):
     """(margin, wrong): the measured distance of the last step before the first wrong code, and that
-    wrong step's. The lead samples must be right, as must the first step; a run with no wrong step
+    wrong step's. The leading samples must be right, as must the first step; a run with no wrong step
     shows no margin."""
     right = [bool(np.array_equal(word, expected_word(code))) for word, code in zip(words, codes)]
     if not all(right[:lead]):
