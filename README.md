@@ -60,8 +60,8 @@ RTL's. The record lengths, tone bins, phases and bench timing live in one header
 
 Both configurations' figures are from `.ci/run` on a clean clone of commit 09781f2 (2026-12-21,
 HOME empty), run on this machine before submission: 29.8 minutes on 8 cores and 191.9 core-minutes
-of CPU. The commits since change only the README, the review table, the model's notes, the
-crossed-corner notes and a reason on `signoff/pending`. The tables are signoff's `spec/table.md`
+of CPU. The decoder's flow, its transistors and codelimits landed since, without a complete CI run
+(below). The tables are signoff's `spec/table.md`
 of that run, with the margin added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the
 locked limits); mismatch rows: 30 fixed seeds at tt.
 
