@@ -4,7 +4,7 @@
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
 XNET outp outn load 0 pacmix_balun
-.include $ROOT/build/stimuli/wakeup.sp
+.include $ROOT/build/stimuli/wakeup_params.sp
 .include $ROOT/benches/drivers.sp
 VPD pd_in 0 0
 * D0..D18 high: T and B all ones

@@ -209,6 +209,9 @@ def write(bench, out_dir):
                 "* D's word from the start (benches/decoder.sp, BENCH START): the first code's, or the cleared word under PD",
                 start_params(start_word(pd, codes))]
     (out_dir / f"{bench}.sp").write_text("\n".join(header + body) + "\n")
+    # the timing alone, for a deck that drives D its own way (wakeup's reference)
+    params = [f"* {bench}: the bench timing alone (its D sources are in {bench}.sp)."] + header[1:]
+    (out_dir / f"{bench}_params.sp").write_text("\n".join(params) + "\n")
     if bench == "powerdown":
         (out_dir / "powerdown_code.sp").write_text("\n".join(powerdown_code_lines(codes)) + "\n")
     applied = [code_of(word) for word in words]
