@@ -419,6 +419,13 @@ at ff_hot the d_cosim outputs never left the start word (sideband and twotone re
 decoder RTL's run again, as before the decoder was built into them; the d_cosim build stays, and its
 place in the decks is open (signoff/pending, decoder_in_decks).
 
+**Two D sources on one node once the decks took D from the RTL again (feedthrough and wakeup, tt).**
+network_ac.sp and wakeup_reference.sp included the deck's stimulus for its timing and held D with
+sources of their own, which the stimulus now also drove: "Transient op failed, timestep too small" and
+no value (single runs of 29a2468). Fix: network_ac takes D at the stimulus's t = 0 word (code 128,
+feedthrough's first), and wakeup's reference includes the timing alone (build/stimuli/wakeup_params.sp);
+feedthrough then read -39.41 dBc and wakeup 100.94 ns at tt, 122 ns at ss_hot (single runs).
+
 ## The decoder's flow
 
 **Final timing at a 50% duty (ORFS global route).** The final report timed T and B against CK fall
