@@ -86,8 +86,7 @@ def check_edges(offset, ts=rec.TS, gate=rec.T_GATE, edge=rec.D_EDGE):
 def retiming_violations(t, ck, ckb, data, vdd, setup=rec.LATCH_SETUP, hold=rec.LATCH_HOLD):
     """R6 on a simulated record, both sides: every D crossing (mid-supply) must fall at least `hold`
     after the CKB fall that closed the latches and at least `setup` before the CK fall that opens
-    them again. Crossings before CK's first rise, where a deck starts low, are the bench's start and not
-    judged. Returns [(time, why)] of the crossings that do not; CKB is needed only if D crosses."""
+    them again. Returns [(time, why)] of the crossings that do not; CKB is needed only if D crosses."""
     t = np.asarray(t, float)
     edges = sorted(float(when) for wave in data for when in rec.crossings(t, wave, vdd / 2))
     if not edges:
@@ -99,14 +98,8 @@ def retiming_violations(t, ck, ckb, data, vdd, setup=rec.LATCH_SETUP, hold=rec.L
     if np.asarray(ckb, float)[0] < vdd / 2:
         # latches closed from the start (CK parked high by PD): no hold to keep
         ckb_falls = np.concatenate([[t[0] - hold], ckb_falls])
-    # The bench's start: before CK's first rise no register has launched anything, and the decoder's
-    # outputs move from the bridges' initial level to the deck's first word (the d_cosim wrapper).
-    ck_rises = rec.crossings(t, ck, vdd / 2, rising=True)
-    start = ck_rises[0] if ck_rises.size and np.asarray(ck, float)[0] < vdd / 2 else t[0]
     bad = []
     for when in edges:
-        if when < start:
-            continue
         closed = ckb_falls[ckb_falls <= when]
         if closed.size == 0:
             bad.append((when, "before the latches first closed"))

@@ -70,18 +70,9 @@ def test_misaligned_stimulus_is_refused():
 
 
 def test_edge_before_the_latches_close_is_refused():
-    # after CK's first rise, 10 ps before CKB falls
-    bad = d_wave(T, ck_rise(0) + CKB_DELAY - 10e-12)
+    bad = d_wave(T, 0.5e-9)
     with pytest.raises(stimulus.StimulusError, match="first closed"):
         stimulus.require_retiming(T, ck_wave(T), ckb_wave(T), [bad], VDD)
-
-
-def test_edge_before_the_first_ck_rise_is_the_bench_start():
-    start = d_wave(T, 0.5e-9)
-    assert stimulus.retiming_violations(T, ck_wave(T), ckb_wave(T), [start], VDD) == []
-    # the same edge with CK high from t = 0 is judged
-    high_ck = np.where(T < FIRST_RISE + GATE, VDD, ck_wave(T))
-    assert len(stimulus.retiming_violations(T, high_ck, ckb_wave(T), [start], VDD)) == 1
 
 
 def test_latches_closed_from_the_start_take_an_early_edge():
@@ -89,7 +80,7 @@ def test_latches_closed_from_the_start_take_an_early_edge():
     early = d_wave(T, 0.4e-9)
     stimulus.require_retiming(T, parked_ck, parked_ckb, [early], VDD)
     with pytest.raises(stimulus.StimulusError, match="first closed"):
-        stimulus.require_retiming(T, ck_wave(T), ckb_wave(T), [d_wave(T, ck_rise(0) + 10e-12)], VDD)
+        stimulus.require_retiming(T, ck_wave(T), ckb_wave(T), [early], VDD)
 
 
 def test_edges_need_ckb_but_a_still_record_does_not():
