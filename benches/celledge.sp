@@ -5,6 +5,7 @@
 XNET outp outn load 0 pacmix_balun
 .include $ROOT/build/stimuli/celledge.sp
 .include $ROOT/benches/drivers.sp
+.include $ROOT/benches/decoder.sp
 VPD pd_in 0 0
 * PROBES
 * The extracted array is flat and its devices are named by the extraction, so one finger of M1 and
@@ -21,6 +22,8 @@ XPROBE2 c_copy vbc_copy s_copy 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=0.58 
 * 20 ps largest step: against 10 ps at tt the margins moved at most 1.2 mV (va_min), edge_gap 0.5 ps
 .tran 2p {tstop} 0 20p
 .control
+* trtol as without the decoder: ngspice drops it to 1 where there are A devices
+set xtrtol=7
 save v(ck) v(xdut.ckb) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 save v(xdut.xarr.xu7_a) v(xdut.xarr.xu7_b) v(xdut.xarr.xu7_c) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(xdut.vbc)
 save @m.xprobe1.msky130_fd_pr__nfet_01v8[id] @m.xprobe1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat]

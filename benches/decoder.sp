@@ -20,8 +20,30 @@ ADECODER [ck_dig pd_dig code7 code6 code5 code4 code3 code2 code1 code0]
 + [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig] decoder_gates
 .model decoder_gates d_cosim(simulation="$ROOT/build/decoder/pacmix_decoder_cosim.so" delay={dec_delay})
 ABRIDGEOUT [din18_dig din17_dig din16_dig din15_dig din14_dig din13_dig din12_dig din11_dig din10_dig din9_dig din8_dig din7_dig din6_dig din5_dig din4_dig din3_dig din2_dig din1_dig din0_dig]
-+ [din18_b din17_b din16_b din15_b din14_b din13_b din12_b din11_b din10_b din9_b din8_b din7_b din6_b din5_b din4_b din3_b din2_b din1_b din0_b] decoder_out
++ [din18_dac din17_dac din16_dac din15_dac din14_dac din13_dac din12_dac din11_dac din10_dac din9_dac din8_dac din7_dac din6_dac din5_dac din4_dac din3_dac din2_dac din1_dac din0_dac] decoder_out
 .model decoder_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise={tedge_d} t_fall={tedge_d} input_load=1f)
+* 10 ohm from each bridge to its start source: a bridge output is an ideal source, and with it straight
+* in series with VSTART into inv_1's gate Newton failed every few time points (celledge at fs_cold, 13
+* minutes against 36 s with the resistor). With inv_1's input of a few fF it adds well under 1 ps.
+RDAC0 din0_dac din0_b 10
+RDAC1 din1_dac din1_b 10
+RDAC2 din2_dac din2_b 10
+RDAC3 din3_dac din3_b 10
+RDAC4 din4_dac din4_b 10
+RDAC5 din5_dac din5_b 10
+RDAC6 din6_dac din6_b 10
+RDAC7 din7_dac din7_b 10
+RDAC8 din8_dac din8_b 10
+RDAC9 din9_dac din9_b 10
+RDAC10 din10_dac din10_b 10
+RDAC11 din11_dac din11_b 10
+RDAC12 din12_dac din12_b 10
+RDAC13 din13_dac din13_b 10
+RDAC14 din14_dac din14_b 10
+RDAC15 din15_dac din15_b 10
+RDAC16 din16_dac din16_b 10
+RDAC17 din17_dac din17_b 10
+RDAC18 din18_dac din18_b 10
 
 * BENCH START
 * The bridges start at 0 (code 255's word at D), and the wrapper's start word reaches them one delay

@@ -13,10 +13,8 @@ FULL_RANGE = rec.FULL_SCALE + 1          # codes 0 to 255
 ROOT = Path(__file__).resolve().parent.parent
 DECODER_TIMING = ROOT / "build/decoder/timing.sp"
 TIMING_NAMES = ("code_setup", "code_hold", "dec_cq_tt", "dec_cq_ss", "dec_cq_ff")
-# Decks whose D comes from precomputed sources: every channel deck. The d_cosim decoder
-# (benches/decoder.sp) is built but not in the decks: with it in, the cold corners converged so slowly
-# that CI's runs there timed out (signoff/pending, decoder_in_decks).
-PWL_BENCHES = ("sideband", "model", "twotone", "feedthrough", "celledge", "wakeup", "powerdown")
+# Decks whose D comes from precomputed sources; every other deck with edges runs the decoder (benches/decoder.sp).
+PWL_BENCHES = ("powerdown",)
 
 
 class StimulusError(Exception):
@@ -202,8 +200,8 @@ def write(bench, out_dir):
                 "* D's word from the start (benches/decoder.sp, BENCH START): the first code's, or the cleared word under PD",
                 start_params(start_word(pd, codes))]
     (out_dir / f"{bench}.sp").write_text("\n".join(header + body) + "\n")
-    # the timing alone, for a deck that drives D its own way (wakeup's reference)
-    params = [f"* {bench}: the bench timing alone (its D sources are in {bench}.sp)."] + header[1:]
+    # the timing alone, for a deck that drives D its own way (wakeup's reference, network_ac)
+    params = [f"* {bench}: the bench timing alone (its D or CODE sources are in {bench}.sp)."] + header[1:]
     (out_dir / f"{bench}_params.sp").write_text("\n".join(params) + "\n")
     if bench == "powerdown":
         (out_dir / "powerdown_code.sp").write_text("\n".join(powerdown_code_lines(codes)) + "\n")

@@ -419,6 +419,21 @@ at ff_hot the d_cosim outputs never left the start word (sideband and twotone re
 decoder RTL's run again, as before the decoder was built into them; the d_cosim build stays, and its
 place in the decks is open (signoff/pending, decoder_in_decks).
 
+**The cold corners' slow convergence, found (celledge, fs_cold).** Cut to its first 5 ns and run by hand
+with `rusage` (decks of dae8b68), the d_cosim deck took 34,262 iterations and 870 time points against 3,674
+and 387 for the deck with D from the RTL's run. Taking parts out one at a time: the CK bridge alone, the
+CODE source alone, or the dac bridges into resistors changed nothing; the d_cosim instance replaced by a
+d_source giving the same start word changed nothing either (34,262 again); the start sources (VSTART) held
+at 0 V, or a 10 ohm resistor between each dac bridge and its start source, gave the PWL deck's counts
+(3,696 and 393 with the resistor). After the start handoff the time steps grew 2x, 4x and were cut back by
+8 every few points: Newton failing, with the bridge's ideal output in series with VSTART straight into
+inv_1's gate. Fix: 10 ohm from each bridge output (benches/decoder.sp); with inv_1's input of a few fF
+it adds well under 1 ps. The whole celledge deck at fs_cold then ran in 36 s by hand (13 minutes before),
+and the decks run the decoder again (PWL_BENCHES is powerdown alone). With the fix, sideband at ff_hot
+read -7.897/-7.686 dBm (as with D from the RTL's run) and its outputs followed the codes, so the stuck
+outputs of dae8b68's CI run at ff_hot did not come back; sideband at ss_cold ran in 2.5 minutes (single
+runs by hand).
+
 **Two D sources on one node once the decks took D from the RTL again (feedthrough and wakeup, tt).**
 network_ac.sp and wakeup_reference.sp included the deck's stimulus for its timing and held D with
 sources of their own, which the stimulus now also drove: "Transient op failed, timestep too small" and
