@@ -7,7 +7,7 @@ bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
 bursts, so it must wake within 300 ns (122 ns at worst in the run below) and
-draw under 5 uA in power-down (0.19 uA at ff_hot). All figures are untrimmed.
+draw under 5 uA in power-down (0.21 uA at ff_hot, the decoder included). All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
@@ -48,118 +48,103 @@ SystemVerilog (`rtl/`, bench in `tb/`). Benches are plain ngspice decks (`benche
 `benches/datadrivers.sp`; `benches/held.sp` holds LO, CLK and PD without edges in static and noise, and
 `benches/heldcode.sp` noise's D levels) and one bench network (`benches/network.sp`, in every deck but
 static, which settles each code to its operating point, where the network's coupling carries no
-current). Their D comes from the decoder RTL's simulation (`make stimuli`), each edge at the deck's
-CK rise plus 0.35 ns (`T_CQ` of `pacmix/record.py`, at every corner; the flow's netlist gives 0.79 to
-0.90 ns at tt), through the bench's inv_1 drivers; the decoder's gate
-netlist as a d_cosim instance (`benches/decoder.sp`, built by `make decoder`) is not in the decks yet
-(`signoff/pending`). The figures come from the post scripts in `pacmix/post/` (Python, numpy), which
+current). In every deck with edges the decoder acts as a d_cosim instance (`benches/decoder.sp`): the
+flow's gate netlist on the kit's functional cell models, built by Verilator through ngspice's vlnggen
+(`make decoder`), clocked by the channel's own CK through an adc bridge, its T and B through dac
+bridges into the bench's inv_1 drivers of D0..D18, delayed by the flow's clock-to-output at the
+deck's supply, and its CODE from the record's sequences, launched as a user's register would
+(`make stimuli`). powerdown holds D at the cleared word and runs the decoder as transistors in a
+second ngspice process; codelimits runs the whole IP, `spice/pacmix_i.sp`, as transistors. The figures come from the post scripts in `pacmix/post/` (Python, numpy), which
 check every D edge against both sides of the latches' window and the decoder's codes against its
 RTL's. The record lengths, tone bins, phases and bench timing live in one header, `pacmix/record.py`.
 
 ## Results
 
-Both configurations' figures are from `.ci/run` on a clean clone of commit 09781f2 (2026-12-21,
-HOME empty), run on this machine before submission: 29.8 minutes on 8 cores and 191.9 core-minutes
-of CPU. The decoder's flow, its transistors and codelimits landed since, without a complete CI run
-(below). The tables are signoff's `spec/table.md`
-of that run, with the margin added (the worst value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the
-locked limits); mismatch rows: 30 fixed seeds at tt.
+Both configurations' figures are from `.ci/run` on a clean clone of commit 086a562 (2026-12-21,
+HOME empty), run on this machine: 37.9 minutes on 8 cores and 191.4 core-minutes of CPU (CI core
+time, below). The tables are signoff's `spec/table.md` of that run, with the margin added (the worst
+value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked limits);
+mismatch rows: 30 fixed seeds at tt. After that run only the documents, the plots and
+`signoff/pending` changed.
 
-Every channel row runs with the unary array from its extraction (capacitance only, fingers merged)
-and the other blocks from their schematics; signoff marks such a row "on the schematic" because
-some blocks of its bench are not drawn. The model's rows come from the model, its parameters from
-block runs of the same schematics and extraction at each corner. The array's own row runs on the
-same merged extraction.
+Every channel row with edges runs with the decoder acting as its d_cosim gate netlist, the unary
+array from its extraction (capacitance only, fingers merged) and the other blocks from their
+schematics; signoff marks such a row "on the schematic" because some blocks of its bench are not
+drawn. powerdown runs the decoder as transistors in an analysis of its own, and codelimits runs the
+whole of `pacmix_i` as transistors. The model's rows come from the model, its parameters from block
+runs of the same schematics and extraction at each corner. The decoder's flow rows come from the
+flow (OpenROAD on the kit's Liberty). The array's own row runs on the same merged extraction.
 
-The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, every failure on `signoff/pending` (the
-decoder's flow, not built yet; the planted fault ck_parked_low, a listed miss). Planted faults:
-thermometer_off_by_one caught (decoder bench, 2172 failures), bias_replica_double caught (the
-model's own sideband -13.65 dBm at tt), lodrv_unskewed caught (cascode margin 0.0114 V at ss_hot),
-pd_gate_tied_low caught (power-down current 417 uA at ff_hot); ck_parked_low not caught, as listed
+The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, spec 25 of 25 items passed; the one open item
+is the planted fault ck_parked_low, a listed miss on `signoff/pending`. Planted faults:
+thermometer_off_by_one caught (decoder bench, 2122 failures), bias_replica_double caught (the
+model's own sideband -13.62 dBm at tt), lodrv_unskewed caught (cascode margin 0.0114 V at ss_hot),
+pd_gate_tied_low caught (power-down current 417.2 uA at ff_hot); ck_parked_low not caught, as listed
 (doc/design_review.rst, R2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.995 | dBm | fs_cold | -8.995 | -6.654 | met on the schematic | 1.01 |
-| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.5806 | dBm | tt | -7.5806 | -7.3775 | met on the schematic | 2.42 |
-| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -62.763 | dBc | fs_cold | -65.366 | -62.763 | met on the schematic | 16.8 |
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.9944 | dBm | fs_cold | -8.9944 | -6.6528 | met on the schematic | 1.01 |
+| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.582 | dBm | tt | -7.582 | -7.3792 | met on the schematic | 2.42 |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -61.894 | dBc | ss_hot | -63.77 | -61.894 | met on the schematic | 15.9 |
 | INL with the LO static, worst over the mismatch run | at most 1 | 0.36562 | LSB | tt sample 14 | 0.11799 | 0.36562 | met on the schematic | 0.634 |
 | DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.3422 | LSB | tt sample 10 | 0.10825 | 0.3422 | met on the schematic | 0.158 |
-| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.173 | dBc | tt sample 13 | -41.742 | -37.173 | met on the schematic | 7.17 |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.092 | dBc | tt sample 13 | -41.757 | -37.092 | met on the schematic | 7.09 |
 | Power-down release to within 1% of full-scale current | at most 300 | 122 | ns | ss_hot | 88.71 | 122 | met on the schematic | 178 |
-| Power-down supply current, reference excluded | at most 5 | 0.18968 | uA | ff_hot | 0.18968 | 0.18968 | met on the schematic | 4.81 |
-| Active power, full-scale sine | at most 68 | 36.532 | mW | tt | 36.532 | 36.532 | met on the schematic | 31.5 |
-| The model's sideband power against the transistors', at each corner | at most 0.5 | 0.14322 | dB | ff_hot | 0.08823 | 0.14322 | met on the schematic | 0.357 |
+| Power-down supply current, reference excluded | at most 5 | 0.21044 | uA | ff_hot | 0.21044 | 0.21044 | met on the schematic | 4.79 |
+| Active power, full-scale sine | at most 68 | 36.534 | mW | tt | 36.534 | 36.534 | met on the schematic | 31.5 |
+| The model's sideband power against the transistors', at each corner | at most 0.5 | 0.14906 | dB | ff_hot | 0.093526 | 0.14906 | met on the schematic | 0.351 |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
-| Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Decoder hold slack, worst over the flow's corners | at least 0 |  | ns |  |  |  | not measured |  |
-| Decoder layout DRC violations | at most 0 |  |  |  |  |  | not measured |  |
-| IMD3 of the model over an 8192-sample record | at most -60 | -62.636 | dBc | tt | -62.636 | -62.636 | met on the schematic (stretch) | 2.64 |
+| Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 | 0.174 | ns | tt | 0.174 | 0.174 | met | 0.174 |
+| Decoder hold slack, worst over the flow's corners | at least 0 | 0.0988 | ns | tt | 0.0988 | 0.0988 | met | 0.0988 |
+| Decoder layout DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
+| IMD3 of the model over an 8192-sample record | at most -60 | -62.635 | dBc | tt | -62.635 | -62.635 | met on the schematic (stretch) | 2.63 |
 | Output noise density near the carrier, an estimate from .noise | at most -160 | -162.07 | dBm/Hz | tt | -162.07 | -162.07 | met on the schematic (stretch) | 2.07 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65548 | V | ss_cold | 0.65548 | 0.90605 | met on the schematic | 0.155 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62225 | V | ss_cold | 0.62225 | 0.86961 | met on the schematic | 0.122 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.34388 | % | ff_hot | 0.22502 | 0.34388 | met on the schematic | 1.66 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.070309 | V | fs_cold | 0.070309 | 0.082969 | met on the schematic | 0.0203 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.073582 | V | ss_hot | 0.073582 | 0.30346 | met on the schematic | 0.0236 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 6.007 | mV | ff_hot | 4.4637 | 6.007 | met on the schematic | 3.99 |
+| Decoder power at tt and 225 MHz with the sideband record's CODE activity (E6) | at most 3 | 0.7552 | mW | tt | 0.7552 | 0.7552 | met | 2.24 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.6553 | V | ss_cold | 0.6553 | 0.90605 | met on the schematic | 0.155 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62219 | V | ss_cold | 0.62219 | 0.86961 | met on the schematic | 0.122 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.34371 | % | ff_hot | 0.22472 | 0.34371 | met on the schematic | 1.66 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.070352 | V | fs_cold | 0.070352 | 0.082967 | met on the schematic | 0.0204 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.073572 | V | ss_hot | 0.073572 | 0.30346 | met on the schematic | 0.0236 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 6.0053 | mV | ff_hot | 4.4716 | 6.0053 | met on the schematic | 3.99 |
 | Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.13 | ps | ss_hot | 246.13 | 269.38 | met on the schematic | 96.1 |
-| Each sideband of the model at the typical corner, its parameters from the block runs | at least -10 | -7.8401 | dBm | tt | -7.8401 | -7.5056 | met on the schematic | 2.16 |
+| From the stated CODE setup limit to the last 25 ps step before the first wrong code | at least 0 | 768.74 | ps | ff_hot | 768.74 | 809.78 | met on the schematic | 769 |
+| From the stated CODE hold limit to the last 25 ps step before the first wrong code | at least 0 | 226.12 | ps | ss_hot | 226.12 | 317.37 | met on the schematic | 226 |
+| Each sideband of the model at the typical corner, its parameters from the block runs | at least -10 | -7.8305 | dBm | tt | -7.8305 | -7.4932 | met on the schematic | 2.17 |
 
 signoff prints the model's three rows (model_sideband, model_imd3_long, model_sideband_level) "on
 the schematic", since the model's block runs simulate the schematics; their figures are the model's.
-The decoder's three flow rows were not measured in that run, since the flow was not built then.
+The decoder's flow rows (setup, hold, DRC, power) are printed at tt because the flow runs once; it
+times its own slow and fast Liberty corners and gives its power at the typical one.
 
-Since that run the decoder went through the flow and the IP gained its transistor-level decoder,
-`pacmix_i` and codelimits; no complete CI run has been made of them. Two CI runs on clean clones
-with the decoder as a d_cosim instance in every channel deck (166de34 with Icarus, dae8b68 with
-Verilator) were stopped: at ss_cold and fs_cold the decks with the decoder in converged so slowly
-that sideband and twotone passed signoff's 30-minute limit, and at ff_hot the Verilator build's outputs
-never left their start word (doc/failures.md). The channel decks therefore take D from the decoder
-RTL's run again, as in the table above; the d_cosim build stays, and its place in the decks is on
-`signoff/pending` (decoder_in_decks). Single runs by hand (`signoff sim`, one bench at one corner):
+The IP's active power is the sideband row's VDD power plus the decoder's, since the d_cosim decoder
+draws nothing from VDD: 36.53 + 0.76 = 37.3 mW at tt against 68 mW (E6). pd_current (0.2104 uA at
+ff_hot) is the channel's 0.1897 uA plus the decoder's transistors' 0.0208 uA with CODE changing at
+225 MS/s; with LO and CLK stopped the channel reads 0.1897 uA (ipd_static_ua), and the windows before
+read 0.1904 and 0.0576 uA.
 
-| Figure | Value | Run |
-|---|---|---|
-| decoder_setup: setup slack, worst of the flow's slow and fast corners | 0.174 ns, met | decoder_flow, 3d89f08 |
-| decoder_hold: hold slack | 0.099 ns, met | decoder_flow, 3d89f08 |
-| decoder_drc: DRC violations | 0, met | decoder_flow, 3d89f08 |
-| decoder_power: the decoder at tt, 225 MHz, the sideband's CODE activity | 0.755 mW (at most 3), met | decoder_flow, 3d89f08 |
-| pd_current with the decoder's transistors, CODE at 225 MS/s, ff_hot | 0.210 uA (0.021 uA the decoder's) | powerdown, 3d89f08 |
-| code_setup_margin at ss_hot / ff_hot | 809.8 / 768.7 ps (at least 0), met | codelimits, 3d89f08 |
-| code_hold_margin at ss_hot / ff_hot | 226.1 / 317.4 ps (at least 0), met | codelimits, 3d89f08 |
-| cell_edge_gap at CLK duty 52% / 48%, ss_hot | 157.17 / 218.79 ps (at least 150) | celledge by hand, 3d89f08 (doc/clk_duty.md) |
-| sideband at tt, active power on VDD | -7.582 / -7.379 dBm, 36.53 mW | sideband, dae8b68 (d_cosim decoder) |
+Against the CI run of 09781f2, whose decks took D from the decoder RTL's run with every edge at CK
+rise plus 0.35 ns, the decoder's real clock-to-output moved IMD3's worst from -62.76 dBc at fs_cold
+to -61.89 dBc at ss_hot (1.72 ns from CK rise there, on the slow Liberty), LO feedthrough's worst from
+-37.17 to -37.09 dBc and the model's worst error from 0.143 to 0.149 dB; sideband, INL, DNL, wake-up
+and the cell rows moved by under 0.002 in their units.
 
-The IP's active power is the sideband row's VDD power plus the decoder's: about 36.53 + 0.76 =
-37.3 mW at tt against 68 mW (E6).
-
-The datasheet's plots come from `make datasheet RUN="..." FOLDERS="..."` (`pacmix/plots.py`), which
-reads a signoff run's folders and names the run in every title: the sideband spectrum to 2 GHz, the
-two-tone spectrum about the LO, INL and DNL over every mismatch sample present, the wake-up envelope
-and the drawn array. The committed ones come from single `signoff sim` runs at tt with
-`--samples 0` on 9b404ec's channel (schematics with the extracted array), so INL and DNL are the
-nominal run's. The wake-up plot draws the run's envelope against its own end level: on 9b404ec the
-wakeup bench refuses its reference analysis (it moves by 29.8% at tt), since the decoder now clears
-its registers while PD is high and the stimulus carries code 0 for the first six periods into the
-reference too, where PD is low.
+The datasheet's plots come from `make datasheet RUN="CI run of 086a562" FOLDERS="..."`
+(`pacmix/plots.py`) on that run's folders, with the run's name in every title: the sideband spectrum
+to 2 GHz, the two-tone spectrum about the LO, INL and DNL over the 30 mismatch samples, the wake-up
+envelope (drawn against its own run's end level; the wake_ns figure is taken against the reference
+analysis) and the drawn array.
 
 ![Sideband spectrum](doc/sideband_spectrum.png)
 ![Two-tone spectrum](doc/twotone_spectrum.png)
 ![INL and DNL](doc/static_linearity.png)
 ![Wake-up](doc/wakeup.png)
 
-Against the CI run before these repairs (1e1964f, the loads at 54.4 ohm and VBC from a resistor),
-the weakest sideband fell from -8.70 to -9.00 dBm at fs_cold with the loads at 50 ohm, M1's least
-margin rose from 0.057 to 0.070 V and M2's from 0.064 to 0.074 V, wake-up rose from 101 to 122 ns
-at ss_hot (the bias's noise filter, below), and IMD3 at tt went from -66.4 to -63.6 dBc.
-
 The power-down current is the mean current of VDD and the input pins over the last 20 CLK periods
 while LO and CLK keep running, taken only where it has settled: the post refuses the record unless
-the 20 periods before agree within 10% or 0.1 uA. At ff_hot the two windows read 0.1904 and 0.1897
-uA, and a third analysis with LO and CLK stopped reads 0.1897 uA (ipd_static_ua), so the clocks'
-charge adds nothing measurable. With the earlier clock path the figure had still been falling and
-read 1.13 uA under KLU against 0.19 uA under ngspice's default solver (8aa5208); now both solvers
-give the same figures to five digits (single runs of 60e9f98 by hand).
+the 20 periods before agree within 10% or 0.1 uA. With an earlier clock path the figure had still
+been falling and read 1.13 uA under KLU against 0.19 uA under ngspice's default solver (8aa5208);
+since, both solvers give the same figures to five digits (single runs of 60e9f98 by hand).
 
 ### The model and the IMD3 budget
 
@@ -171,11 +156,11 @@ from the CI run above:
 
 | Corner | Model USB / LSB (dBm) | Transistors USB / LSB (dBm) | sideband_error_db | load_ohm |
 |---|---|---|---|---|
-| tt | -7.506 / -7.840 | -7.448 / -7.720 | 0.120 | 50.00 |
-| ss_cold | -7.328 / -7.657 | -7.297 / -7.523 | 0.135 | 55.60 |
-| ss_hot | -6.752 / -7.079 | -6.730 / -6.937 | 0.142 | 62.49 |
-| ff_hot | -7.856 / -8.179 | -7.754 / -8.036 | 0.143 | 43.90 |
-| fs_cold | -8.893 / -9.216 | -8.898 / -9.128 | 0.088 | 39.24 |
+| tt | -7.493 / -7.831 | -7.450 / -7.720 | 0.110 | 50.00 |
+| ss_cold | -7.303 / -7.632 | -7.297 / -7.521 | 0.111 | 55.60 |
+| ss_hot | -6.751 / -7.079 | -6.728 / -6.937 | 0.142 | 62.49 |
+| ff_hot | -7.861 / -8.185 | -7.754 / -8.036 | 0.149 | 43.90 |
+| fs_cold | -8.899 / -9.220 | -8.900 / -9.126 | 0.094 | 39.24 |
 
 The IMD3 budget (`pacmix/budget.py`) runs the model on the twotone bench's own record at tt with the
 worst of the 30 sets of unit errors (sigma(I)/I 0.295% at k = 16 from 32 cells with the kit's
@@ -187,15 +172,15 @@ of the same CI run, which has no mismatch:
 |---|---|
 | unit mismatch (model) | -61.7 |
 | output impedance (model) | -160.8 |
-| LO skew (model) | -154.9 |
+| LO skew (model) | -149.9 |
 | phasor sum (model) | -61.7 |
 | all sources on (model) | -61.7 |
 | the model's IMD3, all sources on, nominal / worst set | -68.1 / -60.1 |
-| transistors' imd3_dbc / imd3_circuit_dbc (twotone, tt, no mismatch) | -63.6 / -62.4 |
+| transistors' imd3_dbc / imd3_circuit_dbc (twotone, tt, no mismatch) | -63.8 / -62.8 |
 
 Mismatch is the only one of the three sources that reaches the products: the cascoded cells'
-output conductance (0.19 uS a unary cell at tt) and the driver's 0.5 ps of skew come out 90 dB
-down. The transistors' circuit part, -62.4 dBc without any mismatch, is therefore none of the
+output conductance (0.19 uS a unary cell at tt) and the driver's 0.5 ps of skew come out more than 85 dB
+down. The transistors' circuit part, -62.8 dBc without any mismatch, is therefore none of the
 budget's three sources. The model leaves out the data edges' own transient and any code dependence
 of the quad's charge at the LO crossings; which of these sets the transistors' figure is not split
 here.
@@ -283,15 +268,15 @@ every T/B bit with the two registers' expected words.
 
 At the IP's pins, CODE against CLK rise, from the decoder's flow (`decoder_flow`, slow and fast
 Liberty with a 5% derate) and shown on the decoder's transistors in `pacmix_i` by `codelimits` at
-ss_hot and ff_hot; figures from single runs of 3d89f08:
+ss_hot and ff_hot; figures from the CI run of 086a562:
 
 | Parameter | Min | Typ | Max | Unit | Shown by |
 |---|---|---|---|---|---|
-| CODE setup before CLK rise | 0.600 | | | ns | flow: 0.602 ns of slack at slow, 0.735 at fast; codelimits: first wrong code 794 (ff_hot) to 836 (ss_hot) ps past the limit |
-| CODE hold after CLK rise | 0.500 | | | ns | flow: 0.098 ns of slack at slow, 0.223 at fast; codelimits: first wrong code 252 (ss_hot) to 342 (ff_hot) ps past the limit |
+| CODE setup before CLK rise | 0.600 | | | ns | flow: 0.602 ns of slack at slow, 0.735 at fast; codelimits: margin 768.7 ps (ff_hot), 809.8 ps (ss_hot) |
+| CODE hold after CLK rise | 0.500 | | | ns | flow: 0.098 ns of slack at slow, 0.223 at fast; codelimits: margin 226.1 ps (ss_hot), 317.4 ps (ff_hot) |
 | Clock-to-output of a user register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above, at a 4.444 ns period |
 | CLK frequency | | 225 | | MHz | |
-| CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, by hand (doc/clk_duty.md) |
+| CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
 | PD | | | | | asynchronous; the first two samples after its release are not defined |
 
 - The hold is positive because the clock gate (0.103 ns at ff_hot to 0.151 ns at ss_hot, CLK to CK
@@ -308,50 +293,46 @@ ss_hot and ff_hot; figures from single runs of 3d89f08:
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
 - In power-down CK parks high, both of the decoder's registers are cleared, and its hand-placed
   and2b_1 gates hold CODE out, so CODE may keep changing: powerdown runs the decoder's transistors with
-  CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, a single run of 3d89f08) to the
+  CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, the CI run of 086a562) to the
   channel's.
 - LO_P/LO_N keep running in power-down; IREF is 50 uA sunk into the IP from the user's reference.
 
 ## CI core time
 
-Measured in the CI run of 09781f2 named above: `.ci/run` took 29.8 minutes from start to end on 8
-cores, and its processes used 191.9 core-minutes of CPU (`/usr/bin/time -v` of the whole `.ci/run`:
-user 190.0 plus system 1.9 minutes, every tool and build included), against the plan's 220. On a
-2-core machine that is about 96 minutes of CPU a core, inside CI's 120 if the runs keep both cores
-busy; no 2-core run was made. The table gives each bench's and fault's runs and the sum of their
-times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix build/signoff/unary_array`,
-from each run's log times), beside the plan's split. That sum, 215.2 run-minutes, is above the CPU
-time because the array's configuration runs beside the channel's, so at the start up to 13 runs
-share the 8 cores; it leaves out the builds before signoff (`make test`, netlists, stimuli, layout,
-extraction, the model's Verilator build), which the CPU time includes.
+Measured in the CI run of 086a562 named above: `.ci/run` took 37.9 minutes from start to end on 8
+cores, and its processes used 191.4 core-minutes of CPU (`/usr/bin/time -v` of the whole `.ci/run`:
+user 189.0 plus system 2.4 minutes, every tool and build included, the decoder's flow too), against
+the plan's 220. On a 2-core machine that is about 96 minutes of CPU a core, inside CI's 120 if the
+runs keep both cores busy; no 2-core run was made. The table gives each bench's and fault's runs and
+the sum of their times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix
+build/signoff/unary_array`, from each run's log times), beside the plan's split. That sum, 203.7
+run-minutes, is above the CPU time because the array's configuration runs beside the channel's, so
+at the start more runs than cores share the 8 cores; it leaves out the builds before signoff (`make
+test`, netlists, stimuli, layout, extraction, the model's Verilator build, the decoder's flow and its
+d_cosim build), which the CPU time includes.
 
 | Bench or fault | Runs | Run-minutes | Split |
 |---|---|---|---|
-| twotone | 5 | 44.1 | 45 |
-| wakeup | 5 | 39.6 | 30 |
-| sideband | 5 | 26.2 | 28 |
-| feedthrough | 30 | 23.9 | 24 |
-| static | 30 | 19.3 | 22 |
-| array (`signoff/unary_array.toml`, merged extraction; DRC, LVS, extraction, its fault) | 5 | 17.8 | 16 |
-| powerdown, and its faults ck_parked_low and pd_gate_tied_low | 3 | 16.9 | 16 |
-| model | 5 | 10.8 | 16 |
-| model, fault bias_replica_double (tt) | 1 | 2.9 | 4 |
-| celledge, and its fault lodrv_unskewed | 10 | 12.4 | 8 |
+| twotone | 5 | 38.7 | 45 |
+| wakeup | 5 | 30.9 | 30 |
+| feedthrough | 30 | 25.3 | 24 |
+| sideband | 5 | 22.3 | 28 |
+| codelimits | 2 | 18.4 | 2 |
+| static | 30 | 17.2 | 22 |
+| array (`signoff/unary_array.toml`, merged extraction; DRC, LVS, extraction, its fault) | 5 | 15.1 | 16 |
+| powerdown, and its faults ck_parked_low and pd_gate_tied_low | 3 | 15.1 | 16 |
+| model | 5 | 8.7 | 16 |
+| model, fault bias_replica_double (tt) | 1 | 2.3 | 4 |
+| celledge, and its fault lodrv_unskewed | 10 | 8.7 | 8 |
 | noise | 1 | 0.1 | |
-| decoder_sim and its fault; magic and netgen of each configuration | | 1.2 | 5 |
-| all signoff runs | | 215.2 | 216 |
-| builds before signoff: `make test` with its venv, netlists, stimuli, layout, extraction, the model's Verilator build (CPU, timed alone on a clean clone of 2c3209f) | | 1.4 | 4 |
+| decoder_sim and decoder_flow (the flow itself runs in the builds), the decoder fault; magic, netgen and patch of each configuration | | 0.9 | 5 |
+| all signoff runs | | 203.7 | 216 |
 
-Not in that run, and measured only by hand since: the decoder's flow in the builds (2.4 core-minutes
-from an empty build/flow, `/usr/bin/time -v` of `make decoder`), codelimits (about 7 run-minutes a
-corner at ss_hot and ff_hot, single runs of 3d89f08, against its line of 2) and the decoder's
-analysis in powerdown (about 1 minute a run, three runs with the faults). The CI runs of 166de34 and
-dae8b68, with the d_cosim decoder in the decks, were stopped before they ended (Results), so no
-complete CI run measures the split with the decoder built.
-
-The split's 220 is the sum of its lines, builds included. Wakeup and celledge are over their lines: wakeup by 9.6 run-minutes (its 340 ns record at every
-corner), celledge by 4.4 (its fault's post took 1.7); the model and static are under theirs, in
-that run of 09781f2.
+The split's 220 is the sum of its lines, builds included (4). codelimits is over its line by 16.4
+run-minutes: each of its two runs simulates `pacmix_i` with the decoder's 80 cells as transistors
+(about 50 s of parsing, then a setup and a hold analysis of 51 CLK periods each, one 25 ps step a period), where the plan counted a short deck.
+Feedthrough and celledge are over theirs by 1.3 and 0.7; twotone, sideband, the model and static are
+under theirs, so the whole run stays inside the 220.
 
 What cut the time from the CI run of 1e1964f (248.2 core-minutes of CPU, 39.0 minutes): the static
 bench settles each code (below), 72.6 to 19.3 run-minutes; the array's configuration simulates the

@@ -9,9 +9,10 @@ fs_cold, with CLK's high time at each limit of the duty.
 ## Runs
 
 The decks take CLK's high share of the period as the parameter `clk_duty` (benches/drivers.sp,
-default 0.5), which `signoff sim ... --at clk_duty=0.48` sets. Each run is one celledge run on
-commit 3d89f08, with the decoder as a d_cosim instance carrying the flow's clock-to-output, the unary array from its merged extraction
-and the other blocks from their schematics; no mismatch samples:
+default 0.5), which `signoff sim ... --at clk_duty=0.48` sets. Each run is one celledge run by hand
+on commit 086a562, with the decoder as a d_cosim instance carrying the flow's clock-to-output, the
+unary array from its merged extraction and the other blocks from their schematics; no mismatch
+samples. The 50% rows are the CI run of 086a562's celledge at the same corners:
 
     signoff sim signoff/pacmix.toml celledge --corner ss_hot --samples 0 --at clk_duty=0.48 --out build/signoff/duty.ss_hot.0.48
 
@@ -19,13 +20,14 @@ and the other blocks from their schematics; no mismatch samples:
 
 | Corner | CLK duty | edge_gap_ps | va_min_v | vc_min_v | m1_margin_v | m2_margin_v | vbc_ripple_mv |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 48% | 218.79 | 0.69287 | 0.64956 | 0.082960 | 0.073395 | 5.2152 |
-| ss_hot | 50% | 246.14 | 0.69265 | 0.64947 | 0.082952 | 0.073304 | 5.2076 |
-| ss_hot | 52% | 157.17 | 0.69169 | 0.64801 | 0.082901 | 0.071869 | 5.2682 |
-| fs_cold | 48% | 212.31 | 0.67234 | 0.63675 | 0.070329 | 0.24126 | 4.8820 |
-| fs_cold | 52% | 164.24 | 0.66884 | 0.63437 | 0.070310 | 0.23890 | 4.8960 |
+| ss_hot | 48% | 218.51 | 0.69297 | 0.64971 | 0.082960 | 0.073541 | 5.1921 |
+| ss_hot | 50% | 246.14 | 0.69299 | 0.64977 | 0.082967 | 0.073573 | 5.1153 |
+| ss_hot | 52% | 157.16 | 0.69169 | 0.64801 | 0.082932 | 0.071865 | 5.1644 |
+| fs_cold | 48% | 211.95 | 0.67143 | 0.63706 | 0.070355 | 0.24154 | 4.7574 |
+| fs_cold | 50% | 253.65 | 0.67162 | 0.63691 | 0.070352 | 0.24139 | 4.7703 |
+| fs_cold | 52% | 164.07 | 0.66907 | 0.63453 | 0.070325 | 0.23905 | 4.8113 |
 
-Every run meets the 150 ps row, and the node and margin rows move by at most 3.5 mV. The long
+Every run meets the 150 ps row, and the node and margin rows move by at most 2.6 mV. The long
 high time is the tight side: at 52% the data edges move 89 ps later, towards the next LO crossing,
 and the gap at ss_hot falls to 157.2 ps, 7 ps above the row. A duty above about 52.2% would break
 it at ss_hot, so the 50 +- 2% limit has no room to widen without moving CLK's phase.

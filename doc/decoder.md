@@ -73,8 +73,9 @@ in either direction. T and B each drive a latch's D (22 fF at ff_hot) and 300 um
 
 ## Results
 
-`signoff sim signoff/pacmix.toml decoder_flow --corner tt --samples 0` on 3d89f08, after CODE's
-power-down gates were placed by hand and the pin hold raised to 0.5 ns (doc/failures.md). The slacks and DRC count come from the flow's own reports
+decoder_flow in the CI run of 086a562 (the same figures as `signoff sim signoff/pacmix.toml
+decoder_flow --corner tt --samples 0` on 3d89f08, after CODE's power-down gates were placed by hand
+and the pin hold raised to 0.5 ns; doc/failures.md). The slacks and DRC count come from the flow's own reports
 (6_report.json, 6_drc.lyrdb, 5_route_drc.rpt), the rest from `flow/report.tcl` on the final design.
 
 | Figure | Value | Row |
@@ -104,7 +105,8 @@ The power takes each CODE bit's toggle rate and duty from the sideband record's 
 The hold is positive because the clock gate and the decoder's tree delay the capture: a user's
 register that launches CODE on CLK rise needs a clock-to-output above 0.5 ns at the pins. The
 clock-to-output figures carry the SDC's derates (the latest over bits at +5%, the earliest at -5%)
-and the 82 fF load; they are what `build/decoder/timing.sp` gives the d_cosim build (benches/decoder.sp), not yet in the decks.
+and the 82 fF load; they are what `build/decoder/timing.sp` gives the d_cosim decoder (benches/decoder.sp) in every
+channel deck with edges.
 
 ## CPU
 
