@@ -209,12 +209,19 @@ bias's noise filter, are in `doc/crossed_corners.md`.
 
 ### Release
 
-`signoff run signoff/unary_array.toml --release` on a clean clone of dae8b68 (run by hand, HOME
-set to the clone's build/home): **SIGNOFF PASS** (5 passed; lock, LEF, rebuilt and goals not
-applicable). The channel's release run was not made: a release admits nothing open, and
-`signoff/pending` holds the d_cosim decoder's place in the decks and the datasheet's results (not yet
-built) and the fault ck_parked_low (a listed miss that cannot be caught here, design review R2), so
-its verdict could not be SIGNOFF PASS.
+`signoff run --release` on both configurations, on a clean clone of 086a562 in a folder beside the
+lock (so that the lock was compared too), run by hand with HOME set to the clone's build/home, after
+`make test` and the same builds as `.ci/run`:
+
+- `signoff run signoff/unary_array.toml --release`: **SIGNOFF PASS** (6 passed: lock, pex, lvs, drc,
+  spec, faults; LEF, rebuilt and goals not applicable).
+- `signoff run signoff/pacmix.toml --release`: **SIGNOFF FAIL**. Lock passed and spec passed 25 of 25
+  items; the one failure is the planted fault ck_parked_low (4 of 5 faults caught), which a release
+  does not admit as open. That fault cannot be caught in this design (the decoder gates CODE with PD
+  and is clocked from the same CK, so D never moves in power-down; design review R2), and the plan
+  lists it as a kept miss, so it stays in the configuration and on `signoff/pending` and the
+  channel's release verdict stays FAIL. No specification row is unmet at the release, and its spec
+  table is the CI run's to the digit.
 
 ## Set-up and use
 

@@ -185,6 +185,10 @@ is the sideband row's VDD power plus the decoder's 0.755 mW (E6).
 - Layout: only the unary array is drawn; the rest of the core runs from its schematics with
   estimated wire loads, and the extraction is capacitance only (the VSS drop and the LO tree's
   branch lengths are computed from the drawing's widths and lengths, doc/layout.md).
+- The decoder in the channel decks: the d_cosim gate netlist has no timing of its own, so each T/B
+  edge comes one fixed delay after CK rise, the flow's latest clock-to-output at the deck's supply
+  (tt, slow or fast Liberty), with no spread between bits or codes; the spread is checked in the
+  flow and on transistors by codelimits, not in the channel's spectra.
 - The model's IMD3 over 8192 samples leaves out the data edges' own transients and any code
   dependence of the quad's charge at the LO crossings.
 
