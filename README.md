@@ -65,7 +65,10 @@ HOME empty), run on this machine: 37.9 minutes on 8 cores and 191.4 core-minutes
 time, below). The tables are signoff's `spec/table.md` of that run, with the margin added (the worst
 value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked limits);
 mismatch rows: 30 fixed seeds at tt. After that run only the documents, the plots and
-`signoff/pending` changed.
+`signoff/pending` changed. A second `.ci/run`, on a clean clone of 6182b60 (the tree as submitted but for this
+sentence) in a folder beside the lock, so that the lock was compared too (PASS), gave the same
+verdicts, the same two tables to the digit and the same fault results, in 36.1 minutes and 178.5
+core-minutes of CPU.
 
 Every channel row with edges runs with the decoder acting as its d_cosim gate netlist, the unary
 array from its extraction (capacitance only, fingers merged) and the other blocks from their
