@@ -445,3 +445,26 @@ def test_mean_from_an_integrated_charge():
     charge_v = 0.4e-6 * t / 1e-12 + 0.05 * np.sin(2 * np.pi * t / record.TS)
     start, stop = 300e-9 - 20 * record.TS, 300e-9
     assert powerdown.mean_from_charge(t, charge_v, start, stop) == pytest.approx(0.4e-6, rel=1e-4)
+
+
+class _Plot(dict):
+    def __init__(self, scale, **waves):
+        super().__init__({f"i({name})": wave for name, wave in waves.items()})
+        self.scale = scale
+
+
+def test_reference_current_settled_and_refused():
+    stop = record.POWERDOWN["stop"]
+    t = np.linspace(0, stop, 30001)
+    # a reference gated to 0.3 nA, its pin's charge long gone
+    level = powerdown.reference_current(_Plot(t, vairef=np.full(t.shape, 0.3e-9)))
+    assert level[0] == pytest.approx(0.3e-9) and level[1] == pytest.approx(0.3e-9)
+    # the whole 50 uA left running is a figure too, not a refusal
+    assert powerdown.reference_current(_Plot(t, vairef=np.full(t.shape, 50e-6)))[0] == pytest.approx(50e-6)
+    # still falling through the two windows: refused
+    falling = 50e-6 * np.exp(-t / 40e-9)
+    with pytest.raises(powerdown.PowerdownError, match="not settled"):
+        powerdown.reference_current(_Plot(t, vairef=falling))
+    # a run too short for the windows: refused
+    with pytest.raises(powerdown.PowerdownError, match="does not hold"):
+        powerdown.reference_current(_Plot(t[t < stop / 2], vairef=np.zeros((t < stop / 2).sum())))

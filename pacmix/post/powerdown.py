@@ -88,6 +88,18 @@ def leakage(plot, what):
     return powerdown_current(supply[-1], [inputs[-1]]), totals[0]
 
 
+def reference_current(plot, what="the current into IREF in power-down"):
+    """(last, earlier): the mean current into IREF (the user's reference, which pd_current leaves out)
+    over the run's last two windows of POWERDOWN["periods"] CLK periods, once they agree; the ammeter
+    reads positive for current into the pin."""
+    stop = record.POWERDOWN["stop"]
+    period = record.POWERDOWN["periods"] * record.TS
+    if stop - 2 * period < plot.scale[0] or stop > plot.scale[-1]:
+        raise PowerdownError(f"the run does not hold the two windows before {stop * 1e9:.4g} ns for {what}")
+    means = [mean_current(plot.scale, plot["i(vairef)"], stop - (k + 1) * period, stop - k * period) for k in (1, 0)]
+    return settled(means, what), means[0]
+
+
 def decoder_part(plot, what="the decoder's power-down current"):
     """(supply, inputs, total) of the decoder's own analysis over its last window of POWERDOWN["periods"]
     CLK periods, once the total agrees with the window before; its supply ammeter reads positive."""
@@ -155,9 +167,9 @@ def main():
     figure("ipd_ua", (total + decoder_total) * 1e6)
     figure("ipd_window_before_ua", earlier * 1e6)
     figure("ipd_decoder_window_before_ua", decoder_earlier * 1e6)
-    stop = record.POWERDOWN["stop"]
-    start = stop - record.POWERDOWN["periods"] * record.TS
-    figure("iref_ua", mean_current(plot.scale, plot["i(vairef)"], start, stop) * 1e6)
+    iref, iref_earlier = reference_current(plot)
+    figure("iref_ua", iref * 1e6)
+    figure("iref_window_before_ua", iref_earlier * 1e6)
     (supply, inputs, total), earlier = leakage(stopped, "the power-down current with LO and CLK stopped")
     figure("ipd_static_ua", total * 1e6)
     figure("ipd_static_window_before_ua", earlier * 1e6)
