@@ -2,7 +2,7 @@ Pacmix design review table
 ==========================
 
 We keep one table of the review findings on Pacmix: R1 to R11 on the plan, D1 to D15 on the
-first cut of the channel, P1 to P5 on the plan that followed, E1 to E6 on the channel with its
+first cut of the channel, P1 to P5 on the plan that followed, E1 to E7 on the channel with its
 array drawn, U1 to U5 on the plan after them, and C1 from the channel's runs at crossed corners.
 Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
@@ -286,6 +286,12 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - ``decoder_flow``, row ``decoder_power`` (at most 3 mW)
      - met in the CI run of 086a562: decoder_power 0.755 mW, so the IP draws 37.3 mW at tt with the
        sideband's 36.53 mW on VDD
+   * - E7
+     - Power-down left the reference running: 49.96 uA into IREF at ff_hot
+     - medium
+     - PD opens matched source switches of MR, MM and MMB
+     - ``powerdown``, row ``pd_iref`` (at most 1 uA at ff_hot)
+     - met: 0.00048 uA (signoff sim of the fix)
    * - U1
      - The CI split did not hold: its lines added to 228, and the decoder's transistors in powerdown
        would double each of its three runs

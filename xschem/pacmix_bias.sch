@@ -10,19 +10,19 @@ C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VBC}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
-T {pacmix_bias: cascode bias of the 19 cells from IREF = 50 uA (sunk), turned round in MR, a diode of its own that PD never grounds.} -400 -500 0 0 0.2 0.2 {}
-T {PD = 1: MS0 and MS0B cut every pfet copy from VDD, VBN and VBC grounded; IREF keeps flowing in MR, so the copies conduct within a nanosecond of release.} -400 -480 0 0 0.2 0.2 {}
+T {pacmix_bias: cascode bias of the 19 cells from IREF = 50 uA (sunk), turned round in MR, a diode of its own apart from the copies.} -400 -500 0 0 0.2 0.2 {}
+T {PD = 1: MS0 and MS0B cut every pfet copy from VDD, VBN and VBC grounded, and MSR, MSM, MSMB open the sources of MR, MM, MMB: IREF draws leakage alone and the user's source rises to its rail (at most VDD). On release MR pulls IREF back to its level in about 8 ns.} -400 -480 0 0 0.2 0.2 {}
 T {Four replicas of one k=16 cell /15 at 200 uA: 750 uA per unary cell. Self-timed 4x boost copy, fed from a pfet mirror of its own, for ~45 ns after PD falls.} -400 -460 0 0 0.2 0.2 {}
 T {One finger's W with m = N fingers a device, ad, as, pd, ps each finger's share of the N-finger totals: the kit scales a corner's Vth shift by the instance's W.} -400 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=SR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IREF}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MR W=4 L=2 m=4: the reference's own diode, never grounded (P2); L=2 so MM copies it within 1% at its lower drain} 50 -10 0 0 0.2 0.2 {}
+T {MR W=4 L=2 m=4: the reference's own diode, apart from the copies (P2); L=2 so MM copies it within 1% at its lower drain} 50 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MM L=2 W=4 nf=1 mult=4 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l5 lab=PG}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l6 lab=SM}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l7 lab=IREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 T {MM W=4 L=2 m=4 = MR: copies IREF into the pfet diode} 50 140 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 20 1050 0 0 {name=l31 lab=VSS}
 T {M1R W=64/15 L=0.75 m=4: 4 x cell M1 at k=16 /15; 200 uA sets 750 uA per unary cell; XR sits at the cells' node S} 50 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MMB L=2 W=4 nf=1 mult=16 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -480 0 0 {name=l32 lab=SB}
-C {devices/lab_pin.sym} 820 -420 0 0 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 820 -420 0 0 {name=l33 lab=SMB}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l35 lab=VSS}
 T {MMB W=4 L=2 m=16 = 4 MM: 200 uA into the boost's pfet diode, only while BOOST} 850 -460 0 0 0.2 0.2 {}
@@ -308,5 +308,23 @@ C {devices/lab_pin.sym} 4820 1620 0 0 {name=lq4a lab=PDS}
 C {devices/lab_pin.sym} 4820 1680 0 0 {name=lq4b lab=VSS}
 C {devices/lab_pin.sym} 4780 1650 0 0 {name=lq4c lab=PDN}
 C {devices/lab_pin.sym} 4820 1650 0 0 {name=lq4d lab=VSS}
-T {PD buffer for MS0 and MS0B (about 2.2 pF of gate): the pin then loads a kit buffer with about 20 fF, not 2.5 pF} 4400 1380 0 0 0.2 0.2 {}
+T {PD buffer for MS0 and MS0B (about 2.2 pF of gate), its PDN for the source switches: the pin then loads a kit buffer with about 20 fF, not 2.5 pF} 4400 1380 0 0 0.2 0.2 {}
 T {MQ1 8/0.5, 3/0.15 and MQ2 40/0.18, 16/0.5: L 0.5 on the devices that are off with VDD across them in power-down} 4400 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=MSR L=0.15 W=4 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 -30 0 0 {name=lMSRd lab=SR}
+C {devices/lab_pin.sym} 7220 30 0 0 {name=lMSRs lab=VSS}
+C {devices/lab_pin.sym} 7180 0 0 0 {name=lMSRg lab=PDN}
+C {devices/lab_pin.sym} 7220 0 0 0 {name=lMSRb lab=VSS}
+T {MSR W=4 L=0.15 m=2: MR's source switch, which PD opens to gate the reference; at VSS with all of VDD on its gate, so 5 to 7 mV at 50 uA at the five corners (op of the bias alone); on PDN, whose MQ1 drives the 48 um of switch gates} 7250 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 150 0 0 {name=MSM L=0.15 W=4 nf=1 mult=2 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 120 0 0 {name=lMSMd lab=SM}
+C {devices/lab_pin.sym} 7220 180 0 0 {name=lMSMs lab=VSS}
+C {devices/lab_pin.sym} 7180 150 0 0 {name=lMSMg lab=PDN}
+C {devices/lab_pin.sym} 7220 150 0 0 {name=lMSMb lab=VSS}
+T {MSM = MSR in MM's source, so MM copies MR with the same drop} 7250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 300 0 0 {name=MSMB L=0.15 W=4 nf=1 mult=8 ad="'int((mult+1)/2) * W * 0.29 / mult'" pd="'2*int((mult+1)/2) * (W + 0.29) / mult'" as="'int((mult+2)/2) * W * 0.29 / mult'" ps="'2*int((mult+2)/2) * (W + 0.29) / mult'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 270 0 0 {name=lMSMBd lab=SMB}
+C {devices/lab_pin.sym} 7220 330 0 0 {name=lMSMBs lab=VSS}
+C {devices/lab_pin.sym} 7180 300 0 0 {name=lMSMBg lab=PDN}
+C {devices/lab_pin.sym} 7220 300 0 0 {name=lMSMBb lab=VSS}
+T {MSMB = 4 MSR in MMB's source, at MMB's 4x current} 7250 290 0 0 0.2 0.2 {}

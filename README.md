@@ -7,7 +7,8 @@ bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
 bursts, so it must wake within 300 ns (122 ns at worst in the run below) and
-draw under 5 uA in power-down (0.21 uA at ff_hot, the decoder included). All figures are untrimmed.
+draw under 5 uA in power-down (0.21 uA at ff_hot, the decoder included), with the reference
+gated too. All figures are untrimmed.
 
 The channel is built to its specification's rows at every corner: every block in transistors, every
 pin driven through the kit's standard cells, the 15-cell unary array drawn in Magic and simulated from
@@ -147,7 +148,11 @@ The power-down current is the mean current of VDD and the input pins over the la
 while LO and CLK keep running, taken only where it has settled: the post refuses the record unless
 the 20 periods before agree within 10% or 0.1 uA. With an earlier clock path the figure had still
 been falling and read 1.13 uA under KLU against 0.19 uA under ngspice's default solver (8aa5208);
-since, both solvers give the same figures to five digits (single runs of 60e9f98 by hand).
+since, both solvers give the same figures to five digits (single runs of 60e9f98 by hand). That row
+leaves the reference out; the project's row pd_iref reads the mean current into IREF over the same
+two windows, refused unless they agree, and holds it to 1 uA at ff_hot. PD gates the reference: it
+opens the sources of the bias's reference diode and of its two nfet copies, so with PD high IREF
+draws leakage alone, 0.00048 uA at ff_hot (signoff sim of powerdown at ff_hot on the fix).
 
 ### The model and the IMD3 budget
 
@@ -267,8 +272,8 @@ every T/B bit with the two registers' expected words.
 | Pin | Order | Dir | Meaning |
 |---|---|---|---|
 | VDD, VSS | 1, 2 | supply | 1.71 to 1.89 V, one supply for analog and logic |
-| IREF | 3 | in | 50 uA sunk into the IP |
-| PD | 4 | in | 1 = power-down, asynchronous |
+| IREF | 3 | in | 50 uA sunk into the IP; leakage alone in power-down, when the user's source rises to its own rail (at most VDD) |
+| PD | 4 | in | 1 = power-down, asynchronous; it also gates IREF |
 | CLK | 5 | in | 225 MHz data clock |
 | LO_P, LO_N | 6, 7 | in | 900 MHz complementary LO |
 | CODE0 to CODE7 | 8 to 15 | in | the code, CODE0 the LSB, captured at CLK rise |
@@ -305,7 +310,10 @@ ss_hot and ff_hot; figures from the CI run of 086a562:
   and2b_1 gates hold CODE out, so CODE may keep changing: powerdown runs the decoder's transistors with
   CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, the CI run of 086a562) to the
   channel's.
-- LO_P/LO_N keep running in power-down; IREF is 50 uA sunk into the IP from the user's reference.
+- LO_P/LO_N keep running in power-down. IREF is 50 uA sunk into the IP from the user's reference,
+  and PD gates it: switches open the sources of the bias's reference diode and of its copies, so in
+  power-down IREF draws leakage alone and the user's source rises to its own rail, which must be no
+  higher than VDD. On release the diode pulls IREF back to its level in about 8 ns.
 
 ## CI core time
 
@@ -377,7 +385,7 @@ error sets the step, not the limit); Gear integration of the staircase; the stai
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, R1 to R11, D1 to D15, P1 to P5, E1 to E6, U1 to U5 and C1, each with its test or run and status.
+- `doc/design_review.rst`: the review table, R1 to R11, D1 to D15, P1 to P5, E1 to E7, U1 to U5 and C1, each with its test or run and status.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/layout.md`: the unary array's floorplan, its VSS drop and LO branch lengths, and its picture.
 - `doc/crossed_corners.md`: the channel at seven crossed corners, run by hand, the earlier miss and its mend.

@@ -24,8 +24,8 @@ flow, through Yosys `write_spice`, on the kit's sky130_fd_sc_hd cells) and `pacm
 |---|---|---|---|
 | VDD | 1 | supply | 1.71 to 1.89 V, one supply for the analog core and the logic |
 | VSS | 2 | supply | ground |
-| IREF | 3 | in | 50 uA sunk into the IP from the user's reference (the benches use a pfet mirror on its own supply) |
-| PD | 4 | in | 1 = power-down; CMOS level, asynchronous; it clears the decoder's registers, parks CK high and gates CODE; the first two samples after its release are not defined |
+| IREF | 3 | in | 50 uA sunk into the IP from the user's reference (the benches use a pfet mirror on its own supply); PD gates it, so in power-down it draws leakage alone and the user's source rises to its own rail, which must be no higher than VDD |
+| PD | 4 | in | 1 = power-down; CMOS level, asynchronous; it grounds the cells' bias, opens the reference's path to VSS (IREF), clears the decoder's registers, parks CK high and gates CODE; the first two samples after its release are not defined |
 | CLK | 5 | in | 225 MHz data clock, duty 50 +- 2% at the pin |
 | LO_P, LO_N | 6, 7 | in | 900 MHz complementary LO; may keep running in power-down |
 | CODE0 to CODE7 | 8 to 15 | in | the code, offset binary, CODE0 the LSB, captured at CLK rise |
@@ -121,7 +121,8 @@ levels with the LO running, 0.243 LSB at worst (ff_hot) against 1 LSB; DRC clean
 Active power of the IP: the sideband row's VDD power plus the decoder's (the d_cosim decoder draws
 nothing from VDD), 36.53 + 0.76 = 37.3 mW at tt against 68 mW. Power-down current at ff_hot: the
 channel 0.1897 uA plus the decoder's transistors 0.0208 uA with CODE changing at 225 MS/s, 0.2104 uA
-in all; 0.1897 uA for the channel with LO and CLK stopped.
+in all; 0.1897 uA for the channel with LO and CLK stopped. The reference, which that row leaves out, is
+gated too: 0.00048 uA at ff_hot (signoff sim of powerdown at ff_hot on the fix).
 
 ## Error budget (IMD3)
 
