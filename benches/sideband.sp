@@ -15,8 +15,9 @@ VPD pd_in 0 0
 .control
 * trtol as without the decoder: ngspice drops it to 1 where there are A devices
 set xtrtol=7
-* LOP, LON, CLK, Q7 and QB7 for the CLK placement (python3 -m pacmix.record placement)
-save v(clk) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(load) i(vdd) v(ck) v(xdut.ckb) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
+* LOP, LON, CLK, Q7 and QB7 for the CLK placement (python3 -m pacmix.record placement); LO_P and LO_N
+* at the pins for CLK's phase against the LO there, which the interface timing states
+save v(lo_p) v(lo_n) v(clk) v(xdut.lop) v(xdut.lon) v(xdut.q7) v(xdut.qb7) v(load) i(vdd) v(ck) v(xdut.ckb) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18)
 run
 write sideband.raw
 .endc

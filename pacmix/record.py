@@ -113,6 +113,21 @@ def placement_delays(t, lop, lon, clk, ck, q, qb, vdd, after=20e-9):
         raise ValueError("the run holds no CLK fall followed by a CK fall and a data edge")
     return lo_to_cells, float(np.median(gate)), float(np.median(latch))
 
+def clk_after_lo(t, lo_p, lo_n, clk, vdd, after=20e-9):
+    """CLK's phase against the LO at the pins: the median time from the latest LO_P or LO_N mid-rail
+    crossing to each CLK rise through mid-rail after `after` (0 to T_LO/2)."""
+    lo = np.sort(np.concatenate([crossings(t, lo_p, vdd / 2), crossings(t, lo_n, vdd / 2)]))
+    rises = crossings(t, clk, vdd / 2, rising=True)
+    gaps = []
+    for rise in rises[rises > after]:
+        before = lo[lo <= rise]
+        if before.size and lo[-1] > rise:
+            gaps.append(rise - before[-1])
+    if not gaps:
+        raise ValueError("the run holds no CLK rise between two LO pin crossings")
+    return float(np.median(gaps))
+
+
 # Benches (samples are CLK periods).
 SIDEBAND = {"settle": 3, "record": 32, "bin": 3}
 # Bins and phases from search_twotone (python3 -m pacmix.record): ideal codes give -70.5 dBc.
@@ -257,7 +272,8 @@ def search_long_twotone(record=None, near=None, span=16):
 
 def main(argv):
     """`python3 -m pacmix.record`: the two-tone search; `python3 -m pacmix.record placement RAW VDD`:
-    the CLK placement's delays from a channel run that saved lo_p, lop, lon, clk, ck, q7 and qb7."""
+    the CLK placement's delays from a channel run that saved lop, lon, clk, ck, q7 and qb7, and CLK's
+    phase against the LO at the pins where it saved lo_p and lo_n too."""
     if len(argv) > 1 and argv[1] == "long":
         worst, bins = search_long_twotone()
         print(f"long bins {bins}: code-DFT IMD3 {worst:.1f} dBc")
@@ -273,6 +289,10 @@ def main(argv):
         tclk0 = clk_phase(*delays)
         print(f"T_CLK0 = {tclk0 * 1e9:.4f} ns (now {T_CLK0 * 1e9:.4f} ns); data edges "
               f"{lo_edge_distance(T_CLK0, *delays) * 1e12:.0f} ps from the LO edges with the present T_CLK0")
+        if "v(lo_p)" in plot.data:
+            phase = clk_after_lo(plot.scale, plot["v(lo_p)"], plot["v(lo_n)"], plot["v(clk)"], float(argv[3]))
+            print(f"CLK rise at the pin {phase * 1e12:.1f} ps after the latest LO_P or LO_N crossing at the pins "
+                  f"({(T_LO / 2 - phase) * 1e12:.1f} ps before the next)")
         return
     worst, (f1, f2, p1, p2) = search_twotone()
     print(f"bins ({f1}, {f2}), phases ({p1}, {p2}): code-DFT IMD3 {worst:.1f} dBc")

@@ -65,7 +65,9 @@ Both configurations' figures are from `.ci/run` on a clean clone of commit 086a5
 HOME empty), run on this machine: 37.9 minutes on 8 cores and 191.4 core-minutes of CPU (CI core
 time, below). The tables are signoff's `spec/table.md` of that run, with the margin added (the worst
 value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked limits);
-mismatch rows: 30 fixed seeds at tt. After that run only the documents, the plots and
+mismatch rows: 30 fixed seeds at tt. The sideband rows and active power take a full-scale baseband
+sine of 21.1 MHz (3 cycles in 32 samples at 225 MS/s); a higher tone gives less, by the zero-order
+hold's sin(x)/x. After that run only the documents, the plots and
 `signoff/pending` changed. A second `.ci/run`, on a clean clone of 6182b60 (the tree as submitted but for this
 sentence) in a folder beside the lock, so that the lock was compared too (PASS), gave the same
 verdicts, the same two tables to the digit and the same fault results, in 36.1 minutes and 178.5
@@ -292,6 +294,7 @@ ss_hot and ff_hot; figures from the CI run of 086a562:
 | Clock-to-output of a user register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above, at a 4.444 ns period |
 | CLK frequency | | 225 | | MHz | |
 | CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
+| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase (single signoff sim runs of sideband at the five corners on 6a34160 with LO_P and LO_N saved, read with `python3 -m pacmix.record placement`): 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
 | PD | | | | | asynchronous; the first two samples after its release are not defined |
 
 - The hold is positive because the clock gate (0.103 ns at ff_hot to 0.151 ns at ss_hot, CLK to CK
@@ -303,6 +306,11 @@ ss_hot and ff_hot; figures from the CI run of 086a562:
   (1.46 to 1.72 ns on the slow Liberty, 0.53 to 0.60 ns on the fast one) and reach the latches before CK fall
   less the latch's setup; the latches release them at CK fall, so every cell's data edge follows CLK
   fall (R6). The flow times this half-cycle path at CLK's least high time, 2.133 ns (U4).
+- CLK's phase against the LO sets where the data edges fall between the LO edges, and the IP does
+  not set it: the user does, as the row above states. At the benches' phase, CLK rise at the pin
+  about 220 ps after an LO_P or LO_N crossing at the pins, the cells' data edges fall a quarter LO
+  period (278 ps at tt) from the LO crossings at the cells, and cell_edge_gap holds. With CLK rise
+  aligned to an LO edge at the pins, the data edges fall on the LO edges.
 - CLK, LO_P and LO_N want sharp edges: the benches drive CLK with one sky130_fd_sc_hd clkinv_8
   (about 0.1 pF of clock-gate input, 78/61 ps edges at tt) and each LO pin with a clkinv_4
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.

@@ -6,7 +6,8 @@ differential: 19 unit cells (15 unary cells of 16 LSB for CODE[7:4], binary cell
 LSB for CODE[3:0]) each stack a cascoded nfet_01v8 current source, a data switch pair and a
 double-balanced LO quad in one current path, so each cell mixes its own bit onto the LO (1-bit local
 Gilbert mixing). A binary-to-thermometer decoder registers CODE on CLK, and one static latch per
-cell retimes its data so that every data edge falls between two LO edges. Full scale is 255 LSB of
+cell retimes its data so that every data edge falls between two LO edges, with CLK at the phase
+against the LO that Interface timing states. Full scale is 255 LSB of
 46.875 uA, 11.95 mA, into two 50 ohm poly loads to VDD. All figures are untrimmed.
 
 Every figure below says where it comes from: the channel's transistors (its leaves from their
@@ -68,9 +69,16 @@ schematics), both in the CI run of 086a562:
 | Clock-to-output of the user's register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above at 4.444 ns |
 | CLK frequency | | 225 | | MHz | |
 | CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
+| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase (single signoff sim runs of sideband at the five corners on 6a34160 with LO_P and LO_N saved, read with `python3 -m pacmix.record placement`): 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
 
 Each codelimits margin is the distance from the stated limit to the last good 25 ps step before the
-first wrong code. PD is asynchronous: the first two samples after its release are not defined.
+first wrong code. The cells' data edges follow CLK fall through the clock gate and the latches, so CLK's
+phase against the LO sets where they fall between the LO edges; the user sets it, as the last row
+states. At the benches' phase the data edges fall a quarter LO period (278 ps at tt) from the LO
+crossings at the cells, and the edge-gap row below holds at that phase. With CLK rise aligned to an
+LO edge at the pins, the data edges fall on the LO edges.
+
+PD is asynchronous: the first two samples after its release are not defined.
 
 ## Results
 
@@ -81,7 +89,9 @@ blocks from their schematics ("on the schematic": signoff's words for a bench wi
 drawn); powerdown adds the decoder as transistors, codelimits runs `pacmix_i` as transistors. The
 model's rows (model_sideband, model_imd3_long, model_sideband_level) are the model's figures, its
 parameters from block runs of the same netlists; the decoder's setup, hold, DRC and power rows come
-from its flow. Mismatch rows: 30 fixed seeds at tt. Stretch rows are the project's goals beyond the
+from its flow. Mismatch rows: 30 fixed seeds at tt. The sideband rows and active power take a
+full-scale baseband sine of 21.1 MHz (3 cycles in 32 samples at 225 MS/s); a higher tone gives
+less, by the zero-order hold's sin(x)/x. Stretch rows are the project's goals beyond the
 specification.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
