@@ -8,7 +8,7 @@ Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
 *medium* where margin or evidence is lost, and *low* for set-up and wording. Figures come from the
-CI run named in the README's results table (the local CI run of commit 086a562) unless another run is named.
+CI run named in the README's results table (the local CI run of commit c431a3a) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - high
      - LO driver and latches cross near 0.8 VDD; node voltages, not a crossing fraction, are the rule
      - ``celledge``: rows ``cell_node_a``, ``cell_node_c``, ``cell_tail_dip`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: node C 0.622 V at ss_cold, M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot)
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: node C 0.622 V at ss_cold, M1 margin 0.070 V at fs_cold, M2 margin 0.073 V at ss_hot)
    * - R2
      - A clock gate that parks CK low, or draws on CLK, breaks power-down current with the clocks
        running
@@ -63,7 +63,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        misaligned stimulus); rows ``decoder_setup`` and ``decoder_hold`` with those output delays
      - met: every channel post checked D against both sides of the latches' window at every corner,
        with the d_cosim decoder's D (the flow's clock-to-output at the deck's supply) in every deck
-       with edges, and no edge fell outside (the CI run of 086a562); decoder_setup 0.174 ns and
+       with edges, and no edge fell outside (the CI run of c431a3a); decoder_setup 0.174 ns and
        decoder_hold 0.099 ns with CK's high time at 2.133 ns; cell_edge_gap at least 246.1 ps
    * - R7
      - A wake-up figure read from a creeping bias or a short run
@@ -71,7 +71,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - wake_ns on the LO-demodulated output against a reference analysis; every post checks its stop
        time
      - ``wakeup`` at every corner; ``tests/test_raw.py`` (short and garbled files fail)
-     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table); the reference is a short second analysis (D9)
+     - met at all five corners on the extracted array: 78.7 to 110.9 ns (the README's table); the reference is a short second analysis (D9)
    * - R8
      - The matching budget was loose
      - medium
@@ -83,7 +83,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - medium
      - shorter records; costs from device count and time points
      - the README's core-time table from the CI run
-     - met: 191.4 core-minutes of CPU in the CI run of 086a562 (37.9 minutes on 8 cores), with the decoder's flow, the d_cosim decoder in the decks and codelimits; 191.9 in the run of 09781f2 before them, 248.2 in the run of 1e1964f, 353.5 run-minutes in the run of 8aa5208 and 713 plus 70 before it (the README's core-time table)
+     - met: 57.9 core-minutes of CPU in the CI run of c431a3a (12.2 minutes on 8 cores), 191.4 in the run of 086a562 on the machine that ran it, with the decoder's flow, the d_cosim decoder in the decks and codelimits; 191.9 in the run of 09781f2 before them, 248.2 in the run of 1e1964f, 353.5 run-minutes in the run of 8aa5208 and 713 plus 70 before it (the README's core-time table)
    * - R10
      - CODE has no timing against CLK: a step from 127 to 128 can be captured as 0 or 255
      - high
@@ -91,7 +91,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        delays from them and the clock gate's transistor delays
      - ``decoder_setup``, ``decoder_hold``; ``codelimits`` on the decoder's transistors in
        ``pacmix_i`` at ss_hot and ff_hot, rows ``code_setup_margin`` and ``code_hold_margin``
-     - met in the CI run of 086a562: codelimits setup margin 809.8 and 768.7 ps, hold margin 226.1
+     - met in the CI run of c431a3a: codelimits setup margin 809.7 and 743.5 ps, hold margin 226.1
        and 317.4 ps at ss_hot and ff_hot, each to the last good 25 ps step, a wrong code found in
        every run; the flow meets both limits (doc/decoder.md)
    * - R11
@@ -101,14 +101,14 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        the flow buffers no input and keeps the gates (flow/dont_touch.tcl)
      - ``powerdown``: the decoder's transistors in an analysis of their own with PD high and CODE
        changing at 225 MS/s through inv_1 drivers, added to ``ipd_ua``
-     - met in the CI run of 086a562 at ff_hot: the decoder's part 0.0208 uA of 0.2104 uA; the flow's
+     - met in the CI run of c431a3a at ff_hot: the decoder's part 0.0208 uA of 0.2102 uA; the flow's
        first netlist, with port and hold buffers ahead of the gate, drew 13.7 uA (doc/failures.md)
    * - D1
      - The cascode M2 in triode at both slow corners (vds - vdsat down to -0.175 V at ss_hot)
      - high
      - M2 twice as wide; VBC from a replica of the stack set for node C at the LO crossing
      - ``celledge`` rows ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot); VBC comes from a branch that tracks M1 (E2), not a replica of the stack's top (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.073 V at ss_hot); VBC comes from a branch that tracks M1 (E2), not a replica of the stack's top (doc/failures.md), with a 300 fF MIM on each cell's node C and the data pair at 2.5k
    * - D2
      - VBC has no decoupling: 63 mV of switching ripple common to all cascodes at ss_hot
      - high
@@ -120,7 +120,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - medium
      - the boost fed from a scaled-up pfet mirror of the reference's own nfet diode
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table; the VBN noise filter of E2 costs about 40 ns of it)
+     - met at all five corners on the extracted array: 78.7 to 110.9 ns (the README's table; the VBN noise filter of E2 costs about 40 ns of it)
    * - D4
      - Every bench drove the pins from ideal sources; IREF ideal; CK unloaded
      - high
@@ -184,7 +184,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - faults that a short bench catches
      - faults ``pd_gate_tied_low``, ``lodrv_unskewed``, ``thermometer_off_by_one``,
        ``lo_crossed_cell``; ``ck_parked_low`` listed
-     - caught in the CI run of 086a562: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2122 bench failures), ``bias_replica_double`` (the model's own sideband -13.62 dBm at tt), ``lodrv_unskewed`` (cascode margin 0.0114 V at ss_hot), ``pd_gate_tied_low`` (417.2 uA, the decoder's transistors in); ``ck_parked_low`` listed
+     - caught in the CI run of c431a3a: ``lo_crossed_cell`` (array LVS), ``thermometer_off_by_one`` (2122 bench failures), ``bias_replica_double`` (the model's own sideband -13.62 dBm at tt), ``lodrv_unskewed`` (cascode margin 0.0112 V at ss_hot), ``pd_gate_tied_low`` (417.2 uA, the decoder's transistors in); ``ck_parked_low`` listed
    * - D14
      - Files named issues and a review the project did not hold
      - low
@@ -204,33 +204,33 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - M2 twice as wide; the VBC replica set at the LO crossing with its quad drain at the lowest
        output level
      - ``cell_source_margin``, ``cell_cascode_margin`` at every corner
-     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.074 V at ss_hot), with the node C capacitor and VBC from a branch that tracks M1 (E2) in place of the crossing replica
+     - met at all five corners on the extracted array with the kit-cell drivers (the README's table; tightest: M1 margin 0.070 V at fs_cold, M2 margin 0.073 V at ss_hot), with the node C capacitor and VBC from a branch that tracks M1 (E2) in place of the crossing replica
    * - P2
      - The boost could not start until VBN was up
      - medium
      - the reference turned round in its own nfet diode; no capacitor on VBN
      - ``wakeup`` at every corner within 200 ns
-     - met at all five corners on the extracted array: 88.7 to 122 ns (the README's table)
+     - met at all five corners on the extracted array: 78.7 to 110.9 ns (the README's table)
    * - P3
      - A capacitance-only extraction made array_inl unable to fail
      - medium
      - array_inl with the LO running; VSS drop and LO branch lengths computed from the drawing;
        thermometer order alternating about the centre
      - ``array_inl`` at every corner; doc/layout.md
-     - met at every corner on the merged extraction (unary_array configuration, 0.088 to 0.243 LSB in the CI runs of 09781f2 and 086a562); VSS drop 0.236 mV, LO branches equal (doc/layout.md)
+     - met at every corner on the merged extraction (unary_array configuration, 0.088 to 0.243 LSB in the CI runs of 09781f2, 086a562 and c431a3a); VSS drop 0.236 mV, LO branches equal (doc/layout.md)
    * - P4
      - The model's fault could not be caught, and its IMD3 had no mismatch
      - medium
      - the fault halves the full scale through the bias replica; 30 sets of unit errors in the model
      - fault ``bias_replica_double``; ``imd3_long_dbc``
-     - met in the CI run of 086a562: the fault caught at tt (model_sideband_level -13.62 dBm against -10); imd3_long_dbc -62.6 dBc worst of 30 sets, -84.7 nominal, with sigma(I)/I from 32 cells a weight (doc/model.md)
+     - met in the CI run of c431a3a: the fault caught at tt (model_sideband_level -13.62 dBm against -10); imd3_long_dbc -60.6 dBc worst of 30 sets, -84.7 nominal, with sigma(I)/I from 32 cells a weight (doc/model.md)
    * - P5
      - The CI budget was spent
      - medium
      - inv_1 drivers on D, resistors in decks without edges, the decoder as d_cosim in decks with
        edges and as transistors only in powerdown
      - the README's core-time table
-     - met: 191.4 core-minutes of CPU against 220 in the CI run of 086a562, with the d_cosim decoder in every deck with edges, the decoder's transistors in powerdown, codelimits, the model bench and every fault (the README's core-time table)
+     - met: 57.9 core-minutes of CPU against 220 in the CI run of c431a3a (191.4 in the run of 086a562 on the machine that ran it), with the d_cosim decoder in every deck with edges, the decoder's transistors in powerdown, codelimits, the model bench and every fault (the README's core-time table)
    * - E1
      - The loads were 54.4 ohm at tt with their contact heads, not 50: a 108.8 ohm differential
        back-termination, and a sideband about 0.3 dB high
@@ -275,8 +275,8 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        channel and for the decoder's analysis; a third analysis with LO and CLK stopped
        (ipd_static_ua)
      - powerdown at ff_hot; unit tests of the refusal and the acceptance
-     - met in the CI run of 086a562 at ff_hot: the channel 0.1897 uA after 0.1904 uA, the decoder
-       0.0208 uA after 0.0576 uA; 0.1897 uA with the clocks stopped
+     - met in the CI run of c431a3a at ff_hot: the channel 0.1895 uA after 0.1902 uA, the decoder
+       0.0208 uA after 0.0576 uA; 0.1895 uA with the clocks stopped
    * - E6
      - Active power will leave out the decoder once it acts as a d_cosim instance, whose supply
        current reaches no VDD source
@@ -284,14 +284,14 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - decoder_flow prints the decoder's power at tt and 225 MHz with the sideband's CODE activity;
        the README and the datasheet give the IP's active power as the row's figure plus that one
      - ``decoder_flow``, row ``decoder_power`` (at most 3 mW)
-     - met in the CI run of 086a562: decoder_power 0.755 mW, so the IP draws 37.3 mW at tt with the
-       sideband's 36.53 mW on VDD
+     - met in the CI run of c431a3a: decoder_power 0.755 mW, so the IP draws 37.3 mW at tt with the
+       sideband's 36.54 mW on VDD
    * - E7
      - Power-down left the reference running: 49.96 uA into IREF at ff_hot
      - medium
      - PD opens matched source switches of MR, MM and MMB
      - ``powerdown``, row ``pd_iref`` (at most 1 uA at ff_hot)
-     - met: 0.00048 uA (signoff sim of the fix)
+     - met in the CI run of c431a3a: 0.00048 uA
    * - U1
      - The CI split did not hold: its lines added to 228, and the decoder's transistors in powerdown
        would double each of its three runs
@@ -299,10 +299,10 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
      - the decoder's transistors in a second ngspice process of the powerdown bench, with no LO;
        every bench, fault and build a line of the split
      - the README's core-time table, from the CI run
-     - met in the CI run of 086a562: 191.4 core-minutes of CPU in all against 220, the decoder's
-       analysis in powerdown and its faults in 15.1 run-minutes against the line's 16; codelimits
-       took 18.4 run-minutes against its line of 2, covered by the benches under theirs (the
-       README's core-time table)
+     - met in the CI run of c431a3a: 57.9 core-minutes of CPU in all against 220, the decoder's
+       analysis in powerdown and its faults in 5.2 run-minutes against the line's 16; codelimits
+       took 6.2 run-minutes against its line of 2 (18.4 in the run of 086a562 on the machine that
+       ran it), covered by the benches under theirs (the README's core-time table)
    * - U2
      - The d_cosim decoder has no timing, so a CODE-timing deck on it cannot fail
      - high
@@ -311,7 +311,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        check two-sided
      - ``codelimits`` (fails if no step gives a wrong code); unit tests that reject a D edge 30 ps
        after CK rise and one inside the latch's setup before CK fall
-     - met: codelimits in the CI run of 086a562 (setup margin at least 768.7 ps, hold at least
+     - met: codelimits in the CI run of c431a3a (setup margin at least 743.5 ps, hold at least
        226.1 ps), the R6 check two-sided with its unit tests, and the d_cosim delay from the flow's
        clock-to-output at the deck's supply in every deck with edges
    * - U3
@@ -321,7 +321,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        code 255's word; feedthrough's and the model's .ac in decks of their own
      - ``wakeup`` at every corner, its post refusing a reference whose D word is not code 255's
        (``tests/test_post.py``)
-     - met in the CI run of 086a562: wakeup's reference and the .ac runs are decks of their own,
+     - met in the CI run of c431a3a: wakeup's reference and the .ac runs are decks of their own,
        and wakeup's post accepted its reference at every corner; the d_cosim simulator is Verilator,
        whose shim runs in ngspice's own thread, not Icarus, whose shim ran a second thread beside
        each run (doc/failures.md)
@@ -334,7 +334,7 @@ CI run named in the README's results table (the local CI run of commit 086a562) 
        (doc/clk_duty.md)
      - met: cell_edge_gap 157.16 ps at ss_hot and 164.07 ps at fs_cold with 52%, 218.51 and 211.95 ps
        with 48% (single runs of 086a562 with the d_cosim decoder, by hand); the flow meets the
-       half-cycle path at 2.133 ns (decoder_flow in the CI run of 086a562)
+       half-cycle path at 2.133 ns (decoder_flow in the CI run of c431a3a)
    * - U5
      - One finger with m = N doubles the schematics' junctions unless the areas are shared
      - medium

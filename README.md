@@ -6,7 +6,7 @@ on a 900 MHz carrier into 100 ohm differential. Each of its 19 unit cells (15 un
 bits, 4 binary for the lower four, 12 mA full scale) stacks a cascoded nfet_01v8 current source, a
 differential data switch pair and a double-balanced LO quad in one current path: 1-bit local Gilbert
 mixing with the LO on the quad gates. Supply 1.71 to 1.89 V, -40 to 85 C; the radio keys it in TDMA
-bursts, so it must wake within 300 ns (122 ns at worst in the run below) and
+bursts, so it must wake within 300 ns (111 ns at worst in the run below) and
 draw under 5 uA in power-down (0.21 uA at ff_hot, the decoder included), with the reference
 gated too. All figures are untrimmed.
 
@@ -61,17 +61,14 @@ RTL's. The record lengths, tone bins, phases and bench timing live in one header
 
 ## Results
 
-Both configurations' figures are from `.ci/run` on a clean clone of commit 086a562 (2026-12-21,
-HOME empty), run on this machine: 37.9 minutes on 8 cores and 191.4 core-minutes of CPU (CI core
+Both configurations' figures are from `.ci/run` on a clean clone of commit c431a3a (2026-12-22,
+HOME empty), run on this machine: 12.2 minutes on 8 cores and 57.9 core-minutes of CPU (CI core
 time, below). The tables are signoff's `spec/table.md` of that run, with the margin added (the worst
 value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold (the locked limits);
 mismatch rows: 30 fixed seeds at tt. The sideband rows and active power take a full-scale baseband
 sine of 21.1 MHz (3 cycles in 32 samples at 225 MS/s); a higher tone gives less, by the zero-order
-hold's sin(x)/x. After that run only the documents, the plots and
-`signoff/pending` changed. A second `.ci/run`, on a clean clone of 6182b60 (the tree as submitted but for this
-sentence) in a folder beside the lock, so that the lock was compared too (PASS), gave the same
-verdicts, the same two tables to the digit and the same fault results, in 36.1 minutes and 178.5
-core-minutes of CPU.
+hold's sin(x)/x. The clone sat in a folder beside the lock, so that the lock was compared too
+(PASS). After that run only the documents, the plots and `signoff/pending` changed.
 
 Every channel row with edges runs with the decoder acting as its d_cosim gate netlist, the unary
 array from its extraction (capacitance only, fingers merged) and the other blocks from their
@@ -81,42 +78,43 @@ whole of `pacmix_i` as transistors. The model's rows come from the model, its pa
 runs of the same schematics and extraction at each corner. The decoder's flow rows come from the
 flow (OpenROAD on the kit's Liberty). The array's own row runs on the same merged extraction.
 
-The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, spec 25 of 25 items passed; the one open item
+The channel (`signoff/pacmix.toml`): **SIGNOFF OPEN**, spec 26 of 26 items passed; the one open item
 is the planted fault ck_parked_low, a listed miss on `signoff/pending`. Planted faults:
 thermometer_off_by_one caught (decoder bench, 2122 failures), bias_replica_double caught (the
-model's own sideband -13.62 dBm at tt), lodrv_unskewed caught (cascode margin 0.0114 V at ss_hot),
+model's own sideband -13.62 dBm at tt), lodrv_unskewed caught (cascode margin 0.0112 V at ss_hot),
 pd_gate_tied_low caught (power-down current 417.2 uA at ff_hot); ck_parked_low not caught, as listed
 (doc/design_review.rst, R2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.9944 | dBm | fs_cold | -8.9944 | -6.6528 | met on the schematic | 1.01 |
-| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.582 | dBm | tt | -7.582 | -7.3792 | met on the schematic | 2.42 |
-| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -61.894 | dBc | ss_hot | -63.77 | -61.894 | met on the schematic | 15.9 |
-| INL with the LO static, worst over the mismatch run | at most 1 | 0.36562 | LSB | tt sample 14 | 0.11799 | 0.36562 | met on the schematic | 0.634 |
-| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.3422 | LSB | tt sample 10 | 0.10825 | 0.3422 | met on the schematic | 0.158 |
-| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -37.092 | dBc | tt sample 13 | -41.757 | -37.092 | met on the schematic | 7.09 |
-| Power-down release to within 1% of full-scale current | at most 300 | 122 | ns | ss_hot | 88.71 | 122 | met on the schematic | 178 |
-| Power-down supply current, reference excluded | at most 5 | 0.21044 | uA | ff_hot | 0.21044 | 0.21044 | met on the schematic | 4.79 |
-| Active power, full-scale sine | at most 68 | 36.534 | mW | tt | 36.534 | 36.534 | met on the schematic | 31.5 |
-| The model's sideband power against the transistors', at each corner | at most 0.5 | 0.14906 | dB | ff_hot | 0.093526 | 0.14906 | met on the schematic | 0.351 |
+| Each sideband into 100 ohm, full-scale baseband sine, 900 MHz LO | at least -10 | -8.9852 | dBm | fs_cold | -8.9852 | -6.6503 | met on the schematic | 1.01 |
+| Each sideband at the typical corner, full-scale baseband sine, 900 MHz LO | at least -10 | -7.5796 | dBm | tt | -7.5796 | -7.3771 | met on the schematic | 2.42 |
+| Two-tone IMD3, -6 dBFS per tone, coherent 64-sample record after 16 settling samples | at most -46 | -62.198 | dBc | ss_hot | -64.541 | -62.198 | met on the schematic | 16.2 |
+| INL with the LO static, worst over the mismatch run | at most 1 | 0.40559 | LSB | tt sample 16 | 0.11327 | 0.40559 | met on the schematic | 0.594 |
+| DNL with the LO static, worst over the mismatch run | at most 0.5 | 0.28023 | LSB | tt sample 18 | 0.087078 | 0.28023 | met on the schematic | 0.220 |
+| LO feedthrough at mid-scale against the full-scale sideband, worst over mismatch | at most -30 | -36.36 | dBc | tt sample 6 | -44.697 | -36.36 | met on the schematic | 6.36 |
+| Power-down release to within 1% of full-scale current | at most 300 | 110.89 | ns | ss_hot | 78.71 | 110.89 | met on the schematic | 189 |
+| Power-down supply current, reference excluded | at most 5 | 0.21024 | uA | ff_hot | 0.21024 | 0.21024 | met on the schematic | 4.79 |
+| Active power, full-scale sine | at most 68 | 36.54 | mW | tt | 36.54 | 36.54 | met on the schematic | 31.5 |
+| The model's sideband power against the transistors', at each corner | at most 0.5 | 0.15187 | dB | ff_hot | 0.098403 | 0.15187 | met on the schematic | 0.348 |
 | Decoder bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
 | Decoder setup slack at 225 MHz, worst over the flow's corners | at least 0 | 0.174 | ns | tt | 0.174 | 0.174 | met | 0.174 |
 | Decoder hold slack, worst over the flow's corners | at least 0 | 0.0988 | ns | tt | 0.0988 | 0.0988 | met | 0.0988 |
 | Decoder layout DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |
-| IMD3 of the model over an 8192-sample record | at most -60 | -62.635 | dBc | tt | -62.635 | -62.635 | met on the schematic (stretch) | 2.63 |
-| Output noise density near the carrier, an estimate from .noise | at most -160 | -162.07 | dBm/Hz | tt | -162.07 | -162.07 | met on the schematic (stretch) | 2.07 |
+| IMD3 of the model over an 8192-sample record | at most -60 | -60.63 | dBc | tt | -60.63 | -60.63 | met on the schematic (stretch) | 0.630 |
+| Output noise density near the carrier, an estimate from .noise | at most -160 | -162.16 | dBm/Hz | tt | -162.16 | -162.16 | met on the schematic (stretch) | 2.16 |
 | Decoder power at tt and 225 MHz with the sideband record's CODE activity (E6) | at most 3 | 0.7552 | mW | tt | 0.7552 | 0.7552 | met | 2.24 |
-| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.6553 | V | ss_cold | 0.6553 | 0.90605 | met on the schematic | 0.155 |
-| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62219 | V | ss_cold | 0.62219 | 0.86961 | met on the schematic | 0.122 |
-| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.34371 | % | ff_hot | 0.22472 | 0.34371 | met on the schematic | 1.66 |
-| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.070352 | V | fs_cold | 0.070352 | 0.082967 | met on the schematic | 0.0204 |
-| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.073572 | V | ss_hot | 0.073572 | 0.30346 | met on the schematic | 0.0236 |
-| Peak to peak of VBC at the array across the record (D2) | at most 10 | 6.0053 | mV | ff_hot | 4.4716 | 6.0053 | met on the schematic | 3.99 |
-| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing (R6, D5) | at least 150 | 246.13 | ps | ss_hot | 246.13 | 269.38 | met on the schematic | 96.1 |
-| From the stated CODE setup limit to the last 25 ps step before the first wrong code | at least 0 | 768.74 | ps | ff_hot | 768.74 | 809.78 | met on the schematic | 769 |
+| Current into IREF from the user's 50 uA reference with PD high | at most 1 | 0.00047967 | uA | ff_hot | 0.00047967 | 0.00047967 | met on the schematic | 1.00 |
+| Lowest quad source node (A, B) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.65537 | V | ss_cold | 0.65537 | 0.90612 | met on the schematic | 0.155 |
+| Lowest data-pair source node (C) of a unary cell across LO and data edges (R1) | at least 0.5 | 0.62207 | V | ss_cold | 0.62207 | 0.86968 | met on the schematic | 0.122 |
+| Deepest dip of a unary cell's source current below its mean across edges (R1) | at most 2 | 0.34371 | % | ff_hot | 0.22484 | 0.34371 | met on the schematic | 1.66 |
+| Least vds - vdsat of a unary cell's current source M1 across LO and data edges (D1) | at least 0.05 | 0.070417 | V | fs_cold | 0.070417 | 0.082989 | met on the schematic | 0.0204 |
+| Least vds - vdsat of a unary cell's cascode M2 across LO and data edges (D1) | at least 0.05 | 0.073437 | V | ss_hot | 0.073437 | 0.30364 | met on the schematic | 0.0234 |
+| Peak to peak of VBC at the array across the record (D2) | at most 10 | 6.0032 | mV | ff_hot | 4.473 | 6.0032 | met on the schematic | 4.00 |
+| Least time from a unary cell's Q/QB crossing to the nearest LOP/LON crossing, CLK at the stated phase against the LO (R6, D5) | at least 150 | 246.13 | ps | ss_hot | 246.13 | 269.38 | met on the schematic | 96.1 |
+| From the stated CODE setup limit to the last 25 ps step before the first wrong code | at least 0 | 743.48 | ps | ff_hot | 743.48 | 809.74 | met on the schematic | 743 |
 | From the stated CODE hold limit to the last 25 ps step before the first wrong code | at least 0 | 226.12 | ps | ss_hot | 226.12 | 317.37 | met on the schematic | 226 |
-| Each sideband of the model at the typical corner, its parameters from the block runs | at least -10 | -7.8305 | dBm | tt | -7.8305 | -7.4932 | met on the schematic | 2.17 |
+| Each sideband of the model at the typical corner, its parameters from the block runs | at least -10 | -7.8427 | dBm | tt | -7.8427 | -7.5081 | met on the schematic | 2.16 |
 
 signoff prints the model's three rows (model_sideband, model_imd3_long, model_sideband_level) "on
 the schematic", since the model's block runs simulate the schematics; their figures are the model's.
@@ -124,18 +122,26 @@ The decoder's flow rows (setup, hold, DRC, power) are printed at tt because the 
 times its own slow and fast Liberty corners and gives its power at the typical one.
 
 The IP's active power is the sideband row's VDD power plus the decoder's, since the d_cosim decoder
-draws nothing from VDD: 36.53 + 0.76 = 37.3 mW at tt against 68 mW (E6). pd_current (0.2104 uA at
-ff_hot) is the channel's 0.1897 uA plus the decoder's transistors' 0.0208 uA with CODE changing at
-225 MS/s; with LO and CLK stopped the channel reads 0.1897 uA (ipd_static_ua), and the windows before
-read 0.1904 and 0.0576 uA.
+draws nothing from VDD: 36.54 + 0.76 = 37.3 mW at tt against 68 mW (E6). pd_current (0.2102 uA at
+ff_hot) is the channel's 0.1895 uA plus the decoder's transistors' 0.0208 uA with CODE changing at
+225 MS/s; with LO and CLK stopped the channel reads 0.1895 uA (ipd_static_ua), and the windows before
+read 0.1902 and 0.0576 uA. pd_iref, the current into IREF with PD high, reads 0.00048 uA in both of
+its windows.
 
-Against the CI run of 09781f2, whose decks took D from the decoder RTL's run with every edge at CK
-rise plus 0.35 ns, the decoder's real clock-to-output moved IMD3's worst from -62.76 dBc at fs_cold
-to -61.89 dBc at ss_hot (1.72 ns from CK rise there, on the slow Liberty), LO feedthrough's worst from
--37.17 to -37.09 dBc and the model's worst error from 0.143 to 0.149 dB; sideband, INL, DNL, wake-up
-and the cell rows moved by under 0.002 in their units.
+Against the CI run of 086a562, before PD gated the reference: wake-up's worst fell from 122 to 110.9
+ns (ss_hot), since the reference diode and its copies now start from the pin's rail; the sideband,
+node, margin, ripple and edge-gap rows moved by at most 0.01 in their units. The mismatch rows moved
+more, because ngspice draws each device's mismatch in instance order and the bias's three new
+switches come before the cells, so every sample of the same seed now draws other cells: sample 14's
+INL at tt reads 0.3656 LSB with the earlier bias and 0.1386 LSB with this one, the deck otherwise
+the same (the CI run's sample 14 deck, run by hand with each bias). INL's worst went from 0.366 to
+0.406 LSB, DNL's from 0.342 to 0.280 LSB, LO feedthrough's from -37.09 to -36.36 dBc, and the
+model's unit sigma, drawn the same way, from 0.295% to 0.378% (0.2954% with the earlier bias in this
+run's mismatch deck), which took its long IMD3 from -62.6 to -60.6 dBc. IMD3 at tt, which has no
+mismatch, went from -63.77 to -63.92 dBc and its worst from -61.89 to -62.20 dBc (ss_hot);
+codelimits' setup margin at ff_hot fell one 25 ps step, from 768.7 to 743.5 ps.
 
-The datasheet's plots come from `make datasheet RUN="CI run of 086a562" FOLDERS="..."`
+The datasheet's plots come from `make datasheet RUN="CI run of c431a3a" FOLDERS="..."`
 (`pacmix/plots.py`) on that run's folders, with the run's name in every title: the sideband spectrum
 to 2 GHz, the two-tone spectrum about the LO, INL and DNL over the 30 mismatch samples, the wake-up
 envelope (drawn against its own run's end level; the wake_ns figure is taken against the reference
@@ -154,7 +160,7 @@ since, both solvers give the same figures to five digits (single runs of 60e9f98
 leaves the reference out; the project's row pd_iref reads the mean current into IREF over the same
 two windows, refused unless they agree, and holds it to 1 uA at ff_hot. PD gates the reference: it
 opens the sources of the bias's reference diode and of its two nfet copies, so with PD high IREF
-draws leakage alone, 0.00048 uA at ff_hot (signoff sim of powerdown at ff_hot on the fix).
+draws leakage alone, 0.00048 uA at ff_hot in the CI run above.
 
 ### The model and the IMD3 budget
 
@@ -166,27 +172,27 @@ from the CI run above:
 
 | Corner | Model USB / LSB (dBm) | Transistors USB / LSB (dBm) | sideband_error_db | load_ohm |
 |---|---|---|---|---|
-| tt | -7.493 / -7.831 | -7.450 / -7.720 | 0.110 | 50.00 |
-| ss_cold | -7.303 / -7.632 | -7.297 / -7.521 | 0.111 | 55.60 |
-| ss_hot | -6.751 / -7.079 | -6.728 / -6.937 | 0.142 | 62.49 |
-| ff_hot | -7.861 / -8.185 | -7.754 / -8.036 | 0.149 | 43.90 |
-| fs_cold | -8.899 / -9.220 | -8.900 / -9.126 | 0.094 | 39.24 |
+| tt | -7.508 / -7.843 | -7.447 / -7.718 | 0.125 | 50.00 |
+| ss_cold | -7.279 / -7.608 | -7.286 / -7.510 | 0.098 | 55.60 |
+| ss_hot | -6.748 / -7.077 | -6.726 / -6.935 | 0.142 | 62.49 |
+| ff_hot | -7.867 / -8.190 | -7.758 / -8.038 | 0.152 | 43.90 |
+| fs_cold | -8.896 / -9.217 | -8.890 / -9.117 | 0.099 | 39.24 |
 
 The IMD3 budget (`pacmix/budget.py`) runs the model on the twotone bench's own record at tt with the
-worst of the 30 sets of unit errors (sigma(I)/I 0.295% at k = 16 from 32 cells with the kit's
+worst of the 30 sets of unit errors (sigma(I)/I 0.378% at k = 16 from 32 cells with the kit's
 mismatch on), one error source on at a time, each taken as the complex third-order bins less the
 model's with every source off, and adds them as phasors. Beside it, the transistors' twotone at tt
 of the same CI run, which has no mismatch:
 
 | Part | dBc |
 |---|---|
-| unit mismatch (model) | -61.7 |
-| output impedance (model) | -160.8 |
-| LO skew (model) | -149.9 |
-| phasor sum (model) | -61.7 |
-| all sources on (model) | -61.7 |
-| the model's IMD3, all sources on, nominal / worst set | -68.1 / -60.1 |
-| transistors' imd3_dbc / imd3_circuit_dbc (twotone, tt, no mismatch) | -63.8 / -62.8 |
+| unit mismatch (model) | -59.5 |
+| output impedance (model) | -160.7 |
+| LO skew (model) | -153.9 |
+| phasor sum (model) | -59.5 |
+| all sources on (model) | -59.5 |
+| the model's IMD3, all sources on, nominal / worst set | -68.1 / -58.3 |
+| transistors' imd3_dbc / imd3_circuit_dbc (twotone, tt, no mismatch) | -63.9 / -62.8 |
 
 Mismatch is the only one of the three sources that reaches the products: the cascoded cells'
 output conductance (0.19 uS a unary cell at tt) and the driver's 0.5 ps of skew come out more than 85 dB
@@ -204,7 +210,7 @@ that is not there yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.24324 | LSB | ff_hot | 0.088438 | 0.24324 | met | 0.757 |
+| INL of the extracted unary array's 16 thermometer levels, each the LO-demodulated output with the LO running, in LSB of the full scale | at most 1 | 0.24324 | LSB | ff_hot | 0.088414 | 0.24324 | met | 0.757 |
 
 ### Crossed corners
 
@@ -219,7 +225,8 @@ bias's noise filter, are in `doc/crossed_corners.md`.
 
 ### Release
 
-`signoff run --release` on both configurations, on a clean clone of 086a562 in a folder beside the
+Not repeated on c431a3a. `signoff run --release` on both configurations, on a clean clone of
+086a562, before PD gated the reference, in a folder beside the
 lock (so that the lock was compared too), run by hand with HOME set to the clone's build/home, after
 `make test` and the same builds as `.ci/run`:
 
@@ -285,22 +292,22 @@ every T/B bit with the two registers' expected words.
 
 At the IP's pins, CODE against CLK rise, from the decoder's flow (`decoder_flow`, slow and fast
 Liberty with a 5% derate) and shown on the decoder's transistors in `pacmix_i` by `codelimits` at
-ss_hot and ff_hot; figures from the CI run of 086a562:
+ss_hot and ff_hot; figures from the CI run of c431a3a:
 
 | Parameter | Min | Typ | Max | Unit | Shown by |
 |---|---|---|---|---|---|
-| CODE setup before CLK rise | 0.600 | | | ns | flow: 0.602 ns of slack at slow, 0.735 at fast; codelimits: margin 768.7 ps (ff_hot), 809.8 ps (ss_hot) |
+| CODE setup before CLK rise | 0.600 | | | ns | flow: 0.602 ns of slack at slow, 0.735 at fast; codelimits: margin 743.5 ps (ff_hot), 809.7 ps (ss_hot) |
 | CODE hold after CLK rise | 0.500 | | | ns | flow: 0.098 ns of slack at slow, 0.223 at fast; codelimits: margin 226.1 ps (ss_hot), 317.4 ps (ff_hot) |
 | Clock-to-output of a user register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above, at a 4.444 ns period |
 | CLK frequency | | 225 | | MHz | |
 | CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
-| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase (single signoff sim runs of sideband at the five corners on 6a34160 with LO_P and LO_N saved, read with `python3 -m pacmix.record placement`): 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
+| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase, read off sideband's raw files of the CI run of c431a3a with `python3 -m pacmix.record placement`: 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
 | PD | | | | | asynchronous; the first two samples after its release are not defined |
 
 - The hold is positive because the clock gate (0.103 ns at ff_hot to 0.151 ns at ss_hot, CLK to CK
   on transistors) and the decoder's clock tree delay the capture, so the user's register needs a
   clock-to-output above 0.5 ns. On transistors the capture sits about 0.2 to 0.3 ns after CLK rise at
-  the pins: both stated limits hold with margin (codelimits' setup margin 768.7 ps, hold margin 226.1
+  the pins: both stated limits hold with margin (codelimits' setup margin 743.5 ps, hold margin 226.1
   ps at the worse corner, each to the last good 25 ps step).
 - Inside the IP, T and B leave the decoder's output register 0.79 to 0.90 ns after CK rise at tt
   (1.46 to 1.72 ns on the slow Liberty, 0.53 to 0.60 ns on the fast one) and reach the latches before CK fall
@@ -316,7 +323,7 @@ ss_hot and ff_hot; figures from the CI run of 086a562:
   (49/39 ps). PD is driven by a buf_8; the bias buffers PD for its supply switches.
 - In power-down CK parks high, both of the decoder's registers are cleared, and its hand-placed
   and2b_1 gates hold CODE out, so CODE may keep changing: powerdown runs the decoder's transistors with
-  CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, the CI run of 086a562) to the
+  CODE at 225 MS/s and adds their current (0.021 uA at ff_hot, the CI run of c431a3a) to the
   channel's.
 - LO_P/LO_N keep running in power-down. IREF is 50 uA sunk into the IP from the user's reference,
   and PD gates it: switches open the sources of the bias's reference diode and of its copies, so in
@@ -325,13 +332,15 @@ ss_hot and ff_hot; figures from the CI run of 086a562:
 
 ## CI core time
 
-Measured in the CI run of 086a562 named above: `.ci/run` took 37.9 minutes from start to end on 8
-cores, and its processes used 191.4 core-minutes of CPU (`/usr/bin/time -v` of the whole `.ci/run`:
-user 189.0 plus system 2.4 minutes, every tool and build included, the decoder's flow too), against
-the plan's 220. On a 2-core machine that is about 96 minutes of CPU a core, inside CI's 120 if the
-runs keep both cores busy; no 2-core run was made. The table gives each bench's and fault's runs and
-the sum of their times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix
-build/signoff/unary_array`, from each run's log times), beside the plan's split. That sum, 203.7
+Measured in the CI run of c431a3a named above: `.ci/run` took 12.2 minutes from start to end on 8
+cores, and its processes used 57.9 core-minutes of CPU (`/usr/bin/time -v` of the whole `.ci/run`:
+user 56.5 plus system 1.4 minutes, every tool and build included, the decoder's flow too), against
+the plan's 220. This machine (AMD EPYC, 8 cores) ran the same benches in under a third of the CPU
+time that the CI run of 086a562 took on the machine that ran it (191.4 core-minutes), and the plan's
+split below was set on that earlier machine. On a 2-core machine of this kind that is about 29
+minutes of CPU a core, inside CI's 120; no 2-core run was made. The table gives each bench's and
+fault's runs and the sum of their times from start to end (`python3 -m pacmix.coretime build/signoff/pacmix
+build/signoff/unary_array`, from each run's log times), beside the plan's split. That sum, 61.5
 run-minutes, is above the CPU time because the array's configuration runs beside the channel's, so
 at the start more runs than cores share the 8 cores; it leaves out the builds before signoff (`make
 test`, netlists, stimuli, layout, extraction, the model's Verilator build, the decoder's flow and its
@@ -339,26 +348,26 @@ d_cosim build), which the CPU time includes.
 
 | Bench or fault | Runs | Run-minutes | Split |
 |---|---|---|---|
-| twotone | 5 | 38.7 | 45 |
-| wakeup | 5 | 30.9 | 30 |
-| feedthrough | 30 | 25.3 | 24 |
-| sideband | 5 | 22.3 | 28 |
-| codelimits | 2 | 18.4 | 2 |
-| static | 30 | 17.2 | 22 |
-| array (`signoff/unary_array.toml`, merged extraction; DRC, LVS, extraction, its fault) | 5 | 15.1 | 16 |
-| powerdown, and its faults ck_parked_low and pd_gate_tied_low | 3 | 15.1 | 16 |
-| model | 5 | 8.7 | 16 |
-| model, fault bias_replica_double (tt) | 1 | 2.3 | 4 |
-| celledge, and its fault lodrv_unskewed | 10 | 8.7 | 8 |
-| noise | 1 | 0.1 | |
-| decoder_sim and decoder_flow (the flow itself runs in the builds), the decoder fault; magic, netgen and patch of each configuration | | 0.9 | 5 |
-| all signoff runs | | 203.7 | 216 |
+| twotone | 5 | 10.6 | 45 |
+| wakeup | 5 | 9.2 | 30 |
+| feedthrough | 30 | 6.7 | 24 |
+| sideband | 5 | 6.6 | 28 |
+| codelimits | 2 | 6.2 | 2 |
+| static | 30 | 5.1 | 22 |
+| array (`signoff/unary_array.toml`, merged extraction; DRC, LVS, extraction, its fault) | 5 | 4.9 | 16 |
+| powerdown, and its faults ck_parked_low and pd_gate_tied_low | 3 | 5.2 | 16 |
+| model | 5 | 2.7 | 16 |
+| model, fault bias_replica_double (tt) | 1 | 0.8 | 4 |
+| celledge, and its fault lodrv_unskewed | 10 | 3.1 | 8 |
+| noise | 1 | 0.0 | |
+| decoder_sim and decoder_flow (the flow itself runs in the builds), the decoder fault; magic, netgen and patch of each configuration | | 0.5 | 5 |
+| all signoff runs | | 61.5 | 216 |
 
-The split's 220 is the sum of its lines, builds included (4). codelimits is over its line by 16.4
-run-minutes: each of its two runs simulates `pacmix_i` with the decoder's 80 cells as transistors
-(about 50 s of parsing, then a setup and a hold analysis of 51 CLK periods each, one 25 ps step a period), where the plan counted a short deck.
-Feedthrough and celledge are over theirs by 1.3 and 0.7; twotone, sideband, the model and static are
-under theirs, so the whole run stays inside the 220.
+The split's 220 is the sum of its lines, builds included (4). codelimits is over its line by 4.2
+run-minutes even on this machine: each of its two runs simulates `pacmix_i` with the decoder's 80
+cells as transistors (a long parse, then a setup and a hold analysis of 51 CLK periods each, one 25
+ps step a period), where the plan counted a short deck; in the CI run of 086a562 it took 18.4. Every
+other line is under its split here, so the whole run stays inside the 220.
 
 What cut the time from the CI run of 1e1964f (248.2 core-minutes of CPU, 39.0 minutes): the static
 bench settles each code (below), 72.6 to 19.3 run-minutes; the array's configuration simulates the

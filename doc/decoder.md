@@ -73,7 +73,7 @@ in either direction. T and B each drive a latch's D (22 fF at ff_hot) and 300 um
 
 ## Results
 
-decoder_flow in the CI run of 086a562 (the same figures as `signoff sim signoff/pacmix.toml
+decoder_flow in the CI runs of 086a562 and c431a3a (the same figures as `signoff sim signoff/pacmix.toml
 decoder_flow --corner tt --samples 0` on 3d89f08, after CODE's power-down gates were placed by hand
 and the pin hold raised to 0.5 ns; doc/failures.md). The slacks and DRC count come from the flow's own reports
 (6_report.json, 6_drc.lyrdb, 5_route_drc.rpt), the rest from `flow/report.tcl` on the final design.
