@@ -128,19 +128,6 @@ ff_hot) is the channel's 0.1895 uA plus the decoder's transistors' 0.0208 uA wit
 read 0.1902 and 0.0576 uA. pd_iref, the current into IREF with PD high, reads 0.00048 uA in both of
 its windows.
 
-Against the CI run of 086a562, before PD gated the reference: wake-up's worst fell from 122 to 110.9
-ns (ss_hot), since the reference diode and its copies now start from the pin's rail; the sideband,
-node, margin, ripple and edge-gap rows moved by at most 0.01 in their units. The mismatch rows moved
-more, because ngspice draws each device's mismatch in instance order and the bias's three new
-switches come before the cells, so every sample of the same seed now draws other cells: sample 14's
-INL at tt reads 0.3656 LSB with the earlier bias and 0.1386 LSB with this one, the deck otherwise
-the same (the CI run's sample 14 deck, run by hand with each bias). INL's worst went from 0.366 to
-0.406 LSB, DNL's from 0.342 to 0.280 LSB, LO feedthrough's from -37.09 to -36.36 dBc, and the
-model's unit sigma, drawn the same way, from 0.295% to 0.378% (0.2954% with the earlier bias in this
-run's mismatch deck), which took its long IMD3 from -62.6 to -60.6 dBc. IMD3 at tt, which has no
-mismatch, went from -63.77 to -63.92 dBc and its worst from -61.89 to -62.20 dBc (ss_hot);
-codelimits' setup margin at ff_hot fell one 25 ps step, from 768.7 to 743.5 ps.
-
 The datasheet's plots come from `make datasheet RUN="CI run of c431a3a" FOLDERS="..."`
 (`pacmix/plots.py`) on that run's folders, with the run's name in every title: the sideband spectrum
 to 2 GHz, the two-tone spectrum about the LO, INL and DNL over the 30 mismatch samples, the wake-up
