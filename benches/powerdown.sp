@@ -1,6 +1,7 @@
 * powerdown: PD high from t = 0, LO and CLK running and CODE changing, a short run that parks CK, then PD high with LO and CLK
 * stopped; post prints the mean current of VDD and the input pins over the last 20 CLK periods of the first run (ipd_ua) and
-* of the third (ipd_static_ua), each once two successive 20-period windows agree, and PD to CK parked high (ck_park_ns).
+* of the third (ipd_static_ua), each once two successive 20-period windows agree, the current into IREF over the
+* first run's same windows (iref_ua, the reference that ipd_ua leaves out), and PD to CK parked high (ck_park_ns).
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/network.sp
 XNET outp outn load 0 pacmix_balun

@@ -3,7 +3,9 @@ Pacmix design review table
 
 We keep one table of the review findings on Pacmix: R1 to R11 on the plan, D1 to D15 on the
 first cut of the channel, P1 to P5 on the plan that followed, E1 to E7 on the channel with its
-array drawn, U1 to U5 on the plan after them, and C1 from the channel's runs at crossed corners.
+array drawn, U1 to U5 on the plan after them, C1 from the channel's runs at crossed corners, and
+G1 to G10 on the channel with its decoder and model and V1 to V4 on the plan beyond the
+specification, both still open.
 Each row gives the failing case,
 its severity, the fix (or the reason for none), the test or run that covers it, and its status.
 Severity is *high* where a row of the specification could be missed in silicon while CI passes,
@@ -351,6 +353,90 @@ CI run named in the README's results table (the local CI run of commit c431a3a) 
      - celledge and sideband at seven crossed corners, wakeup at two, by hand (signoff/crossed.toml;
        doc/crossed_corners.md)
      - fixed by E2: M1 margin 0.0800 V and M2 margin 0.0728 V at x_ss_hot_rlow (celledge, a single run of cdb0c08; The channel at crossed corners), against 0.036 V before
+   * - G1
+     - The IP has no supply decoupling and every bench feeds VDD and VSS ideally; one 1 nH wire on VDD leaves M2 9.6 mV at ss_hot
+     - high
+     - a package model in the harness, the IP's own decoupling (pacmix_decap), the supply network in the datasheet
+     - every row at every corner with the package in; celledge at ss_hot M2 at least 0.05 V
+     - open: not built in this tree; on signoff/pending
+   * - G2
+     - The array's node-C capacitors return to VSS through a 1 um met1 strip (about 28 ohm from the middle column)
+     - medium
+     - each bottom plate strapped to the VSS band in its own column; the path in doc/layout.md
+     - celledge at ss_hot with the computed path in
+     - open: not built in this tree; on signoff/pending
+   * - G3
+     - The spectral posts resample the waveform too coarsely (256 points a sample), moving single IMD3 products up to 1.8 dB
+     - medium
+     - bins by exact integration of the piecewise-linear waveform, or a resampling shown equal to it
+     - a two-tone with -80 dBc products on an irregular 10 to 25 ps grid, recovered within 0.2 dB
+     - open: not built in this tree; on signoff/pending
+   * - G4
+     - The simulator's tolerances move single IMD3 products by 1 to 2 dB, and no figure shows its own floor
+     - medium
+     - a floor deck with the ideal codes' currents at most -85 dBc; tolerances set so that tightening them moves IMD3 under 0.3 dB
+     - the floor deck and the tightened run, recorded
+     - open: not built in this tree; on signoff/pending
+   * - G5
+     - The LO driver was sized for 1 pF a phase; the drawn load is about 1.3 pF (93 ps rise at ss_hot, 1.959 V overshoot at ff_hot)
+     - medium
+     - the output stage sized for the extracted load, overshoot within VDD + 0.1 V
+     - the sideband's LO edges at ss_hot and ss_cold, the overshoot at ff_hot
+     - open: not built in this tree; on signoff/pending
+   * - G6
+     - ck_parked_low cannot be caught because every bench that could see it refuses its record
+     - medium
+     - a step inside a stated CODE limit that gives a wrong code printed as a negative margin; the fault aimed at the row its slip moves
+     - codelimits' unit tests both ways; the fault caught in CI
+     - open: not built in this tree; on signoff/pending
+   * - G7
+     - The circuit's part of IMD3 is a floor from systematic differences between binary and unary cells at the carrier (data edges 16 to 28 ps early)
+     - medium
+     - binary cells matched to the unary ones at the carrier; the model takes a data edge and a commutation per weight; a budget line for them
+     - a row per binary weight's gain and phase at the carrier; the data-edge spread of the 19 cells at most 5 ps
+     - open: not built in this tree; on signoff/pending
+   * - G8
+     - Two configurations in signoff/ (crossed, characterise) are not run by CI
+     - low
+     - they move to a folder of their own for sweeps outside CI, each with a make target and recorded results
+     - `.ci/run`'s list of configurations equals the files in signoff/
+     - open: not built in this tree; on signoff/pending
+   * - G9
+     - `make tt` on a fresh clone stops at powerdown: at tt ipd_ua is a residue near zero that signoff refuses as not in uA
+     - medium
+     - every part of the power-down figure a settled leakage, never negative, at every corner
+     - `make tt` on a fresh clone with an empty HOME; a unit test that refuses a negative part
+     - open: not built in this tree; on signoff/pending
+   * - G10
+     - The drawn array's LO trees couple unequally to the output buses: a net 6.5 fF, about -45.6 dBc of feedthrough
+     - medium
+     - symmetric LO-to-bus coupling, net at most 1 fF
+     - the four couplings printed by the array's configuration; feedthrough at tt within 1 dB of code 128's ideal term
+     - open: not built in this tree; on signoff/pending
+   * - V1
+     - An ideal IQ pair leaves an image (-42.5 dBc at bin 3 with square LOs)
+     - medium
+     - the circuit's image judged as the image bin less the ideal codes' (image_circuit_dbc), the floor in the datasheet
+     - the IQ post on ideal codes below -100 dBc; on the transistors at tt at most -45 dBc
+     - open: not built in this tree; on signoff/pending
+   * - V2
+     - A Q channel latched a quarter LO period later skews the data (-34.8 dBc image)
+     - medium
+     - one strobe releases both channels' data, crossings within 27 ps
+     - the IQ celledge's data-skew row, at most 27 ps
+     - open: not built in this tree; on signoff/pending
+   * - V3
+     - CLK's duty tolerance uses up the edge gap in the LO bands and the IQ pair
+     - medium
+     - the data released by a strobe taken from the LO; the edge-gap rows at 48, 50 and 52% duty
+     - cell_edge_gap (bands) and cell_edge_gap_iq at the three duties, at tt and ss_hot
+     - open: not built in this tree; on signoff/pending
+   * - V4
+     - The CI lines for the LO bands and the IQ pair were 2 to 4 times too small
+     - medium
+     - their transistor rows at tt in CI, the model carrying the other corners, full sweeps as recorded make targets
+     - the README's core-time table against CI's 220
+     - open: not built in this tree; on signoff/pending
 
 Notes on the findings
 ---------------------

@@ -113,19 +113,18 @@ def placement_delays(t, lop, lon, clk, ck, q, qb, vdd, after=20e-9):
         raise ValueError("the run holds no CLK fall followed by a CK fall and a data edge")
     return lo_to_cells, float(np.median(gate)), float(np.median(latch))
 
+
 def clk_after_lo(t, lo_p, lo_n, clk, vdd, after=20e-9):
     """CLK's phase against the LO at the pins: the median time from the latest LO_P or LO_N mid-rail
     crossing to each CLK rise through mid-rail after `after` (0 to T_LO/2)."""
     lo = np.sort(np.concatenate([crossings(t, lo_p, vdd / 2), crossings(t, lo_n, vdd / 2)]))
     rises = crossings(t, clk, vdd / 2, rising=True)
-    gaps = []
-    for rise in rises[rises > after]:
-        before = lo[lo <= rise]
-        if before.size and lo[-1] > rise:
-            gaps.append(rise - before[-1])
-    if not gaps:
+    rises = rises[rises > after]
+    latest = np.searchsorted(lo, rises, side="right") - 1
+    between = (latest >= 0) & (latest < lo.size - 1)
+    if not between.any():
         raise ValueError("the run holds no CLK rise between two LO pin crossings")
-    return float(np.median(gaps))
+    return float(np.median(rises[between] - lo[latest[between]]))
 
 
 # Benches (samples are CLK periods).

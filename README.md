@@ -68,7 +68,11 @@ value's distance from its limit). Corners: tt, ss_cold, ss_hot, ff_hot, fs_cold 
 mismatch rows: 30 fixed seeds at tt. The sideband rows and active power take a full-scale baseband
 sine of 21.1 MHz (3 cycles in 32 samples at 225 MS/s); a higher tone gives less, by the zero-order
 hold's sin(x)/x. The clone sat in a folder beside the lock, so that the lock was compared too
-(PASS). After that run only the documents, the plots and `signoff/pending` changed.
+(PASS). After that run only the documents, the plots and `signoff/pending` changed, and a second
+`.ci/run` on a clean clone of a0d3274 in a temporary folder (the lock not applicable there) gave the
+same verdicts and both tables to the digit in 12.3 minutes and 58.0 core-minutes of CPU. After that
+one, the powerdown deck's header comment, a shorter form of `record.clk_after_lo` (the same
+figures from the same raw files) and the review table's and pending list's open rows changed.
 
 Every channel row with edges runs with the decoder acting as its d_cosim gate netlist, the unary
 array from its extraction (capacitance only, fingers merged) and the other blocks from their
@@ -126,7 +130,7 @@ draws nothing from VDD: 36.54 + 0.76 = 37.3 mW at tt against 68 mW (E6). pd_curr
 ff_hot) is the channel's 0.1895 uA plus the decoder's transistors' 0.0208 uA with CODE changing at
 225 MS/s; with LO and CLK stopped the channel reads 0.1895 uA (ipd_static_ua), and the windows before
 read 0.1902 and 0.0576 uA. pd_iref, the current into IREF with PD high, reads 0.00048 uA in both of
-its windows.
+its windows. All of these are from the schematics, with the array extracted.
 
 The datasheet's plots come from `make datasheet RUN="CI run of c431a3a" FOLDERS="..."`
 (`pacmix/plots.py`) on that run's folders, with the run's name in every title: the sideband spectrum
@@ -147,7 +151,7 @@ since, both solvers give the same figures to five digits (single runs of 60e9f98
 leaves the reference out; the project's row pd_iref reads the mean current into IREF over the same
 two windows, refused unless they agree, and holds it to 1 uA at ff_hot. PD gates the reference: it
 opens the sources of the bias's reference diode and of its two nfet copies, so with PD high IREF
-draws leakage alone, 0.00048 uA at ff_hot in the CI run above.
+draws leakage alone, 0.00048 uA at ff_hot in the CI run above (on the schematic).
 
 ### The model and the IMD3 budget
 
@@ -288,7 +292,7 @@ ss_hot and ff_hot; figures from the CI run of c431a3a:
 | Clock-to-output of a user register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above, at a 4.444 ns period |
 | CLK frequency | | 225 | | MHz | |
 | CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
-| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase, read off sideband's raw files of the CI run of c431a3a with `python3 -m pacmix.record placement`: 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
+| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase, read off sideband's raw files of the CI run of c431a3a (array extracted, other blocks from schematics) with `python3 -m pacmix.record placement`: 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
 | PD | | | | | asynchronous; the first two samples after its release are not defined |
 
 - The hold is positive because the clock gate (0.103 ns at ff_hot to 0.151 ns at ss_hot, CLK to CK

@@ -69,7 +69,7 @@ schematics), both in the CI run of c431a3a:
 | Clock-to-output of the user's register launching CODE on CLK rise | 0.500 | | 3.844 | ns | the hold and setup above at 4.444 ns |
 | CLK frequency | | 225 | | MHz | |
 | CLK duty at the pin | 48 | 50 | 52 | % | celledge at both limits, single runs by hand of 086a562 (doc/clk_duty.md): cell_edge_gap at least 157.2 ps |
-| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase, read off sideband's raw files of the CI run of c431a3a with `python3 -m pacmix.record placement`: 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
+| CLK rise at the pin after the latest LO_P or LO_N crossing at the pins (mid-rail), modulo half an LO period (555.6 ps) | 131 | 220 | 309 | ps | the benches' phase, read off sideband's raw files of the CI run of c431a3a (array extracted, other blocks from schematics) with `python3 -m pacmix.record placement`: 220 ps at tt, 218.5 to 227.8 ps at the five corners; Min and Max are that phase moved 88.9 ps either way, as CLK's fall moved in the duty runs at ss_hot and fs_cold, where cell_edge_gap held at 157.2 ps or more (doc/clk_duty.md) |
 
 Each codelimits margin is the distance from the stated limit to the last good 25 ps step before the
 first wrong code. The cells' data edges follow CLK fall through the clock gate and the latches, so CLK's
@@ -133,7 +133,8 @@ Active power of the IP: the sideband row's VDD power plus the decoder's (the d_c
 nothing from VDD), 36.54 + 0.76 = 37.3 mW at tt against 68 mW. Power-down current at ff_hot: the
 channel 0.1895 uA plus the decoder's transistors 0.0208 uA with CODE changing at 225 MS/s, 0.2102 uA
 in all; 0.1895 uA for the channel with LO and CLK stopped. The reference, which that row leaves out, is
-gated too: 0.00048 uA into IREF at ff_hot (row pd_iref).
+gated too: 0.00048 uA into IREF at ff_hot (row pd_iref). All from the schematics with the array
+extracted, in the CI run above.
 
 ## Error budget (IMD3)
 

@@ -482,19 +482,19 @@ Device bypass saved 15% on a 45 ns piece and was not taken. The flow's own limit
 
 **Power-down left the reference running (pacmix_bias, powerdown).** With PD high IREF still sank
 49.963 uA at ff_hot, the whole reference (signoff sim of powerdown at ff_hot on 2d417ab, the new row
-pd_iref). The specification's build order (item 4) has power-down gate the reference, but the bias
+pd_iref, schematics with the array extracted). The specification's build order (item 4) has power-down gate the reference, but the bias
 turned IREF round in MR, a diode to VSS that PD never touched, so that the copies would conduct at
 once on release; PD cut only the pfet copies from VDD and grounded VBN and VBC. No bench read IREF
 with PD high, since pd_current leaves the reference out. First attempt: an nfet switch between the
 IREF pin and MR's drain and gate, on PDB, with MR's gate grounded in PD. Its source sat a diode's vgs
 up, so at ss_cold its gate drive was about 0.1 V over a body-raised threshold: the pin rose to 1.525 V
-and the user's mirror fell out of saturation at 45.5 uA (operating point of the bias alone with the
+and the user's mirror fell out of saturation at 45.5 uA (operating point of the bias's schematic alone with the
 bench's reference mirror). Fix: a switch in the source of MR (MSR, 8/0.15 on PDN, at VSS with all of
 VDD on its gate, 5 to 7 mV at 50 uA at the five corners), and the same switch in the sources of MM
 and, four times over, MMB, so the copies keep their ratio. In power-down the pin rises to the user's
 rail and IREF draws leakage alone: pd_iref 0.00048 uA at ff_hot, pd_current 0.2102 uA (signoff sim
-of powerdown at ff_hot on the fix). MR pulls IREF back down in about 8 ns on release (bias alone at
-ss_hot), and wake-up became faster, 78.7 to 110.9 ns against 88.7 to 122 ns (signoff sim of wakeup
+of powerdown at ff_hot on the fix, schematics with the array extracted). MR pulls IREF back down in about 8 ns on release (the bias's
+schematic alone at ss_hot), and wake-up became faster, 78.7 to 110.9 ns against 88.7 to 122 ns (signoff sim of wakeup
 at the five corners on the fix), since MR's and the copies' gates start from the rail and the first
 nanoseconds of the copies run high.
 
